@@ -1,0 +1,512 @@
+# Magic layout of a menkar cell: kit devices in rows, routed channels between them
+
+namespace eval menkar::draw {
+    # Lengths are in Magic internal units of 5 nm
+    variable per_um 200
+
+    variable models {
+        nfet sky130::sky130_fd_pr__nfet_g5v0d10v5
+        pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
+    }
+
+    # Device pitch and wiring widths
+    variable device_gap 500
+    variable channel_margin 200
+    variable bar_height 100
+    variable stub_width 70
+    variable stub_pitch 140
+    variable track_height 100
+    variable power_height 300
+    variable track_space 80
+    variable trunk_space 100
+
+    # Geometry of each generated device cell, by cell name
+    variable shapes {}
+
+    # Scratch folder for the device cells read back as text
+    variable scratch [file join build magic devices]
+}
+
+proc menkar::draw::internal {um} {
+    variable per_um
+    return [expr {int(round($um * $per_um))}]
+}
+
+proc menkar::draw::rect {layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# Rectangles that share area or an edge
+proc menkar::draw::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+proc menkar::draw::union {a b} {
+    if {$a eq {}} {
+        return $b
+    }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+        [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+proc menkar::draw::generate {device} {
+    variable models
+    variable shapes
+    set model [dict get $models [dict get $device type]]
+    set cell [magic::gencell_makecell $model \
+        w [dict get $device w] l [dict get $device l] nf [dict get $device nf] \
+        m 1 guard 1 viagb 100]
+    if {![dict exists $shapes $cell]} {
+        dict set shapes $cell [menkar::draw::measure $cell]
+    }
+    return $cell
+}
+
+# Rectangles of a cell by layer, read back from its saved text
+proc menkar::draw::layers {cell} {
+    variable scratch
+    file mkdir $scratch
+    load $cell
+    save [file join $scratch $cell]
+    set channel [open [file join $scratch $cell.mag]]
+    set text [read $channel]
+    close $channel
+
+    set layers {}
+    set layer {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $layers
+}
+
+# Terminals of a generated device found from its drawn shapes
+proc menkar::draw::measure {cell} {
+    set layers [menkar::draw::layers $cell]
+
+    # Cell extent
+    set extent {}
+    dict for {layer rects} $layers {
+        if {$layer eq "checkpaint"} continue
+        foreach r $rects {
+            set extent [menkar::draw::union $extent $r]
+        }
+    }
+
+    # Metal1 pieces joined into islands
+    set metal {}
+    foreach layer {metal1 viali} {
+        if {[dict exists $layers $layer]} {
+            lappend metal {*}[dict get $layers $layer]
+        }
+    }
+    set islands {}
+    foreach r $metal {
+        set joined [list $r]
+        set kept {}
+        foreach island $islands {
+            set hit 0
+            foreach s $island {
+                if {[menkar::draw::touch $r $s]} {
+                    set hit 1
+                    break
+                }
+            }
+            if {$hit} {
+                lappend joined {*}$island
+            } else {
+                lappend kept $island
+            }
+        }
+        set islands [linsert $kept end $joined]
+    }
+    set boxes {}
+    foreach island $islands {
+        set b {}
+        foreach s $island {
+            set b [menkar::draw::union $b $s]
+        }
+        lappend boxes $b
+    }
+
+    # Source and drain columns, gate contacts and tap contacts
+    set columns {}
+    set gates {}
+    set taps {}
+    dict for {layer rects} $layers {
+        if {[string match *subdiffcont $layer]} {
+            lappend taps {*}$rects
+        } elseif {[string match *diffc $layer]} {
+            lappend columns {*}$rects
+        } elseif {$layer eq "polycont"} {
+            lappend gates {*}$rects
+        }
+    }
+
+    set stripes {}
+    foreach c [lsort -integer -index 0 $columns] {
+        set m [menkar::draw::island $boxes $c]
+        lassign $c x1 - x2 -
+        lappend stripes [list [expr {($x1 + $x2) / 2}] [lindex $m 1] [lindex $m 3]]
+    }
+
+    set gate {}
+    foreach g $gates {
+        lassign $g - y1 - y2
+        if {$y1 + $y2 > 0} {
+            set gate [menkar::draw::union $gate [menkar::draw::island $boxes $g]]
+        }
+    }
+
+    set ring {}
+    foreach t [lsort -integer -index 1 $taps] {
+        set ring [menkar::draw::island $boxes $t]
+        if {$ring ne {}} break
+    }
+
+    if {[llength $stripes] < 2 || $gate eq {} || $ring eq {}} {
+        error "device cell $cell has no terminals where expected"
+    }
+    return [dict create extent $extent stripes $stripes gate $gate ring $ring]
+}
+
+proc menkar::draw::island {boxes r} {
+    foreach b $boxes {
+        if {[menkar::draw::touch $b $r]} {
+            return $b
+        }
+    }
+    return {}
+}
+
+proc menkar::draw::shift {r dx dy} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Via1 on a metal1 run, with a metal1 patch that gives the directional overlap
+proc menkar::draw::via1 {x y direction} {
+    if {$direction eq "vertical"} {
+        menkar::draw::rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    } else {
+        menkar::draw::rect metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+    }
+    menkar::draw::rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
+# Via1 and via2 stacked, from metal1 up to a metal3 stub
+proc menkar::draw::stack {x y} {
+    menkar::draw::via1 $x $y horizontal
+    menkar::draw::rect metal2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
+    menkar::draw::rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+# Place one device and tie its fingers; returns its terminals in cell coordinates
+proc menkar::draw::place {instance cell x y} {
+    variable shapes
+    variable bar_height
+    set shape [dict get $shapes $cell]
+    lassign [dict get $shape extent] ex1 ey1 ex2 ey2
+    set ox [expr {$x - $ex1}]
+    set oy [expr {$y - $ey1}]
+    box values 0i 0i 0i 0i
+    getcell $cell child 0 0 parent ${ox}i ${oy}i
+    identify $instance
+
+    set extent [menkar::draw::shift [dict get $shape extent] $ox $oy]
+    set gate [menkar::draw::shift [dict get $shape gate] $ox $oy]
+    set ring [menkar::draw::shift [dict get $shape ring] $ox $oy]
+    lassign $extent bx1 by1 bx2 by2
+
+    # Drain and source bars across the stripes
+    set top {}
+    set bottom {}
+    foreach stripe [dict get $shape stripes] {
+        lassign $stripe sx sy1 sy2
+        lappend top [expr {$sy2 + $oy}]
+        lappend bottom [expr {$sy1 + $oy}]
+    }
+    set drain_y [expr {[tcl::mathfunc::min {*}$top] - 20 - $bar_height / 2}]
+    set source_y [expr {[tcl::mathfunc::max {*}$bottom] + 20 + $bar_height / 2}]
+    if {$drain_y - $source_y < $bar_height + 40} {
+        error "device $instance is too narrow for its drain and source bars"
+    }
+    set bar_x1 [expr {$bx1 + 40}]
+    set bar_x2 [expr {$bx2 - 40}]
+    foreach bar_y [list $drain_y $source_y] {
+        menkar::draw::rect metal2 $bar_x1 [expr {$bar_y - $bar_height / 2}] \
+            $bar_x2 [expr {$bar_y + $bar_height / 2}]
+    }
+
+    # Drain on even stripes, source on odd ones
+    set index 0
+    foreach stripe [dict get $shape stripes] {
+        set sx [expr {[lindex $stripe 0] + $ox}]
+        set bar_y [expr {$index % 2 == 0 ? $drain_y : $source_y}]
+        menkar::draw::via1 $sx $bar_y vertical
+        incr index
+    }
+
+    # Gate contacts joined by one metal1 bar
+    lassign $gate gx1 gy1 gx2 gy2
+    set gate_y [expr {$gy1 + 40}]
+    menkar::draw::rect metal1 $gx1 $gy1 $gx2 [expr {$gy1 + 80}]
+
+    # Tap ring via sits inside its metal1 top edge
+    lassign $ring rx1 ry1 rx2 ry2
+    set bulk_y [expr {$ry2 - 26}]
+
+    return [dict create extent $extent \
+        drain [list $bar_x1 $bar_x2 $drain_y bar] \
+        source [list $bar_x1 $bar_x2 $source_y bar] \
+        gate [list $gx1 $gx2 $gate_y stack] \
+        bulk [list $rx1 $rx2 $bulk_y stack]]
+}
+
+# Stub positions for the nets of one device, narrowest choice first
+proc menkar::draw::stubs {terminals nets} {
+    variable stub_pitch
+    set wanted {}
+    foreach role {drain gate source bulk} net $nets {
+        lassign [dict get $terminals $role] x1 x2 y kind
+        set margin [expr {$kind eq "bar" ? 37 : 32}]
+        set x1 [expr {$x1 + $margin}]
+        set x2 [expr {$x2 - $margin}]
+        if {[dict exists $wanted $net]} {
+            lassign [dict get $wanted $net] a1 a2
+            set x1 [expr {max($x1, $a1)}]
+            set x2 [expr {min($x2, $a2)}]
+        }
+        dict set wanted $net [list $x1 $x2]
+    }
+
+    set order {}
+    dict for {net span} $wanted {
+        lassign $span x1 x2
+        lappend order [list $net [expr {$x2 - $x1}]]
+    }
+    set chosen {}
+    foreach item [lsort -integer -index 1 $order] {
+        set net [lindex $item 0]
+        lassign [dict get $wanted $net] x1 x2
+        set middle [expr {($x1 + $x2) / 2}]
+        set found {}
+        for {set step 0} {$step <= 2 * ($x2 - $x1) / $stub_pitch + 2} {incr step} {
+            set offset [expr {($step + 1) / 2 * $stub_pitch * ($step % 2 ? 1 : -1)}]
+            set x [expr {$middle + $offset}]
+            if {$x < $x1 || $x > $x2} continue
+            set free 1
+            dict for {other ox} $chosen {
+                if {abs($x - $ox) < $stub_pitch} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                set found $x
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "no room for a stub of net $net"
+        }
+        dict set chosen $net $found
+    }
+    return $chosen
+}
+
+proc menkar::draw::cell {name ports rows devices} {
+    variable device_gap
+    variable channel_margin
+    variable stub_width
+    variable track_height
+    variable power_height
+    variable track_space
+    variable trunk_space
+
+    # Device cells
+    set cells {}
+    dict for {instance device} $devices {
+        dict set cells $instance [menkar::draw::generate $device]
+    }
+    load $name
+    box values 0i 0i 0i 0i
+
+    # Power nets are the bulk nets
+    set power {}
+    dict for {instance device} $devices {
+        set bulk [lindex [dict get $device nets] 3]
+        if {$bulk ni $power} {
+            lappend power $bulk
+        }
+    }
+
+    # Nets of each row, in the order they are met
+    set row_nets {}
+    foreach row $rows {
+        set nets {}
+        foreach instance $row {
+            foreach net [dict get $devices $instance nets] {
+                if {$net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+        set first [lmap net $power {expr {$net in $nets ? $net : [continue]}}]
+        lappend row_nets [concat $first [lmap net $nets {expr {$net in $power ? [continue] : $net}}]]
+    }
+
+    # Trunks at the left for nets in more than one channel
+    set channels {}
+    foreach nets $row_nets {
+        foreach net $nets {
+            dict incr channels $net
+        }
+    }
+    set trunks {}
+    set x $trunk_space
+    dict for {net count} $channels {
+        if {$count < 2} continue
+        set width [expr {$net in $power ? $power_height : $stub_width}]
+        dict set trunks $net [list [expr {$x + $width / 2}] $width]
+        incr x [expr {$width + $trunk_space}]
+    }
+    set row_x [expr {$x + $device_gap}]
+
+    # Rows from the top, each with its channel below
+    set y 0
+    set tracks {}
+    set stubs {}
+    set right 0
+    foreach row $rows nets $row_nets {
+        set height 0
+        foreach instance $row {
+            lassign [dict get [dict get $menkar::draw::shapes [dict get $cells $instance]] extent] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set bottom [expr {$y - $height}]
+
+        set x $row_x
+        set placed {}
+        foreach instance $row {
+            set cell [dict get $cells $instance]
+            set terminals [menkar::draw::place $instance $cell $x $bottom]
+            lassign [dict get $terminals extent] x1 y1 x2 y2
+            set x [expr {$x2 + $device_gap}]
+            set right [expr {max($right, $x2)}]
+            dict set placed $instance $terminals
+        }
+
+        # Tracks of this channel
+        set y [expr {$bottom - $channel_margin}]
+        set row_tracks {}
+        foreach net $nets {
+            set h [expr {$net in $power ? $power_height : $track_height}]
+            dict set row_tracks $net [list [expr {$y - $h / 2}] $h]
+            set y [expr {$y - $h - $track_space}]
+        }
+        set y [expr {$y + $track_space - $channel_margin}]
+        lappend tracks $row_tracks
+
+        # Stubs from each device down to its tracks
+        set row_stubs {}
+        foreach instance $row {
+            set terminals [dict get $placed $instance]
+            set device_nets [dict get $devices $instance nets]
+            set chosen [menkar::draw::stubs $terminals $device_nets]
+            dict for {net stub_x} $chosen {
+                set top {}
+                foreach role {drain gate source bulk} terminal_net $device_nets {
+                    if {$terminal_net ne $net} continue
+                    lassign [dict get $terminals $role] - - terminal_y kind
+                    if {$kind eq "stack"} {
+                        menkar::draw::stack $stub_x $terminal_y
+                    } else {
+                        menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$terminal_y - 28}] \
+                            [expr {$stub_x + 28}] [expr {$terminal_y + 28}]
+                    }
+                    set top [expr {$top eq {} ? $terminal_y : max($top, $terminal_y)}]
+                }
+                lassign [dict get $row_tracks $net] track_y h
+                menkar::draw::rect metal3 [expr {$stub_x - $stub_width / 2}] [expr {$track_y - $h / 2}] \
+                    [expr {$stub_x + $stub_width / 2}] [expr {$top + 35}]
+                dict lappend row_stubs $net $stub_x
+            }
+        }
+        lappend stubs $row_stubs
+    }
+
+    # Channel tracks with vias to stubs and trunks
+    foreach row_tracks $tracks row_stubs $stubs {
+        dict for {net track} $row_tracks {
+            lassign $track track_y h
+            set xs [dict get $row_stubs $net]
+            set half [expr {$stub_width / 2}]
+            if {[dict exists $trunks $net]} {
+                lassign [dict get $trunks $net] trunk_x width
+                lappend xs $trunk_x
+                set half [expr {max($half, $width / 2)}]
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half - 20}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + 20}]
+            menkar::draw::rect metal2 $x1 [expr {$track_y - $h / 2}] $x2 [expr {$track_y + $h / 2}]
+            foreach stub_x [dict get $row_stubs $net] {
+                menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$track_y - $h / 2 + 20}] \
+                    [expr {$stub_x + 28}] [expr {$track_y + $h / 2 - 20}]
+            }
+        }
+    }
+
+    # Trunks from the first channel of a net to its last
+    dict for {net trunk} $trunks {
+        lassign $trunk trunk_x width
+        set ys {}
+        foreach row_tracks $tracks {
+            if {[dict exists $row_tracks $net]} {
+                lassign [dict get $row_tracks $net] track_y h
+                lappend ys [expr {$track_y + $h / 2}] [expr {$track_y - $h / 2}]
+                menkar::draw::rect via2 [expr {$trunk_x - $width / 2 + 5}] [expr {$track_y - $h / 2 + 20}] \
+                    [expr {$trunk_x + $width / 2 - 5}] [expr {$track_y + $h / 2 - 20}]
+            }
+        }
+        menkar::draw::rect metal3 [expr {$trunk_x - $width / 2}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$trunk_x + $width / 2}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # Port labels on the first track of each port net
+    set index 0
+    foreach port $ports {
+        incr index
+        set done 0
+        foreach row_tracks $tracks row_stubs $stubs {
+            if {![dict exists $row_tracks $port]} continue
+            lassign [dict get $row_tracks $port] track_y h
+            set xs [dict get $row_stubs $port]
+            if {[dict exists $trunks $port]} {
+                lappend xs [lindex [dict get $trunks $port] 0]
+            }
+            set x [tcl::mathfunc::min {*}$xs]
+            box values ${x}i [expr {$track_y - $h / 2}]i ${x}i [expr {$track_y + $h / 2}]i
+            label $port c metal2
+            port make $index
+            set done 1
+            break
+        }
+        if {!$done} {
+            error "port $port is on no device"
+        }
+    }
+
+    # GDS
+    select top cell
+    file mkdir [file join build gds]
+    gds write [file join build gds $name.gds]
+    save [file join build magic $name]
+}

@@ -1,0 +1,83 @@
+# Reading a sizes file
+
+namespace eval menkar::sizes {}
+
+proc menkar::sizes::read {path} {
+    if {![file readable $path]} {
+        error "sizes file $path cannot be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    # comments are whole lines starting with #
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trim $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "sizes file $path is not a Tcl dict"
+    }
+    foreach key {cell ports devices rows} {
+        if {![dict exists $body $key]} {
+            error "sizes file $path has no $key"
+        }
+    }
+    dict for {name device} [dict get $body devices] {
+        menkar::sizes::check_device $path $name $device
+    }
+    menkar::sizes::check_rows $path $body
+    return $body
+}
+
+proc menkar::sizes::check_device {path name device} {
+    if {[catch {dict size $device}]} {
+        error "$path: device $name is not a dict"
+    }
+    foreach key {type nets w l nf} {
+        if {![dict exists $device $key]} {
+            error "$path: device $name has no $key"
+        }
+    }
+    set type [dict get $device type]
+    if {$type ni {nfet pfet}} {
+        error "$path: device $name has unknown type $type"
+    }
+    if {[llength [dict get $device nets]] != 4} {
+        error "$path: device $name needs four nets (drain gate source bulk)"
+    }
+    foreach key {w l} minimum {0.42 0.5} {
+        set value [dict get $device $key]
+        if {![string is double -strict $value]} {
+            error "$path: device $name has $key '$value', not a number"
+        }
+        if {$value < $minimum} {
+            error "$path: device $name has $key $value, under the kit's $minimum um"
+        }
+    }
+    set fingers [dict get $device nf]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$path: device $name has nf '$fingers', not a whole number of fingers"
+    }
+}
+
+proc menkar::sizes::check_rows {path body} {
+    set placed {}
+    foreach row [dict get $body rows] {
+        foreach name $row {
+            if {![dict exists [dict get $body devices] $name]} {
+                error "$path: row names $name, which is no device"
+            }
+            if {$name in $placed} {
+                error "$path: $name is placed twice"
+            }
+            lappend placed $name
+        }
+    }
+    foreach name [dict keys [dict get $body devices]] {
+        if {$name ni $placed} {
+            error "$path: device $name is in no row"
+        }
+    }
+}

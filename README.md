@@ -1,0 +1,30 @@
+# Menkar
+
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md).
+
+## Running it
+
+On a fresh machine of the project's kind, from a clone:
+
+    make          # emits the netlists and layout scripts and builds every layout from source
+    make test     # unit tests, then signoff run signoff/samplehold.toml
+
+`.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
+
+## Tools it needs
+
+The machine must have Magic, Netgen, ngspice, KLayout, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. Sign-off is made by `signoff`, the machine's sign-off command, which the project uses as it is and never edits. Read `signoff help` and `signoff help drawn spec project`.
+
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure not met yet and every part of the design not built yet, each with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| menkar/ | The tool, one Tcl file per step, the `menkar` command and the Magic layout library (menkar/magic) |
+| specs/ | Sizes and spec files of real blocks |
+| cells/, layout/ | Emitted SPICE and Magic Tcl, one file per cell (generated, committed) |
+| benches/ | ngspice testbenches |
+| signoff/ | samplehold.toml, the locked limits file and the pending list |
+| docs/ | Design notes |
+| tests/ | tcltest files, own cases in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
