@@ -13,9 +13,12 @@ emit:
 
 gds: $(CELLS:%=build/gds/%.gds)
 
+# Magic reports an error in its script and still exits 0, so its log is read too
 build/gds/%.gds: layout/%.tcl menkar/magic/draw.tcl
 	mkdir -p build/gds build/magic
+	rm -f $@
 	@$(call TIMED,magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/magic/$*.log 2>&1 </dev/null || { tail -30 build/magic/$*.log; false; },layout $*)
+	@! grep -n "^Error" build/magic/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -30 build/magic/$*.log; echo "no GDS for $*"; exit 1; }
 
 test: all

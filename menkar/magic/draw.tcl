@@ -202,20 +202,15 @@ proc menkar::draw::via1 {x y direction} {
     menkar::draw::rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
-# Via1 and via2 stacked, from metal1 up to a metal3 stub
-proc menkar::draw::stack {x y} {
-    menkar::draw::via1 $x $y horizontal
-    menkar::draw::rect metal2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
-    menkar::draw::rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-
-# Place one device and tie its fingers; returns its terminals in cell coordinates
-proc menkar::draw::place {instance cell x y} {
+# Place one device centred in a slot from x to x + width, and tie its fingers.
+# Each terminal becomes a metal2 strip across the slot, so that a narrow device
+# still has room for one stub per net. Returns the terminals in cell coordinates.
+proc menkar::draw::place {instance cell x y width} {
     variable shapes
     variable bar_height
     set shape [dict get $shapes $cell]
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
-    set ox [expr {$x - $ex1}]
+    set ox [expr {$x + ($width - ($ex2 - $ex1)) / 2 - $ex1}]
     set oy [expr {$y - $ey1}]
     box values 0i 0i 0i 0i
     getcell $cell child 0 0 parent ${ox}i ${oy}i
@@ -225,6 +220,8 @@ proc menkar::draw::place {instance cell x y} {
     set gate [menkar::draw::shift [dict get $shape gate] $ox $oy]
     set ring [menkar::draw::shift [dict get $shape ring] $ox $oy]
     lassign $extent bx1 by1 bx2 by2
+    set strip_x1 [expr {$x + 40}]
+    set strip_x2 [expr {$x + $width - 40}]
 
     # Drain and source bars across the stripes
     set top {}
@@ -239,11 +236,9 @@ proc menkar::draw::place {instance cell x y} {
     if {$drain_y - $source_y < $bar_height + 40} {
         error "device $instance is too narrow for its drain and source bars"
     }
-    set bar_x1 [expr {$bx1 + 40}]
-    set bar_x2 [expr {$bx2 - 40}]
     foreach bar_y [list $drain_y $source_y] {
-        menkar::draw::rect metal2 $bar_x1 [expr {$bar_y - $bar_height / 2}] \
-            $bar_x2 [expr {$bar_y + $bar_height / 2}]
+        menkar::draw::rect metal2 $strip_x1 [expr {$bar_y - $bar_height / 2}] \
+            $strip_x2 [expr {$bar_y + $bar_height / 2}]
     }
 
     # Drain on even stripes, source on odd ones
@@ -255,20 +250,33 @@ proc menkar::draw::place {instance cell x y} {
         incr index
     }
 
-    # Gate contacts joined by one metal1 bar
+    # Gate contacts joined by one metal1 bar, taken up to a metal2 strip
     lassign $gate gx1 gy1 gx2 gy2
     set gate_y [expr {$gy1 + 40}]
     menkar::draw::rect metal1 $gx1 $gy1 $gx2 [expr {$gy1 + 80}]
+    menkar::draw::via1 [expr {($gx1 + $gx2) / 2}] $gate_y horizontal
+    menkar::draw::rect metal2 $strip_x1 [expr {$gate_y - 28}] $strip_x2 [expr {$gate_y + 28}]
 
     # Tap ring via sits inside its metal1 top edge
     lassign $ring rx1 ry1 rx2 ry2
     set bulk_y [expr {$ry2 - 26}]
+    menkar::draw::via1 [expr {($rx1 + $rx2) / 2}] $bulk_y horizontal
+    menkar::draw::rect metal2 $strip_x1 [expr {$bulk_y - 28}] $strip_x2 [expr {$bulk_y + 28}]
 
-    return [dict create extent $extent \
-        drain [list $bar_x1 $bar_x2 $drain_y bar] \
-        source [list $bar_x1 $bar_x2 $source_y bar] \
-        gate [list $gx1 $gx2 $gate_y stack] \
-        bulk [list $rx1 $rx2 $bulk_y stack]]
+    return [dict create extent [list $x $by1 [expr {$x + $width}] $by2] \
+        drain [list $strip_x1 $strip_x2 $drain_y bar] \
+        source [list $strip_x1 $strip_x2 $source_y bar] \
+        gate [list $strip_x1 $strip_x2 $gate_y strip] \
+        bulk [list $strip_x1 $strip_x2 $bulk_y strip]]
+}
+
+# Slot width of a device: its own width, or more where its nets need stubs
+proc menkar::draw::slot {cell nets} {
+    variable shapes
+    variable stub_pitch
+    lassign [dict get $shapes $cell extent] x1 - x2 -
+    set distinct [llength [lsort -unique $nets]]
+    return [expr {max($x2 - $x1, $distinct * $stub_pitch + 160)}]
 }
 
 # Stub positions for the nets of one device, narrowest choice first
@@ -277,7 +285,7 @@ proc menkar::draw::stubs {terminals nets} {
     set wanted {}
     foreach role {drain gate source bulk} net $nets {
         lassign [dict get $terminals $role] x1 x2 y kind
-        set margin [expr {$kind eq "bar" ? 37 : 32}]
+        set margin 37
         set x1 [expr {$x1 + $margin}]
         set x2 [expr {$x2 - $margin}]
         if {[dict exists $wanted $net]} {
@@ -397,7 +405,8 @@ proc menkar::draw::cell {name ports rows devices} {
         set placed {}
         foreach instance $row {
             set cell [dict get $cells $instance]
-            set terminals [menkar::draw::place $instance $cell $x $bottom]
+            set width [menkar::draw::slot $cell [dict get $devices $instance nets]]
+            set terminals [menkar::draw::place $instance $cell $x $bottom $width]
             lassign [dict get $terminals extent] x1 y1 x2 y2
             set x [expr {$x2 + $device_gap}]
             set right [expr {max($right, $x2)}]
@@ -425,13 +434,9 @@ proc menkar::draw::cell {name ports rows devices} {
                 set top {}
                 foreach role {drain gate source bulk} terminal_net $device_nets {
                     if {$terminal_net ne $net} continue
-                    lassign [dict get $terminals $role] - - terminal_y kind
-                    if {$kind eq "stack"} {
-                        menkar::draw::stack $stub_x $terminal_y
-                    } else {
-                        menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$terminal_y - 28}] \
-                            [expr {$stub_x + 28}] [expr {$terminal_y + 28}]
-                    }
+                    lassign [dict get $terminals $role] - - terminal_y
+                    menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$terminal_y - 28}] \
+                        [expr {$stub_x + 28}] [expr {$terminal_y + 28}]
                     set top [expr {$top eq {} ? $terminal_y : max($top, $terminal_y)}]
                 }
                 lassign [dict get $row_tracks $net] track_y h
