@@ -1,0 +1,77 @@
+# Layout drawing in Magic and the make rule that runs it
+
+package require tcltest 2.5
+namespace import tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests layout]
+set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# Copy of the parts that make gds needs, with one cell script of our own
+proc layout_copy {name script} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder layout] [file join $folder menkar magic]
+    file copy [file join $::root Makefile] $folder
+    file copy [file join $::root menkar magic draw.tcl] [file join $folder menkar magic]
+    set channel [open [file join $folder layout demo.tcl] w]
+    puts $channel "source \[file join \[file dirname \[file normalize \[info script\]\]\] .. menkar magic draw.tcl\]"
+    puts $channel $script
+    close $channel
+    return $folder
+}
+
+proc make_gds {folder} {
+    set status [catch {exec make -C $folder --no-print-directory build/gds/demo.gds 2>@1} output]
+    return [list $status [file exists [file join $folder build gds demo.gds]] $output]
+}
+
+set pair {
+    menkar::draw::cell demo {vss a b} {{xa xb}} {
+        xa {type nfet nets {a b vss vss} w 2 l 0.5 nf 2}
+        xb {type nfet nets {b a vss vss} w 2 l 0.5 nf 1}
+    }
+}
+
+test draw-pair {two devices in one row give a GDS} -body {
+    lrange [make_gds [layout_copy pair $pair]] 0 1
+} -result {0 1}
+
+test draw-narrow {a device too narrow for its bars stops the build} -body {
+    set folder [layout_copy narrow {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 1 l 0.5 nf 1}
+        }
+    }]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*too narrow*" $output]
+} -result {1 0 1}
+
+test draw-port-missing {a port on no device stops the build} -body {
+    set folder [layout_copy port {
+        menkar::draw::cell demo {vss a b c} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 2 l 0.5 nf 1}
+        }
+    }]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*port c is on no device*" $output]
+} -result {1 0 1}
+
+test draw-stale-gds {a failed build leaves no GDS of an earlier run} -body {
+    set folder [layout_copy stale $pair]
+    make_gds $folder
+    set channel [open [file join $folder layout demo.tcl] a]
+    puts $channel "error {script broken on purpose}"
+    close $channel
+    file mtime [file join $folder layout demo.tcl] [expr {[clock seconds] + 5}]
+    lrange [make_gds $folder] 0 1
+} -result {1 0}
+
+test draw-unknown-type {an unknown device type stops the build} -body {
+    set folder [layout_copy type {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type jfet nets {a b vss vss} w 2 l 0.5 nf 1}
+        }
+    }]
+    lrange [make_gds $folder] 0 1
+} -result {1 0}

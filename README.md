@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, from a clone:
 
 ## Tools it needs
 
-The machine must have Magic, Netgen, ngspice, KLayout, tclsh 8.6 with tcllib, and the SKY130 kit under $PDK_ROOT. Sign-off is made by `signoff`, the machine's sign-off command, which the project uses as it is and never edits. Read `signoff help` and `signoff help drawn spec project`.
+The machine must have Magic, Netgen, ngspice, KLayout, tclsh 8.6, and the SKY130 kit under $PDK_ROOT. Sign-off is made by `signoff`, the machine's sign-off command, which the project uses as it is and never edits. Read `signoff help` and `signoff help drawn spec project`.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure not met yet and every part of the design not built yet, each with its reason.
 
