@@ -9,7 +9,7 @@ TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s)
 all: emit gds
 
 emit:
-	tclsh menkar/menkar emit specs/ota.sizes build/emit
+	@$(call TIMED,tclsh menkar/menkar emit specs/ota.sizes build/emit,emit)
 
 gds: $(CELLS:%=build/gds/%.gds)
 

@@ -59,7 +59,7 @@ From an ngspice op of the openloop deck on the schematic, at the three corners o
 | vbpc, vbnc, vbn (V) | 1.37, 1.50, 1.10 | 1.03, 1.58, 1.10 | 1.73, 1.43, 1.10 |
 | Supply current (mA) | 0.738 | 0.733 | 0.744 |
 
-The supply current comes from the biasramp bench (idd_op). The OTA core draws 0.60 mA of it and the bias, replica and start-up the rest.
+The supply current is idd_op of the biasramp bench, whose NMOS mirror draws 20.5 uA from ibias, so every current is 2.7% above the openloop figures. In the same op run at tt the device currents from vdd add up to 737.9 uA, equal to the 737.9 uA of i(vdd). The two PMOS sources draw 0.61 mA of it, and the bias, replica and start-up the rest.
 
 ## Figures
 
@@ -79,7 +79,7 @@ The crossings miss nothing. The ota has no resistor or capacitor, so the resisto
 
 ### Hand checks
 
-The UGF with 2 pF is gm1/(2π·Cout). At tt, gm1 = 1.80 mS and Cout = 2 pF plus about 0.3 pF of drain and wiring capacitance give 124 MHz, against 121.6 MHz extracted. The gain is gm1 times the output resistance. At tt the PMOS side gives (gm3/gds3)/(gds1 + gds of xn1) = 127/78.6 uS = 1.62 MΩ and the NMOS side (gm/gds of xn3)/(gds of xn5) = 247/37.7 uS = 6.6 MΩ, so 1.30 MΩ and 67.4 dB without the body effect of xp3, against 69.5 dB simulated.
+The UGF with 2 pF is gm1/(2π·Cout). At tt, gm1 = 1.80 mS and Cout = 2 pF plus about 0.3 pF of drain and wiring capacitance give 124 MHz, against 121.6 MHz extracted. The gain is gm1 times the output resistance. At tt the PMOS side gives (gm3/gds3)/(gds1 + gds of xn1) = 127/78.6 uS = 1.62 MΩ and the NMOS side (gm/gds of xn3)/(gds of xn5) = 247/37.7 uS = 6.6 MΩ, so 1.30 MΩ and 67.4 dB without the body effect of xp3, against 69.5 dB simulated. The printed replica_mv (1.7925 mV at tt) equals v(vcmfb) − v(vbias_cm) read from a separate op run of the same deck, 1.00037 V − 0.99858 V.
 
 ## The cascode_short fault
 
@@ -106,3 +106,13 @@ The cell measures 14,218 um² with 1,122 fF of wiring capacitance, as the same r
 ## Run times
 
 `signoff sim` of openloop or biasramp at one corner on the extracted netlist takes about 2.5 s of wall time on this machine, inside the 15 s budget of a bench. The whole `signoff run` took 9 s of wall time with two cores.
+
+.ci/run on a clean clone of main, on this machine with two cores, printed these part times:
+
+| Part | Time (s) |
+|---|---|
+| install | 0 |
+| layout ota | 1 |
+| unit tests | 3 |
+| signoff | 10 |
+| total | 14 |

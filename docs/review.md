@@ -1,8 +1,8 @@
 # Review table
 
-The design review of the plan found R1 to R8, and a second reading of the plan found three more cases. Each row names the test or run that covers the finding, or says which part is not built yet. Rows not yet covered also stand in signoff/pending under menkar:review or the row's own key.
+The design review of the plan found R1 to R8, and a second reading of the plan found three more cases (doc/design_review.rst). Each row names the test or run that covers the finding, or says which part is not built yet. Rows not yet covered also stand in signoff/pending under menkar:review or the row's own key.
 
-| ID | Finding | Covered by | State |
+| ID | Finding | Test or run | State |
 |---|---|---|---|
 | R1 | The vcmfb fault kept the common-mode loop negative | The vcmfb_swapped fault, the cmstep bench that always prints a number and the polarity refusal test | Not built yet: needs the samplehold cell, cmstep and `menkar polarity` |
 | R2 | Polarity was checked before the netlist existed | `menkar emit` writes to build/emit/ and the rebuilt check of `signoff run` holds cells/ and layout/ equal to it | Half built: the polarity sweep between emit and release is not written, and the copy to cells/ and layout/ is made by hand |
