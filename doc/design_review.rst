@@ -11,9 +11,10 @@ tracks the row, bench or rule that answers each one.
 The hold bench judged settling against the output's own final value. A block
 that loses part of the sampled charge, or that holds +1 V as -1 V because its
 inputs are crossed in both netlist and layout, settles just as cleanly and
-passes every row. The hold bench now also prints held minus sampled
-differential voltage for both signs, and the own binding row held_error holds
-it within 5 mV at every corner on the extracted block.
+passes every row. The own binding row held_error is now in the signoff
+configuration: the hold bench, not built yet, must print held minus sampled
+differential voltage for both signs, within 5 mV at every corner on the
+extracted block.
 
 2. A dead common-mode loop passes both common-mode rows
 -------------------------------------------------------
@@ -21,9 +22,10 @@ it within 5 mV at every corner on the extracted block.
 Both common-mode benches start from the right answer, and a floating vcmfb
 keeps that charge for the few microseconds simulated. cm_error then reads near
 zero, and cmstep, measured against the output's own final value, settles at
-once. cmstep now prints its run length unless the common mode moved 50 mV to
-within 5 mV of the new vcm_ref, and the own row cm_start asks a bench that
-starts with vcmfb at vss to reach vcm_ref within 10 mV in 40 cycles.
+once. The rule for cmstep, not built yet, is that it prints its run length
+unless the common mode moved 50 mV to within 5 mV of the new vcm_ref. The own
+row cm_start, now in the signoff configuration, asks a bench that starts with
+vcmfb at vss to bring the common mode within 10 mV of vcm_ref in 40 cycles.
 
 3. No level of clk is tied to track or hold
 -------------------------------------------
