@@ -75,6 +75,8 @@ Measured on the extracted netlist (parasitics c) with the openloop bench, by `si
 
 The schematic gives the same gain to 0.01 dB and a UGF 5% higher (128.6 MHz at tt), because extraction adds wiring capacitance on the outputs. The output common mode is 1.650 V at every corner, held by the bench's servo. The replica error of up to 3.6 mV goes straight into the output common-mode error of the block, against its 10 mV row.
 
+A copy of the openloop deck with one more meas line (the phase of the differential output where the gain crosses 0 dB) gave −112.5° at tt, −110.6° at ss_hot and −113.8° at ff_cold on the extracted netlist, so about 66° to 69° of margin at unity feedback with 2 pF. This only indicates that the folding pole is far enough out. The phase_margin row needs the loop bench with the hold-phase network and stays pending.
+
 The crossings miss nothing. The ota has no resistor or capacitor, so the resistor and capacitor corners against the transistor corners wait for the cmfb and samplehold cells.
 
 ### Hand checks
