@@ -15,7 +15,7 @@
 
 ## Bias and replica
 
-The 20 uA drawn from ibias flows through the cascoded PMOS diode xpb0 and xpb0c. Every PMOS source has its gate on ibias and every PMOS cascode has its gate on vbpc, so xpb0 works at the same drain voltage as xp1 and the 15:1 mirror is accurate to about 0.5% (298.6 uA at tt). xpb1 and xpb1c feed the cascoded NMOS diode xnb1 and xnb1c, which gives vbn for the tail and for xnb3. xpb2 feeds the long diode xnb2, which gives the NMOS cascode gate vbnc. xnb3 draws 21 uA through the PMOS diode xpb3, which gives vbpc.
+The 20 uA drawn from ibias flows through the cascoded PMOS diode xpb0 and xpb0c. Every PMOS source has its gate on ibias and every PMOS cascode has its gate on vbpc, so xpb0 works at nearly the drain voltage of xp1 (0.53 V against 0.51 V at tt) and the 15:1 mirror is accurate to about 0.5% (298.6 uA at tt). xpb1 and xpb1c feed the cascoded NMOS diode xnb1 and xnb1c, which gives vbn for the tail and for xnb3. xpb2 feeds the long diode xnb2, which gives the NMOS cascode gate vbnc. xnb3 draws 21 uA through the PMOS diode xpb3, which gives vbpc.
 
 vbpc needs vbn and vbn needs vbpc, so the network also has a state with no current. On a slow supply ramp it stays there: the first biasramp runs, before the start-up circuit was added, ended with 0.19 mA of the 0.73 mA supply current at tt. xsp, a 1.5/1 copy of the reference, pulls the node kick high while vbn is low, and xsk then pulls vbpc down until current flows. Once vbn has risen, xsn (a 4/1 copy of xnb1, good for about 20 uA against the 4.3 to 5.2 uA of xsp) holds kick at 32 to 39 mV, where xsk leaks at most 41 pA (ngspice op of the biasramp deck at the three corners, schematic). The start-up costs the current of xsp.
 
