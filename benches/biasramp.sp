@@ -4,7 +4,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 vss vss 0 0
 vref vcm 0 1.65
 
-* ibias drawn by an NMOS mirror, which gives up as the supply falls
+* ibias drawn by an NMOS mirror, which loses its current at a low supply as a real reference does
 iref 0 nref 20u
 xmref nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=1
 xmout ibias nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=1

@@ -5,7 +5,6 @@ namespace import tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join $root build tests layout]
-set magic_rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # Copy of the parts that make gds needs, with one cell script of our own
 proc layout_copy {name script} {
@@ -46,6 +45,24 @@ test draw-narrow {a device too narrow for its bars stops the build} -body {
     lassign [make_gds $folder] status made output
     list $status $made [string match "*too narrow*" $output]
 } -result {1 0 1}
+
+test draw-narrow-edge {a width just under the narrowest drawable one stops the build} -body {
+    set folder [layout_copy edge {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 1.3 l 0.5 nf 1}
+        }
+    }]
+    lrange [make_gds $folder] 0 1
+} -result {1 0}
+
+test draw-narrowest {the narrowest drawable width gives a GDS} -body {
+    set folder [layout_copy narrowest {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 1.4 l 0.5 nf 1}
+        }
+    }]
+    lrange [make_gds $folder] 0 1
+} -result {0 1}
 
 test draw-port-missing {a port on no device stops the build} -body {
     set folder [layout_copy port {

@@ -219,7 +219,7 @@ proc menkar::draw::place {instance cell x y width} {
     set extent [menkar::draw::shift [dict get $shape extent] $ox $oy]
     set gate [menkar::draw::shift [dict get $shape gate] $ox $oy]
     set ring [menkar::draw::shift [dict get $shape ring] $ox $oy]
-    lassign $extent bx1 by1 bx2 by2
+    lassign $extent - by1 - by2
     set strip_x1 [expr {$x + 40}]
     set strip_x2 [expr {$x + $width - 40}]
 
@@ -264,10 +264,10 @@ proc menkar::draw::place {instance cell x y width} {
     menkar::draw::rect metal2 $strip_x1 [expr {$bulk_y - 28}] $strip_x2 [expr {$bulk_y + 28}]
 
     return [dict create extent [list $x $by1 [expr {$x + $width}] $by2] \
-        drain [list $strip_x1 $strip_x2 $drain_y bar] \
-        source [list $strip_x1 $strip_x2 $source_y bar] \
-        gate [list $strip_x1 $strip_x2 $gate_y strip] \
-        bulk [list $strip_x1 $strip_x2 $bulk_y strip]]
+        drain [list $strip_x1 $strip_x2 $drain_y] \
+        source [list $strip_x1 $strip_x2 $source_y] \
+        gate [list $strip_x1 $strip_x2 $gate_y] \
+        bulk [list $strip_x1 $strip_x2 $bulk_y]]
 }
 
 # Slot width of a device: its own width, or more where its nets need stubs
@@ -284,10 +284,9 @@ proc menkar::draw::stubs {terminals nets} {
     variable stub_pitch
     set wanted {}
     foreach role {drain gate source bulk} net $nets {
-        lassign [dict get $terminals $role] x1 x2 y kind
-        set margin 37
-        set x1 [expr {$x1 + $margin}]
-        set x2 [expr {$x2 - $margin}]
+        lassign [dict get $terminals $role] x1 x2
+        set x1 [expr {$x1 + 37}]
+        set x2 [expr {$x2 - 37}]
         if {[dict exists $wanted $net]} {
             lassign [dict get $wanted $net] a1 a2
             set x1 [expr {max($x1, $a1)}]

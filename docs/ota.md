@@ -25,6 +25,8 @@ The replica xpr, xprc, xnria, xnrib, xnrt, xnrc and xnr is one ninth of a half c
 
 Widths are per finger; fingers become m in the netlist.
 
+Currents are from an ngspice op of the openloop deck on the schematic at tt.
+
 | Devices | Role | W (um) | L (um) | Fingers | Current at tt (uA) |
 |---|---|---|---|---|---|
 | xn1, xn2 | Input pair | 16 | 0.75 | 6 | 124.9 each |
@@ -42,7 +44,7 @@ Widths are per finger; fingers become m in the netlist.
 | xnria, xnrib, xnrt | Replica inputs and tail | 5.33, 5.33, 2.67 | 0.75, 0.75, 1 | 1 | 13.5 in xnrt |
 | xnrc, xnr | Replica cascode and diode | 4 | 1 | 2 | 19.0 |
 
-The lengths are the shortest found that keep 3 dB over the gain row at every corner and crossing. With the cascodes at 1.25 um, the sources at 0.75 um and the inputs at 8/0.5 the schematic gave 60.0 dB at ss_hot; lengthening the sources to 1 um, the cascodes to 1.5 um and the input pair to 16/0.75 gave 64.5 dB. A 2 um PMOS cascode was tried and lost gain at −40 °C, 61.2 dB at the ss crossing against 69.8 dB at 1.5 um (schematic).
+The lengths are the shortest found that keep 3 dB over the gain row at every corner and crossing. With the cascodes at 1.25 um, the sources at 0.75 um and the inputs at 8/0.5, `signoff sim signoff/samplehold.toml openloop --schematic` gave 60.0 dB at ss_hot; lengthening the sources to 1 um, the cascodes to 1.5 um and the input pair to 16/0.75 gave 64.5 dB. A 2 um PMOS cascode was tried and lost gain at −40 °C: the same command with `--corner ss_hot --at temp=-40`, on a copy with xp3 and xp4 at 2 um, gave 61.2 dB against 69.8 dB at 1.5 um.
 
 ## Operating point
 
@@ -103,7 +105,7 @@ tests/faults/startup_cut.patch ties the gate of xsk to vss. In the same run the 
 
 layout/ota.tcl calls the drawing library menkar/magic/draw.tcl with the rows of specs/ota.sizes. Every device is a kit generator cell with its own guard ring, so no thick-oxide marker edge crosses a device. Each device's drain, source, gate and ring come up to metal2 strips across its slot, metal3 stubs take them down to metal2 tracks in the channel under the row, and metal3 trunks on the left join a net's channels. Ports are labelled on metal2 in the top cell, in port order.
 
-The cell measures 14,218 um² with 1,122 fF of wiring capacitance, as the same run reports; DRC has no violation and LVS matches 31 devices and 9 ports. The routing is loose and the matched devices are placed side by side, not interdigitated or in common centroid, so offset from gradients is not judged yet. A device narrower than about 1.5 um has no room for its drain and source strips, and the script stops with an error.
+The cell measures 14,218 um² with 1,122 fF of wiring capacitance, as the same run reports; DRC has no violation and LVS matches 31 devices and 9 ports. The routing is loose and the matched devices are placed side by side, not interdigitated or in common centroid, so offset from gradients is not judged yet. A device narrower than 1.4 um has no room for its drain and source strips, and the script stops with an error (1.3 um stops, 1.4 um draws, tests/layout.test; DRC of a 1.4 um device alone was not run).
 
 ## Run times
 
