@@ -33,7 +33,9 @@ let gdb = db(vd)
 let gph = 180/pi*cph(vd)
 meas ac gain_db find gdb at=1
 meas ac ugf when gdb=0
+meas ac phase_ugf find gph when gdb=0
 let ugf_mhz = ugf/1e6
-print ugf_mhz
+let pm_unity_deg = 180 + phase_ugf
+print ugf_mhz pm_unity_deg
 .endc
 .end

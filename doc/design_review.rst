@@ -1,38 +1,238 @@
-Design review, second reading
-=============================
+Design review
+=============
 
-A second reading of the plan and the specification found three cases. Nothing
-was simulated for them, and each held for the plan as it stood. docs/review.md
-tracks the row, bench or rule that answers each one.
+The plan of samplehold was read three times side by side, for faults in
+normal operation, at limits and mode changes, and against the budgets (R1 to
+R8). Those readings ran no simulation, and two check simulations followed
+(R6 and R8). A second reading of the plan found three cases in which a broken
+block would pass every row. None of them could be simulated, because
+samplehold, its benches and clockgen are not built. The drawn ota was then
+simulated on its extracted netlist at the three corners and both crossings
+(R9 to R11), and a reading of the changed plan simulated the schematic and
+extracted ota at the five corners (R12 to R15). One more fault, in the bias
+start-up of ota, was found while building the cell.
 
-1. Held value never compared with the sampled one
--------------------------------------------------
+Severity is high where the failing case lets a broken block pass sign-off or
+makes a binding row fail, medium where a figure is wrong but another row or
+run catches it, and low otherwise. Where the part that answers a finding is
+not built yet, the row names that part and its key in signoff/pending.
 
-The hold bench judged settling against the output's own final value. A block
-that loses part of the sampled charge, or that holds +1 V as -1 V because its
-inputs are crossed in both netlist and layout, settles just as cleanly and
-passes every row. The own binding row held_error is now in the signoff
-configuration: the hold bench, not built yet, must print held minus sampled
-differential voltage for both signs, within 5 mV at every corner on the
-extracted block.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 24
 
-2. A dead common-mode loop passes both common-mode rows
--------------------------------------------------------
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With vcmfb on the PMOS source gates the common-mode loop stays
+       negative. The outputs settle about 1 V high and still follow a 50 mV
+       step, so cm_step can pass, and a cmstep measure that never triggers
+       voids the run.
+     - High
+     - cmstep always prints a number (the run length when nothing settles),
+       and a test runs the polarity check on the patched netlist and shows
+       the refusal. The device that the fault drives is set by R11.
+     - vcmfb_swapped fault, cmstep bench and polarity refusal test. Not built
+       yet (menkar:review:R1).
+   * - R2
+     - Polarity was checked ahead of emit, so the sweep could not see the
+       netlist that is released, and a fault below the check could never be
+       shown to be refused. A wrong sign would still fail cm_error.
+     - Medium
+     - emit writes to build/emit/, polarity sweeps that netlist, and only a
+       passing netlist reaches cells/ and layout/.
+     - The rebuilt check of ``signoff run`` holds cells/ and layout/ equal to
+       build/emit/. The polarity sweep is not written yet and the copy is made
+       by hand (menkar:review:R2, menkar:tool:polarity).
+   * - R3
+     - With metal3 bottom plates on vcmfb, two CH arrays carry about 14 fF to
+       the substrate before routing, against a 15 fF budget. Bottom plates on
+       the OTA inputs lower β from 0.85 to 0.83.
+     - High
+     - Top plates face vcmfb and the OTA inputs. The CMFB sits beside the
+       sink gates, with a vcmfb route under about 50 um between shields
+       spaced wider than the minimum.
+     - cmfb and samplehold layouts with the vcmfb load and shield checks. Not
+       built yet (menkar:review:R3, menkar:check:vcmfb_load,
+       menkar:check:vcmfb_shield).
+   * - R4
+     - At CH/CS = 1.5 eight shares are needed, and a step just after φ2 ends
+       completes them after 8.05 cycles, so cm_step fails. The averaged model
+       (5.9 cycles) hides this.
+     - High
+     - The exact recursion with its one-cycle delay decides, so seven shares
+       must suffice and CH/CS is at most 1.33. cmstep steps just after φ2
+       ends.
+     - Exact recursion in the tool and the worst-timed step of cmstep. Not
+       built yet (menkar:review:R4, menkar:bench:cmstep).
+   * - R5
+     - A single pole at 1.7 times the crossover already leaves 59.5°, before
+       the other poles and the Cgd zero, so phase_margin fails.
+     - High
+     - The margin is predicted at the real crossover from every pole and zero
+       that the tool can compute, wiring included, at each corner. This puts
+       the folding pole near 3 times the crossover.
+     - Margin prediction and the loop bench. Not built yet
+       (menkar:review:R5, samplehold:spec:phase_margin).
+   * - R6
+     - Cutting the PMOS cascode pair cost 3.0 to 7.1 dB in a check
+       simulation, so a design with honest margin keeps 60 dB and the fault
+       goes uncaught.
+     - High
+     - Lengths are the shortest that meet the gain row with 3 dB to spare.
+       The tool prints the cut gain at every corner, and where it still meets
+       60 dB the fault is judged by the prediction check (extracted gain
+       within 3 dB of the prediction). The OTA is never resized to make the
+       fault catch.
+     - cascode_short fault in ``signoff run``, caught by spec:gain at ss_hot
+       (cut gains in docs/ota.md). The printed cut gain and the prediction
+       check are not built yet (menkar:tool:predict).
+   * - R7
+     - About 51 bench runs at 2 minutes each take 51 minutes on 2 cores before
+       the build, and a hold bench that starts with vcmfb near 0 V reads its
+       figures during start-up.
+     - Medium
+     - Benches have time budgets on one core (hold under 20 s, AC and DC
+       benches under 15 s), start from the predicted operating point and read
+       figures after a counted number of cycles. CI prints each part's time.
+     - Part times printed by ``make`` and .ci/run. Half built, because hold,
+       cmstep and the predicted initial conditions do not exist yet
+       (menkar:review:R7).
+   * - R8
+     - Mid-supply transmission gates are weakest at ss, −40 °C and 3.0 V,
+       which the table set did not hold. A check simulation of two 10/0.5
+       devices at 1.65 V gave 2.2 kΩ there against 1.9 kΩ at ss and 125 °C.
+     - Medium
+     - The table set adds the crossings, and each switch is sized for its
+       highest on-resistance over the levels it passes at the worst table
+       corner.
+     - gm/ID tables at five corners and the switch sizing. Not built yet
+       (menkar:review:R8, menkar:tool:tables). The openloop bench already
+       runs at both crossings (docs/ota.md).
+   * - R9
+     - The gain row was judged at zero output only. At ss_hot and at the ff,
+       125 °C, 3.0 V crossing the extracted ota gave 64.5 dB at zero but
+       48.0 dB at ±1 V differential, the block's full scale, because xp1 sat
+       0.27 V above its saturation edge. In a hold step it held 1 V as
+       0.9979 V, twice the settling band.
+     - High
+     - The ota is resized so that the gain holds at ±1 V at every corner and
+       crossing. The sizing step will apply the row as a rule
+       (menkar:tool:size).
+     - Own row fullscale_gain, benches/swing.sp,
+       ``signoff run signoff/samplehold.toml``.
+   * - R10
+     - The sink gates load vcmfb with about 0.50 pF at tt, more than one CH,
+       so only 2CH/(2CH + Cg), about 0.6, of a common-mode change reaches
+       vcmfb, and a loop predicted without Cg is about 1.7 times too fast.
+       The transient benches would still show the slower loop.
+     - Medium
+     - The tool takes Cg from the ota's sizes into the common-mode loop and
+       ripple predictions. The vcmfb load check still counts wiring only,
+       against 5% of CH.
+     - Common-mode loop and ripple prediction of the tool. Not built yet
+       (menkar:tool:predict).
+   * - R11
+     - The fault moved vcmfb to an NMOS that sets the PMOS sources through a
+       mirror, which the drawn ota does not have. On the PMOS source pair the
+       slope stays negative, so a sign-only polarity check passes a netlist
+       whose outputs sit at 2.45 to 2.90 V. cm_error would still fail it.
+     - Medium
+     - vcmfb_swapped moves vcmfb to the PMOS source pair (the sinks take
+       vbias_cm). The polarity check also finds the vcmfb level that centres
+       the outputs and refuses one out of the CMFB's reach.
+     - vcmfb_swapped fault and the polarity check. Not built yet
+       (menkar:fault:vcmfb_swapped, menkar:tool:polarity,
+       samplehold:faults:vcmfb_swapped).
+   * - R12
+     - With the cmstep band around the new vcm_ref, the good ota never
+       settles at tt or ff_cold because of its replica offset of 1.6 to
+       3.2 mV. With the band around the final value, the swapped ota follows
+       a 50 mV step by 49.35 to 50.07 mV and cm_step misses the fault.
+     - High
+     - The 1 mV band is centred on the level before the step plus 50 mV.
+       cmstep also prints its final level, held by the own row cm_level
+       (cmstep.level_mv within ±10 mV). vcmfb_swapped must fail cm_level and
+       cm_error, and cm_step only where the faulted run shows it.
+     - cmstep bench and row cm_level. Not built yet (samplehold:spec:cm_level,
+       menkar:bench:cmstep).
+   * - R13
+     - The extracted ota carried 54.1 fF on vcmfb (33.3 fF to vss, 8.7 and
+       11.8 fF to sinkn and sinkp), while the whole block may carry under
+       18 fF at CH = 0.36 pF. CH cannot grow because of cm_step.
+     - High
+     - The sink gates xn5 and xn6 are redrawn with few wide fingers, the poly
+       contacted on one side and one narrow strap kept off the vss and sink
+       tracks, to bring the ota's share to about 10 fF.
+     - Own bench wiring (``menkar wiring``, which sums the extracted
+       capacitors on vcmfb) and own row vcmfb_load (at most 10 fF for the ota
+       alone), in ``signoff run signoff/samplehold.toml``. The limit of 5% of
+       CH for the whole block waits for the samplehold layout
+       (menkar:check:vcmfb_load).
+   * - R14
+     - 70 cycles of the bare ota took 53 s on one core at a 0.1 ns step, and
+       the block has about three times the devices, so cmstep is likely to
+       take 130 to 160 s against its 90 s budget.
+     - Low
+     - The cmstep budget comes from a timed run of the block, and its maximum
+       step is the largest at which halving it moves no figure by more than
+       0.1 cycle.
+     - Timed run and halving test of cmstep. Not built yet
+       (menkar:bench:cmstep, menkar:review:R7).
+   * - R15
+     - held_error and cm_start stood in the pending list with no figure,
+       limit or bench defined for them.
+     - Low
+     - Both are own rows in signoff/samplehold.toml, with the figures of
+       cases 1 and 2.
+     - Rows written, benches not built yet (samplehold:spec:held_error,
+       samplehold:spec:cm_start).
+   * - Case 1
+     - The hold bench judged settling against the output's own final value.
+       A block that loses part of the sampled charge, or holds +1 V as −1 V
+       because its inputs are crossed in netlist and layout, settles just as
+       cleanly and passes every row.
+     - High
+     - Own binding row held_error. The hold bench prints held minus sampled
+       differential voltage for +1 V and −1 V, within ±5 mV at every corner
+       on the extracted block.
+     - Row written, hold bench not built yet (samplehold:spec:held_error,
+       menkar:bench:hold).
+   * - Case 2
+     - Both common-mode benches start from the right answer, and a floating
+       vcmfb keeps its charge for the few microseconds simulated. A dead CMFB
+       then reads near zero on cm_error and settles at once on a cmstep
+       measured against its own final value.
+     - High
+     - cmstep and cm_level follow R12, so a dead loop never settles and
+       cmstep prints its run length. Own binding row cm_start (a bench that
+       starts with vcmfb at vss must bring the output common mode within
+       10 mV of vcm_ref in 40 cycles).
+     - Row cm_start written, cmstep and cmstart benches not built yet
+       (samplehold:spec:cm_start, samplehold:spec:cm_level,
+       menkar:bench:cmstep).
+   * - Case 3
+     - The phases were defined by what they do but not by a level of clk, so
+       clockgen and the benches could take opposite levels. A hold bench
+       reading during the reset half sees the shorted outputs decay to zero
+       in about 18 ns and passes the settling row.
+     - High
+     - docs/samplehold.md states that clk high is φ1 (track) and clk low is
+       φ2 (hold), and when the held output is valid. clockgen, the benches,
+       the model and the datasheet follow it.
+     - Rule written, parts not built yet (menkar:cell:clockgen,
+       menkar:bench:hold, menkar:view:veriloga, menkar:doc:datasheet).
+   * - Start-up
+     - The bias network of ota had a state with no current and stayed in it
+       on a slow supply ramp (0.19 mA of 0.73 mA at tt).
+     - High
+     - A start-up circuit (xsp, xsn and xsk, described in docs/ota.md).
+     - biasramp bench, own row bias_start and the startup_cut fault, in
+       ``signoff run signoff/samplehold.toml``.
 
-Both common-mode benches start from the right answer, and a floating vcmfb
-keeps that charge for the few microseconds simulated. cm_error then reads near
-zero, and cmstep, measured against the output's own final value, settles at
-once. The rule for cmstep, not built yet, is that it prints its run length
-unless the common mode moved 50 mV to within 5 mV of the new vcm_ref. The own
-row cm_start, now in the signoff configuration, asks a bench that starts with
-vcmfb at vss to bring the common mode within 10 mV of vcm_ref in 40 cycles.
-
-3. No level of clk is tied to track or hold
--------------------------------------------
-
-The plan defined the phases by what they do but not by the level of clk, so
-clockgen and the benches could take opposite levels. A hold bench reading
-during the reset half sees the shorted outputs decay to zero in about 18 ns
-and passes the settling row. docs/samplehold.md now states that clk high is
-phase 1 (track) and clk low is phase 2 (hold), and when the held output is
-valid.
+The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
+(1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.
+A 10% charge loss (100 mV) and crossed inputs (2 V) are far outside it.

@@ -8,35 +8,35 @@ menkar::draw::cell ota {vdd vss vinp vinn voutp voutn vcmfb vbias_cm ibias} {
     {xnrc xn3 xn4}
     {xnr xn5 xn6 xnb1c xnb1 xnb2 xnb3 xsn xsk}
 } {
-    xpb0   {type pfet nets {pref ibias vdd vdd} w 10 l 1 nf 1}
-    xpb0c  {type pfet nets {ibias vbpc pref vdd} w 10 l 1.25 nf 2}
-    xpb1   {type pfet nets {pleg ibias vdd vdd} w 10 l 1 nf 1}
-    xpb1c  {type pfet nets {vbn vbpc pleg vdd} w 10 l 1.25 nf 2}
+    xpb0   {type pfet nets {pref ibias vdd vdd} w 16 l 1 nf 1}
+    xpb0c  {type pfet nets {ibias vbpc pref vdd} w 16 l 1.25 nf 2}
+    xpb1   {type pfet nets {pleg ibias vdd vdd} w 16 l 1 nf 1}
+    xpb1c  {type pfet nets {vbn vbpc pleg vdd} w 16 l 1.25 nf 2}
     xnb1c  {type nfet nets {vbn vbnc nleg vss} w 4 l 1 nf 2}
     xnb1   {type nfet nets {nleg vbn vss vss} w 4 l 1 nf 1}
-    xpb2   {type pfet nets {vbnc ibias vdd vdd} w 10 l 1 nf 1}
+    xpb2   {type pfet nets {vbnc ibias vdd vdd} w 16 l 1 nf 1}
     xnb2   {type nfet nets {vbnc vbnc vss vss} w 2 l 2 nf 1}
     xnb3   {type nfet nets {vbpc vbn vss vss} w 4 l 1 nf 1}
-    xpb3   {type pfet nets {vbpc vbpc vdd vdd} w 3 l 2 nf 1}
-    xsp    {type pfet nets {kick ibias vdd vdd} w 1.5 l 1 nf 1}
+    xpb3   {type pfet nets {vbpc vbpc vdd vdd} w 4.8 l 2 nf 1}
+    xsp    {type pfet nets {kick ibias vdd vdd} w 2.4 l 1 nf 1}
     xsn    {type nfet nets {kick vbn vss vss} w 4 l 1 nf 1}
     xsk    {type nfet nets {vbpc kick vss vss} w 1.5 l 1 nf 1}
-    xpr    {type pfet nets {rfold ibias vdd vdd} w 16.67 l 1 nf 1}
-    xprc   {type pfet nets {vbias_cm vbpc rfold vdd} w 10 l 1.25 nf 2}
+    xpr    {type pfet nets {rfold ibias vdd vdd} w 26.67 l 1 nf 1}
+    xprc   {type pfet nets {vbias_cm vbpc rfold vdd} w 16 l 1.25 nf 2}
     xnria  {type nfet nets {rfold vinp rtail vss} w 5.33 l 0.75 nf 1}
     xnrib  {type nfet nets {rfold vinn rtail vss} w 5.33 l 0.75 nf 1}
     xnrt   {type nfet nets {rtail vbn vss vss} w 2.67 l 1 nf 1}
     xnrc   {type nfet nets {vbias_cm vbnc rsink vss} w 4 l 1 nf 2}
-    xnr    {type nfet nets {rsink vbias_cm vss vss} w 4 l 1 nf 2}
+    xnr    {type nfet nets {rsink vbias_cm vss vss} w 4 l 1 nf 1}
     xn0    {type nfet nets {tail vbn vss vss} w 4 l 1 nf 12}
     xn1    {type nfet nets {foldn vinp tail vss} w 16 l 0.75 nf 6}
     xn2    {type nfet nets {foldp vinn tail vss} w 16 l 0.75 nf 6}
-    xp1    {type pfet nets {foldn ibias vdd vdd} w 10 l 1 nf 15}
-    xp2    {type pfet nets {foldp ibias vdd vdd} w 10 l 1 nf 15}
-    xp3    {type pfet nets {voutn vbpc foldn vdd} w 10 l 1.5 nf 18}
-    xp4    {type pfet nets {voutp vbpc foldp vdd} w 10 l 1.5 nf 18}
+    xp1    {type pfet nets {foldn ibias vdd vdd} w 16 l 1 nf 15}
+    xp2    {type pfet nets {foldp ibias vdd vdd} w 16 l 1 nf 15}
+    xp3    {type pfet nets {voutn vbpc foldn vdd} w 16 l 1.5 nf 18}
+    xp4    {type pfet nets {voutp vbpc foldp vdd} w 16 l 1.5 nf 18}
     xn3    {type nfet nets {voutn vbnc sinkn vss} w 4 l 1 nf 18}
     xn4    {type nfet nets {voutp vbnc sinkp vss} w 4 l 1 nf 18}
-    xn5    {type nfet nets {sinkn vcmfb vss vss} w 4 l 1 nf 18}
-    xn6    {type nfet nets {sinkp vcmfb vss vss} w 4 l 1 nf 18}
-}
+    xn5    {type nfet nets {sinkn vcmfb vss vss} w 4 l 1 nf 9 gate_contacts top}
+    xn6    {type nfet nets {sinkp vcmfb vss vss} w 4 l 1 nf 9 gate_contacts top}
+} {vcmfb}

@@ -35,11 +35,19 @@ proc menkar::emit::magic {sizes source} {
     }
     lappend lines "} {"
     dict for {name device} [dict get $sizes devices] {
-        lappend lines [format "    %-6s {type %s nets {%s} w %s l %s nf %s}" $name \
+        set extra ""
+        if {[dict exists $device gate_contacts]} {
+            set extra " gate_contacts [dict get $device gate_contacts]"
+        }
+        lappend lines [format "    %-6s {type %s nets {%s} w %s l %s nf %s%s}" $name \
             [dict get $device type] [dict get $device nets] \
-            [dict get $device w] [dict get $device l] [dict get $device nf]]
+            [dict get $device w] [dict get $device l] [dict get $device nf] $extra]
     }
-    lappend lines "}"
+    set close "}"
+    if {[dict get $sizes straps] ne {}} {
+        append close " \{[dict get $sizes straps]\}"
+    }
+    lappend lines $close
     return [join $lines \n]\n
 }
 

@@ -28,6 +28,10 @@ proc menkar::sizes::read {path} {
         menkar::sizes::check_device $path $name $device
     }
     menkar::sizes::check_rows $path $body
+    if {![dict exists $body straps]} {
+        dict set body straps {}
+    }
+    menkar::sizes::check_straps $path $body
     return $body
 }
 
@@ -56,6 +60,9 @@ proc menkar::sizes::check_device {path name device} {
             error "$path: device $name has $key $value, under the kit's $minimum um"
         }
     }
+    if {[dict exists $device gate_contacts] && [dict get $device gate_contacts] ni {top both}} {
+        error "$path: device $name has gate_contacts '[dict get $device gate_contacts]', not top or both"
+    }
     set fingers [dict get $device nf]
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "$path: device $name has nf '$fingers', not a whole number of fingers"
@@ -78,6 +85,43 @@ proc menkar::sizes::check_rows {path body} {
     foreach name [dict keys [dict get $body devices]] {
         if {$name ni $placed} {
             error "$path: device $name is in no row"
+        }
+    }
+}
+
+# A strap net is a gate net only, and its devices are neighbours in one row
+proc menkar::sizes::check_straps {path body} {
+    set devices [dict get $body devices]
+    foreach net [dict get $body straps] {
+        set members {}
+        dict for {name device} $devices {
+            set nets [dict get $device nets]
+            if {$net ni $nets} continue
+            if {[lsearch -all $nets $net] ne {1}} {
+                error "$path: strap net $net is not only the gate of $name"
+            }
+            lappend members $name
+        }
+        if {$members eq {}} {
+            error "$path: strap net $net is on no device"
+        }
+        set found 0
+        foreach row [dict get $body rows] {
+            set places [lmap name $members {lsearch $row $name}]
+            if {-1 in $places} {
+                if {[llength [lsearch -all -not $places -1]] > 0} {
+                    error "$path: the devices on strap net $net are not all in one row"
+                }
+                continue
+            }
+            set places [lsort -integer $places]
+            if {[lindex $places end] - [lindex $places 0] != [llength $places] - 1} {
+                error "$path: the devices on strap net $net are not neighbours in their row"
+            }
+            set found 1
+        }
+        if {!$found} {
+            error "$path: the devices on strap net $net are not all in one row"
         }
     }
 }

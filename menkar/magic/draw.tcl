@@ -58,9 +58,17 @@ proc menkar::draw::generate {device} {
     variable models
     variable shapes
     set model [dict get $models [dict get $device type]]
+    set bottom 1
+    if {[dict exists $device gate_contacts]} {
+        switch -- [dict get $device gate_contacts] {
+            top {set bottom 0}
+            both {}
+            default {error "gate_contacts '[dict get $device gate_contacts]' is neither top nor both"}
+        }
+    }
     set cell [magic::gencell_makecell $model \
         w [dict get $device w] l [dict get $device l] nf [dict get $device nf] \
-        m 1 guard 1 viagb 100]
+        m 1 guard 1 viagb 100 topc 1 botc $bottom]
     if {![dict exists $shapes $cell]} {
         dict set shapes $cell [menkar::draw::measure $cell]
     }
@@ -329,24 +337,13 @@ proc menkar::draw::stubs {terminals nets} {
     return $chosen
 }
 
-proc menkar::draw::cell {name ports rows devices} {
-    variable device_gap
-    variable channel_margin
-    variable stub_width
-    variable track_height
-    variable power_height
-    variable track_space
-    variable trunk_space
-
-    # Device cells
+# Device cells, and the power nets, which are the bulk nets
+proc menkar::draw::devices {devices} {
     set cells {}
     dict for {instance device} $devices {
         dict set cells $instance [menkar::draw::generate $device]
     }
-    load $name
-    box values 0i 0i 0i 0i
 
-    # Power nets are the bulk nets
     set power {}
     dict for {instance device} $devices {
         set bulk [lindex [dict get $device nets] 3]
@@ -354,14 +351,23 @@ proc menkar::draw::cell {name ports rows devices} {
             lappend power $bulk
         }
     }
+    return [dict create cells $cells power $power]
+}
 
-    # Nets of each row, in the order they are met
+# Nets of each channel, and trunks at the left for nets in more than one
+proc menkar::draw::nets {rows devices power straps} {
+    variable device_gap
+    variable stub_width
+    variable power_height
+    variable trunk_space
+
+    # Nets of each row, power first, the rest in the order they are met
     set row_nets {}
     foreach row $rows {
         set nets {}
         foreach instance $row {
             foreach net [dict get $devices $instance nets] {
-                if {$net ni $nets} {
+                if {$net ni $nets && $net ni $straps} {
                     lappend nets $net
                 }
             }
@@ -370,7 +376,7 @@ proc menkar::draw::cell {name ports rows devices} {
         lappend row_nets [concat $first [lmap net $nets {expr {$net in $power ? [continue] : $net}}]]
     }
 
-    # Trunks at the left for nets in more than one channel
+    # Trunk columns
     set channels {}
     foreach nets $row_nets {
         foreach net $nets {
@@ -385,51 +391,83 @@ proc menkar::draw::cell {name ports rows devices} {
         dict set trunks $net [list [expr {$x + $width / 2}] $width]
         incr x [expr {$width + $trunk_space}]
     }
-    set row_x [expr {$x + $device_gap}]
+    return [dict create rows $row_nets trunks $trunks left [expr {$x + $device_gap}]]
+}
 
-    # Rows from the top, each with its channel below
+# Height of a channel with its margins
+proc menkar::draw::depth {nets power} {
+    variable channel_margin
+    variable track_height
+    variable power_height
+    variable track_space
+    set depth [expr {2 * $channel_margin - $track_space}]
+    foreach net $nets {
+        incr depth [expr {($net in $power ? $power_height : $track_height) + $track_space}]
+    }
+    return $depth
+}
+
+# Rows from the top, each device in its slot and each row above its channel
+proc menkar::draw::placement {rows devices generated nets} {
+    variable shapes
+    variable device_gap
+    set cells [dict get $generated cells]
+    set power [dict get $generated power]
     set y 0
-    set tracks {}
-    set stubs {}
-    set right 0
-    foreach row $rows nets $row_nets {
+    set placement {}
+    foreach row $rows row_nets [dict get $nets rows] {
         set height 0
         foreach instance $row {
-            lassign [dict get [dict get $menkar::draw::shapes [dict get $cells $instance]] extent] x1 y1 x2 y2
+            lassign [dict get $shapes [dict get $cells $instance] extent] x1 y1 x2 y2
             set height [expr {max($height, $y2 - $y1)}]
         }
         set bottom [expr {$y - $height}]
 
-        set x $row_x
+        set x [dict get $nets left]
         set placed {}
         foreach instance $row {
             set cell [dict get $cells $instance]
             set width [menkar::draw::slot $cell [dict get $devices $instance nets]]
             set terminals [menkar::draw::place $instance $cell $x $bottom $width]
-            lassign [dict get $terminals extent] x1 y1 x2 y2
-            set x [expr {$x2 + $device_gap}]
-            set right [expr {max($right, $x2)}]
+            set x [expr {[lindex [dict get $terminals extent] 2] + $device_gap}]
             dict set placed $instance $terminals
         }
+        lappend placement [dict create bottom $bottom placed $placed]
+        set y [expr {$bottom - [menkar::draw::depth $row_nets $power]}]
+    }
+    return $placement
+}
 
-        # Tracks of this channel
-        set y [expr {$bottom - $channel_margin}]
+# Tracks of each channel, stubs down to them, then the metal2 tracks
+proc menkar::draw::channels {rows devices generated nets placement} {
+    variable channel_margin
+    variable stub_width
+    variable track_height
+    variable power_height
+    variable track_space
+    set power [dict get $generated power]
+    set trunks [dict get $nets trunks]
+
+    set tracks {}
+    set stubs {}
+    foreach row $rows row_nets [dict get $nets rows] row_placement $placement {
+        set y [expr {[dict get $row_placement bottom] - $channel_margin}]
         set row_tracks {}
-        foreach net $nets {
+        foreach net $row_nets {
             set h [expr {$net in $power ? $power_height : $track_height}]
             dict set row_tracks $net [list [expr {$y - $h / 2}] $h]
             set y [expr {$y - $h - $track_space}]
         }
-        set y [expr {$y + $track_space - $channel_margin}]
         lappend tracks $row_tracks
 
         # Stubs from each device down to its tracks
         set row_stubs {}
         foreach instance $row {
-            set terminals [dict get $placed $instance]
+            set terminals [dict get $row_placement placed $instance]
             set device_nets [dict get $devices $instance nets]
             set chosen [menkar::draw::stubs $terminals $device_nets]
             dict for {net stub_x} $chosen {
+                if {![dict exists $row_tracks $net]} continue
                 set top {}
                 foreach role {drain gate source bulk} terminal_net $device_nets {
                     if {$terminal_net ne $net} continue
@@ -447,7 +485,7 @@ proc menkar::draw::cell {name ports rows devices} {
         lappend stubs $row_stubs
     }
 
-    # Channel tracks with vias to stubs and trunks
+    # Metal2 tracks with vias to stubs and trunks
     foreach row_tracks $tracks row_stubs $stubs {
         dict for {net track} $row_tracks {
             lassign $track track_y h
@@ -467,12 +505,15 @@ proc menkar::draw::cell {name ports rows devices} {
             }
         }
     }
+    return [dict create tracks $tracks stubs $stubs]
+}
 
-    # Trunks from the first channel of a net to its last
-    dict for {net trunk} $trunks {
+# Metal3 trunks from the first channel of a net to its last
+proc menkar::draw::trunks {nets channels} {
+    dict for {net trunk} [dict get $nets trunks] {
         lassign $trunk trunk_x width
         set ys {}
-        foreach row_tracks $tracks {
+        foreach row_tracks [dict get $channels tracks] {
             if {[dict exists $row_tracks $net]} {
                 lassign [dict get $row_tracks $net] track_y h
                 lappend ys [expr {$track_y + $h / 2}] [expr {$track_y - $h / 2}]
@@ -483,13 +524,65 @@ proc menkar::draw::cell {name ports rows devices} {
         menkar::draw::rect metal3 [expr {$trunk_x - $width / 2}] [tcl::mathfunc::min {*}$ys] \
             [expr {$trunk_x + $width / 2}] [tcl::mathfunc::max {*}$ys]
     }
+}
 
-    # Port labels on the first track of each port net
+# A strap joins the gate strips of neighbouring devices in one row on metal2,
+# so that a sensitive gate net never runs in a channel beside other tracks
+proc menkar::draw::straps {straps rows devices placement} {
+    set drawn {}
+    foreach net $straps {
+        set found {}
+        foreach row $rows row_placement $placement {
+            set members {}
+            foreach instance $row {
+                set device_nets [dict get $devices $instance nets]
+                if {$net ni $device_nets} continue
+                if {[lsearch -all $device_nets $net] ne {1}} {
+                    error "strap net $net is not only the gate of $instance"
+                }
+                lappend members $instance
+            }
+            if {$members eq {}} continue
+            if {$found ne {}} {
+                error "strap net $net is in more than one row"
+            }
+            set first [lsearch $row [lindex $members 0]]
+            if {[lrange $row $first [expr {$first + [llength $members] - 1}]] ne $members} {
+                error "the devices on strap net $net are not neighbours in their row"
+            }
+            set found [lmap instance $members {dict get $row_placement placed $instance gate}]
+        }
+        if {$found eq {}} {
+            error "strap net $net is on no device"
+        }
+        set ys [lsort -unique [lmap gate $found {lindex $gate 2}]]
+        if {[llength $ys] != 1} {
+            error "the gate strips of strap net $net are not level"
+        }
+        set x1 [tcl::mathfunc::min {*}[lmap gate $found {lindex $gate 0}]]
+        set x2 [tcl::mathfunc::max {*}[lmap gate $found {lindex $gate 1}]]
+        set y [lindex $ys 0]
+        menkar::draw::rect metal2 $x1 [expr {$y - 28}] $x2 [expr {$y + 28}]
+        dict set drawn $net [list $x1 $y]
+    }
+    return $drawn
+}
+
+# Port labels on the first track of each port net, in port order, or on its strap
+proc menkar::draw::labels {ports nets channels strapped} {
+    set trunks [dict get $nets trunks]
     set index 0
     foreach port $ports {
         incr index
         set done 0
-        foreach row_tracks $tracks row_stubs $stubs {
+        if {[dict exists $strapped $port]} {
+            lassign [dict get $strapped $port] x y
+            box values ${x}i [expr {$y - 28}]i ${x}i [expr {$y + 28}]i
+            label $port c metal2
+            port make $index
+            continue
+        }
+        foreach row_tracks [dict get $channels tracks] row_stubs [dict get $channels stubs] {
             if {![dict exists $row_tracks $port]} continue
             lassign [dict get $row_tracks $port] track_y h
             set xs [dict get $row_stubs $port]
@@ -507,6 +600,19 @@ proc menkar::draw::cell {name ports rows devices} {
             error "port $port is on no device"
         }
     }
+}
+
+proc menkar::draw::cell {name ports rows devices {straps {}}} {
+    set generated [menkar::draw::devices $devices]
+    load $name
+    box values 0i 0i 0i 0i
+
+    set nets [menkar::draw::nets $rows $devices [dict get $generated power] $straps]
+    set placement [menkar::draw::placement $rows $devices $generated $nets]
+    set channels [menkar::draw::channels $rows $devices $generated $nets $placement]
+    menkar::draw::trunks $nets $channels
+    set strapped [menkar::draw::straps $straps $rows $devices $placement]
+    menkar::draw::labels $ports $nets $channels $strapped
 
     # GDS
     select top cell

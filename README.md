@@ -26,6 +26,6 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | cells/, layout/ | Emitted SPICE and Magic Tcl, one file per cell (generated, committed) |
 | benches/ | ngspice testbenches |
 | signoff/ | samplehold.toml, the locked limits file and the pending list |
-| docs/ | Design notes and the review table |
-| doc/ | design_review.rst, the cases of the second reading of the plan |
+| docs/ | Design notes |
+| doc/ | design_review.rst, the review table with every finding, its severity, its fix and the test or run that covers it |
 | tests/ | tcltest files, own cases in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
