@@ -119,11 +119,13 @@ not built yet, the row names that part and its key in signoff/pending.
        0.27 V above its saturation edge. In a hold step it held 1 V as
        0.9979 V, twice the settling band.
      - High
-     - The ota is resized so that the gain holds at ±1 V at every corner and
-       crossing. The sizing step will apply the row as a rule
-       (menkar:tool:size).
-     - Own row fullscale_gain, benches/swing.sp,
-       ``signoff run signoff/samplehold.toml``.
+     - Every PMOS width of the ota times 1.6, which lowers the saturation
+       voltages of xp1 and xp3 at the same currents. The sizing step will
+       apply the row as a rule (menkar:tool:size).
+     - Own row fullscale_gain on benches/swing.sp in
+       ``signoff run signoff/samplehold.toml``, met with 61.4 dB at ss_hot,
+       and 67.5 and 61.6 dB at the crossings with ``signoff sim``
+       (docs/ota.md).
    * - R10
      - The sink gates load vcmfb with about 0.50 pF at tt, more than one CH,
        so only 2CH/(2CH + Cg), about 0.6, of a common-mode change reaches
@@ -164,13 +166,16 @@ not built yet, the row names that part and its key in signoff/pending.
        11.8 fF to sinkn and sinkp), while the whole block may carry under
        18 fF at CH = 0.36 pF. CH cannot grow because of cm_step.
      - High
-     - The sink gates xn5 and xn6 are redrawn with few wide fingers, the poly
-       contacted on one side and one narrow strap kept off the vss and sink
-       tracks, to bring the ota's share to about 10 fF.
+     - The sinks are halved to 36 um each, drawn as nine 4 um fingers with
+       the poly contacted on top only, and their gates are joined by one
+       metal2 strap above the row instead of a channel track. Wider fingers
+       gave less (12.7 fF) but put the replica 8 to 21 mV off, because the
+       replica sink is one 4 um finger.
      - Own bench wiring (``menkar wiring``, which sums the extracted
        capacitors on vcmfb) and own row vcmfb_load (at most 10 fF for the ota
-       alone), in ``signoff run signoff/samplehold.toml``. The limit of 5% of
-       CH for the whole block waits for the samplehold layout
+       alone) in ``signoff run signoff/samplehold.toml``. It reads 21.8 fF,
+       so the row stays open (samplehold:spec:vcmfb_load). The limit of 5%
+       of CH for the whole block waits for the samplehold layout
        (menkar:check:vcmfb_load).
    * - R14
      - 70 cycles of the bare ota took 53 s on one core at a 0.1 ns step, and

@@ -1,19 +1,12 @@
 # menkar wiring: the wiring capacitance of one net in an extracted netlist
-#
-# Sums every capacitor with exactly one terminal on the net. With parasitics
-# "rc" a net is split into pieces NET__1, NET__2 ... (Magic writes names such
-# as NET__label6xn33), which count as the net; a capacitor between two pieces
-# of the net is inside it and does not count.
-# Values are read as ngspice reads them: a scale suffix (t g meg k m mil u n p f,
-# any case) comes after the number and its exponent, and may be followed by the
-# unit F. So 1.2pF is 1.2e-12, 5f and 5F are 5e-15, and 1e-12F is 1e-27.
 
+# Values are read as ngspice reads them, so a lone F is femto and 1e-12F is 1e-27
 namespace eval menkar::wiring {
     variable scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
-# Pieces of an rc net are NET__1 or, as Magic names them, NET__label6xn33:
-# NET and whatever follows a double underscore
+# With parasitics "rc" Magic splits a net into pieces such as NET__1 or
+# NET__label6xn33, which count as the net
 proc menkar::wiring::base {node} {
     regsub {__.*$} $node {} node
     return $node

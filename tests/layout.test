@@ -92,3 +92,41 @@ test draw-unknown-type {an unknown device type stops the build} -body {
     }]
     lrange [make_gds $folder] 0 1
 } -result {1 0}
+
+# straps
+
+set strapped {
+    menkar::draw::cell demo {vss g a b} {{xc xa xb}} {
+        xa {type nfet nets {a g vss vss} w 2 l 1 nf 2 gate_contacts top}
+        xb {type nfet nets {b g vss vss} w 2 l 1 nf 2 gate_contacts top}
+        xc {type nfet nets {a b vss vss} w 2 l 0.5 nf 1}
+    } {g}
+}
+
+test draw-strap {neighbours on a strap give a GDS with the port on the strap, 56 units tall} -body {
+    set folder [layout_copy strap $strapped]
+    lassign [make_gds $folder] status made
+    set channel [open [file join $folder build magic demo.mag]]
+    set text [read $channel]
+    close $channel
+    regexp {rlabel metal2 -?\d+ (-?\d+) -?\d+ (-?\d+) 0 g\n} $text -> y1 y2
+    list $status $made [expr {$y2 - $y1}]
+} -result {0 1 56}
+
+test draw-strap-apart {a strap across another device stops the build} -body {
+    set folder [layout_copy strapapart [string map {{{xc xa xb}} {{xa xc xb}}} $strapped]]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*not neighbours*" $output]
+} -result {1 0 1}
+
+test draw-strap-drain {a strap net that is also a drain stops the build} -body {
+    set folder [layout_copy strapdrain [string map {{nets {a b vss vss}} {nets {g b vss vss}}} $strapped]]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*not only the gate of xc*" $output]
+} -result {1 0 1}
+
+test draw-gate-contacts {gate contacts other than top or both stop the build} -body {
+    set folder [layout_copy contacts [string map {{gate_contacts top} {gate_contacts left}} $strapped]]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*neither top nor both*" $output]
+} -result {1 0 1}

@@ -10,7 +10,7 @@ source [file join $root menkar emit.tcl]
 set scratch [file join $root build tests sizes]
 file mkdir $scratch
 
-proc sizes_file {name devices {rows {{xa xb}}}} {
+proc sizes_file {name devices {rows {{xa xb}}} {straps {}}} {
     set path [file join $::scratch $name.sizes]
     set channel [open $path w]
     puts $channel "# test case $name"
@@ -18,6 +18,9 @@ proc sizes_file {name devices {rows {{xa xb}}}} {
     puts $channel "ports {a b vss}"
     puts $channel "devices {$devices}"
     puts $channel "rows {$rows}"
+    if {$straps ne {}} {
+        puts $channel "straps {$straps}"
+    }
     close $channel
     return $path
 }
@@ -89,6 +92,53 @@ test row-unknown {a row naming no device fails} -body {
     menkar::sizes::read [sizes_file stranger $good {{xa xb xc}}]
 } -returnCodes error -match glob -result {*row names xc*}
 
+# straps and gate contacts
+
+set sinks {
+    xa {type nfet nets {a g vss vss} w 4 l 1 nf 9 gate_contacts top}
+    xb {type nfet nets {b g vss vss} w 4 l 1 nf 9 gate_contacts top}
+    xc {type nfet nets {g g vss vss} w 2 l 1 nf 1}
+    xd {type nfet nets {a b vss vss} w 2 l 1 nf 1}
+}
+
+test strap-read {the project's strap is read} -body {
+    dict get [menkar::sizes::read [file join $root specs ota.sizes]] straps
+} -result vcmfb
+
+test strap-none {a sizes file without straps has none} -body {
+    dict get [menkar::sizes::read [sizes_file good $good]] straps
+} -result {}
+
+test strap-good {two neighbours that share only a gate net take a strap} -body {
+    set sinks_only [dict remove $sinks xc]
+    dict get [menkar::sizes::read [sizes_file strap $sinks_only {{xd xa xb}} g]] straps
+} -result g
+
+test strap-not-gate {a strap net that is also a drain fails} -body {
+    menkar::sizes::read [sizes_file strapdrain $sinks {{xa xb xc xd}} g]
+} -returnCodes error -match glob -result {*strap net g is not only the gate of xc}
+
+test strap-apart {strap devices with another device between them fail} -body {
+    set sinks_only [dict remove $sinks xc]
+    menkar::sizes::read [sizes_file strapapart $sinks_only {{xa xd xb}} g]
+} -returnCodes error -match glob -result {*strap net g are not neighbours in their row}
+
+test strap-rows {strap devices in two rows fail} -body {
+    set sinks_only [dict remove $sinks xc]
+    menkar::sizes::read [sizes_file straprows $sinks_only {{xa xd} {xb}} g]
+} -returnCodes error -match glob -result {*strap net g are not all in one row}
+
+test strap-nowhere {a strap net on no device fails} -body {
+    menkar::sizes::read [sizes_file strapnone $good {{xa xb}} nowhere]
+} -returnCodes error -match glob -result {*strap net nowhere is on no device}
+
+test gate-contacts-garbled {gate contacts other than top or both fail} -body {
+    menkar::sizes::read [sizes_file contacts {
+        xa {type nfet nets {a b vss vss} w 1 l 0.5 nf 1 gate_contacts left}
+        xb {type nfet nets {b a vss vss} w 1 l 0.5 nf 1}
+    }]
+} -returnCodes error -match glob -result {*device xa has gate_contacts 'left', not top or both}
+
 # emitted views
 
 test spice-lines {each device becomes one line with fingers as m} -body {
@@ -112,3 +162,10 @@ test magic-device-lines {the layout script holds one device per line} -body {
     set text [menkar::emit::magic $sizes demo.sizes]
     regexp -all -line {^    x[ab] +\{type [np]fet nets \{[^\}]*\} w [0-9.]+ l [0-9.]+ nf [0-9]+\}$} $text
 } -result 2
+
+test magic-strap {the layout script carries gate contacts and the straps} -body {
+    set sinks_only [dict remove $sinks xc]
+    set sizes [menkar::sizes::read [sizes_file strapemit $sinks_only {{xd xa xb}} g]]
+    set lines [split [menkar::emit::magic $sizes demo.sizes] \n]
+    list [expr {[lindex $lines end-1] eq "\} \{g\}"}] [llength [lsearch -all $lines "*gate_contacts top\}"]]
+} -result {1 2}

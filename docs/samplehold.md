@@ -21,4 +21,4 @@ clk high is φ1, the track phase, and clk low is φ2, the hold phase. clockgen d
 
 The hold bench samples +1 V and −1 V differential on alternate cycles. Besides settling, it prints held minus sampled differential voltage at the end of φ2 for both signs (held_error, within ±5 mV), so a lost charge or crossed inputs fail even when the output settles cleanly.
 
-The common-mode benches never start from the answer alone. cmstep measures its 1 mV band around the common mode after the step and prints the run length unless that level lies within 5 mV of the new vcm_ref. A separate start bench (cm_start) begins with vcmfb at vss and counts the cycles until the output common mode stays within 10 mV of vcm_ref, so a CMFB whose switches never close fails there.
+The common-mode benches never start from the answer alone. cmstep centres its 1 mV band on the common mode just before each step plus the 50 mV step, so the output has to move the whole step, and it prints the run length when the output never settles. It also prints the final common mode less vcm_ref, held by the own row cm_level (±10 mV), so a loop that follows the step from a wrong level fails on the same bench. A separate start bench (cm_start) begins with vcmfb at vss and counts the cycles until the output common mode stays within 10 mV of vcm_ref, so a CMFB whose switches never close fails there.
