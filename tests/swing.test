@@ -13,7 +13,7 @@ set cases [file join $root tests cases swing]
 proc swing_run {name} {
     set status [catch {
         exec [info nameofexecutable] [file join $::root menkar menkar] swing \
-            [file join $::cases $name.log] 2>@1
+            [file join $::cases $name.txt] 2>@1
     } output]
     return [list $status $output]
 }
@@ -89,23 +89,23 @@ test rows {the rows judge the figures that the swing bench prints} -body {
 
 test missing-log {a missing run log fails} -body {
     swing_run absent
-} -match glob -result {1 {menkar swing: run log */absent.log cannot be read*}}
+} -match glob -result {1 {menkar swing: run log */absent.txt cannot be read*}}
 
 test garbled-gain {a gain that is no number fails} -body {
     swing_run garbled
-} -match glob -result {1 {menkar swing: */garbled.log line 3: not a point*}}
+} -match glob -result {1 {menkar swing: */garbled.txt line 3: not a point*}}
 
 test short-line {a point with no gain fails} -body {
     swing_run short_line
-} -match glob -result {1 {menkar swing: */short_line.log line 3: not a point*}}
+} -match glob -result {1 {menkar swing: */short_line.txt line 3: not a point*}}
 
 test two-points {two points are too few for a range} -body {
     swing_run two_points
-} -match glob -result {1 {menkar swing: */two_points.log holds 2 swing points, too few*}}
+} -match glob -result {1 {menkar swing: */two_points.txt holds 2 swing points, too few*}}
 
 test twice {two points at one output fail} -body {
     swing_run twice
-} -match glob -result {1 {menkar swing: */twice.log has two points at an output of 0.0 V*}}
+} -match glob -result {1 {menkar swing: */twice.txt has two points at an output of 0.0 V*}}
 
 test narrow {a sweep that never reaches 1 V fails} -body {
     swing_run narrow

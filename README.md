@@ -1,6 +1,6 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md).
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
 
 ## Running it
 

@@ -59,7 +59,7 @@ Gain in dB against the differential output reached, on the extracted netlist (sw
 | ±1.0 | 66.29 | 61.39 | 62.14 |
 | ±1.5 | 60.96 | 38.86 | 55.80 |
 
-The curves are symmetric to the printed digits. The stretch row swing asks for 3 Vpp, which only tt and the cold crossing reach. At 3.0 V and 125 °C the range is 2.13 to 2.18 Vpp, and ff_cold at 3.6 V and −40 °C gives 2.34 Vpp.
+The curves are symmetric to the printed digits, and the gain at zero output equals gain_db of openloop at each corner to the printed digits, which checks the bench's offset sources and its reading of the output reached. The tests of `menkar swing` (tests/swing.test) hold its interpolation to hand-worked cases. The stretch row swing asks for 3 Vpp, which only tt and the cold crossing reach. At 3.0 V and 125 °C the range is 2.13 to 2.18 Vpp, and ff_cold at 3.6 V and −40 °C gives 2.34 Vpp.
 
 ## Operating point
 
