@@ -147,14 +147,15 @@ The cell measures 15,737 um² with 1,289 fF of wiring capacitance, as the same r
 
 ## Run times
 
-`signoff sim` of openloop or biasramp at one corner on the extracted netlist takes about 2.5 s of wall time on this machine, inside the 15 s budget of a bench. The whole `signoff run` took 9 s of wall time with two cores.
+`signoff sim` of openloop or biasramp at one corner on the extracted netlist takes about 2.5 s of wall time on this machine, and swing about 11 s, inside the 15 s budget of a bench. Each swing point costs one AC analysis with its own operating point, and the deck reads the output reached from that operating point through a reverse-biased sense diode rather than a separate op, which halved its time (22 s before).
 
-.ci/run on a clean clone of main, on this machine with two cores, printed these part times:
+.ci/run on a clean clone of main, limited to two cores with taskset, printed these part times:
 
 | Part | Time (s) |
 |---|---|
 | install | 0 |
-| layout ota | 1 |
-| unit tests | 3 |
-| signoff | 10 |
-| total | 14 |
+| emit | 0 |
+| layout ota | 2 |
+| unit tests | 5 |
+| signoff | 28 |
+| total | 35 |
