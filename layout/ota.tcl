@@ -33,8 +33,8 @@ menkar::draw::cell ota {vdd vss vinp vinn voutp voutn vcmfb vbias_cm ibias} {
     xn2    {type nfet nets {foldp vinn tail vss} w 16 l 0.75 nf 6}
     xp1    {type pfet nets {foldn ibias vdd vdd} w 16 l 1 nf 15}
     xp2    {type pfet nets {foldp ibias vdd vdd} w 16 l 1 nf 15}
-    xp3    {type pfet nets {voutn vbpc foldn vdd} w 16 l 1.5 nf 18}
-    xp4    {type pfet nets {voutp vbpc foldp vdd} w 16 l 1.5 nf 18}
+    xp3    {type pfet nets {voutn vbpc foldn vdd} w 16 l 1.25 nf 18}
+    xp4    {type pfet nets {voutp vbpc foldp vdd} w 16 l 1.25 nf 18}
     xn3    {type nfet nets {voutn vbnc sinkn vss} w 4 l 1 nf 18}
     xn4    {type nfet nets {voutp vbnc sinkp vss} w 4 l 1 nf 18}
     xn5    {type nfet nets {sinkn vcmfb vss vss} w 4 l 1 nf 9 gate_contacts top}
