@@ -120,11 +120,12 @@ not built yet, the row names that part and its key in signoff/pending.
        0.9979 V, twice the settling band.
      - High
      - Every PMOS width of the ota times 1.6, which lowers the saturation
-       voltages of xp1 and xp3 at the same currents. The sizing step will
-       apply the row as a rule (menkar:tool:size).
+       voltages of xp1 and xp3 at the same currents, and the PMOS cascodes
+       shortened to 1.25 um, the shortest that keeps the row. The sizing step
+       will apply the row as a rule (menkar:tool:size).
      - Own row fullscale_gain on benches/swing.sp in
-       ``signoff run signoff/samplehold.toml``, met with 61.4 dB at ss_hot,
-       and 67.5 and 61.6 dB at the crossings with ``signoff sim``
+       ``signoff run signoff/samplehold.toml``, met with 60.9 dB at ss_hot,
+       and 67.6 and 61.1 dB at the crossings with ``signoff sim``
        (docs/ota.md).
    * - R10
      - The sink gates load vcmfb with about 0.50 pF at tt, more than one CH,
