@@ -166,7 +166,7 @@ The cell measures 14,509 um² with 1,254 fF of wiring capacitance, as the same r
 |---|---|
 | install | 0 |
 | emit | 0 |
-| layout ota | 2 |
-| unit tests | 5 |
-| signoff | 28 |
-| total | 35 |
+| layout ota | 1 |
+| unit tests | 4 |
+| signoff | 26 |
+| total | 31 |
