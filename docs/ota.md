@@ -132,7 +132,7 @@ Most of what is left is inside the devices. A Magic extraction of one bare gener
 
 Three drawings were also built into the cell and run through `signoff run`, with the cascodes still at 1.5 um: 2 × 18 um gave 12.7 fF with the replica errors above; 6 × 6 um with the whole replica at a sixth of the half circuit (about 16 uA more, from the ratio) gave 18.0 fF and a replica error of +3.0 to +3.9 mV; 9 × 4 um gave 21.8 fF and −1.8 to +0.9 mV. We keep the last, because the replica error goes straight into the block's cm_error row (±10 mV), while the wiring row is the ota's own share. With one finger per sink the in-device coupling alone (7.8 fF) nearly fills the 10 fF, so the row cannot be met without a narrower sink or a replica at a wider finger.
 
-The figure was compared once with a second simulation. The bench vcmfb_ac drives vcmfb at the level of vbias_cm with 1 V of AC, holds the outputs and inputs at 1.65 V, and reads the capacitance from the AC current at 1 MHz. At tt it gave 241.41 fF on the extracted netlist and 215.40 fF on the schematic (`signoff sim signoff/samplehold.toml vcmfb_ac --corner tt`, with and without `--schematic`), so the wiring adds 26.01 fF. The capacitors to sinkn and sinkp are seen multiplied by 1 minus the gain from vcmfb to the sink nodes, −0.483 as the deck prints. 21.79 fF with its 8.73 fF to the sinks weighted by 1.483 gives 26.00 fF, against 26.01 fF simulated. The bench holds no row and is printed only.
+The figure was compared once with a second simulation. The bench vcmfb_ac drives vcmfb at the level of vbias_cm with 1 V of AC, holds the outputs and inputs at 1.65 V, and reads the capacitance from the AC current at 1 MHz. At tt it gave 241.41 fF on the extracted netlist and 215.40 fF on the schematic (`signoff sim signoff/samplehold.toml vcmfb_ac --corner tt`, with and without `--schematic`), so the wiring adds 26.01 fF. The capacitors to sinkn and sinkp are seen multiplied by 1 minus the gain from vcmfb to the sink nodes, −0.483 as the deck prints. 21.79 fF with its 8.73 fF to the sinks weighted by 1.483 gives 26.00 fF, against 26.01 fF simulated. The bench holds no row, so `signoff run` notes it as not run, and it is run with `signoff sim` as above.
 
 ## The cascode_short fault
 
