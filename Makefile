@@ -4,9 +4,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all emit gds test unit signoff clean
+.PHONY: all emit gds tables plots benchmark test unit signoff clean
 
-all: emit gds
+all: emit gds tables
 
 emit:
 	@$(call TIMED,tclsh menkar/menkar emit specs/ota.sizes build/emit,emit)
@@ -20,6 +20,26 @@ build/gds/%.gds: layout/%.tcl menkar/magic/draw.tcl
 	@$(call TIMED,magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/magic/$*.log 2>&1 </dev/null || { tail -30 build/magic/$*.log; false; },layout $*)
 	@! grep -n "^Error" build/magic/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -30 build/magic/$*.log; echo "no GDS for $*"; exit 1; }
+
+tables: build/tables/done
+
+# one ngspice process per corner of the table set, each loading the models once
+build/tables/done: menkar/tables.tcl menkar/menkar signoff/samplehold.limits.toml
+	mkdir -p build/tables
+	rm -f $@
+	@$(call TIMED,tclsh menkar/menkar tables --out build/tables > build/tables.txt || { cat build/tables.txt; false; },tables)
+	touch $@
+
+# committed plots of the tables, remade by hand when the tables change
+TABLE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+TABLE_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+plots: tables
+	@for corner in $(TABLE_CORNERS); do for device in $(TABLE_DEVICES); do \
+	    gnuplot -e "table='build/tables/$$corner/$$device.table'; out='docs/tables/$$device-$$corner.png'" docs/tables/plot.gp || exit 1; \
+	done; done
+
+benchmark:
+	tclsh tests/benchmark/tables.tcl 3 2
 
 test: all
 	@$(MAKE) --no-print-directory unit
