@@ -109,9 +109,12 @@ not built yet, the row names that part and its key in signoff/pending.
      - The table set adds the crossings, and each switch is sized for its
        highest on-resistance over the levels it passes at the worst table
        corner.
-     - gm/ID tables at five corners and the switch sizing. Not built yet
-       (menkar:review:R8, menkar:tool:tables). The openloop bench already
-       runs at both crossings (docs/ota.md).
+     - The gm/ID tables hold both crossings, ss_cold and ff_hot
+       (tests/tables.test, corners-spec, built-loads-ss_cold,
+       built-loads-ff_hot and the second simulations at both, in
+       docs/tables.md). The switch sizing at the worst corner is not built
+       yet (menkar:review:R8). The openloop bench already runs at both
+       crossings (docs/ota.md).
    * - R9
      - The gain row was judged at zero output only. At ss_hot and at the ff,
        125 °C, 3.0 V crossing the extracted ota gave 64.5 dB at zero but

@@ -44,7 +44,8 @@ proc garbled_copy {name device pattern replacement} {
 }
 
 # A table of made-up values on a small grid, with gm/ID against Vgs given
-proc synthetic_table {name gm_ids} {
+# and Cgd/W from a formula of l, vds, vsb and v (Vgs)
+proc synthetic_table {name gm_ids {formula 3e-16}} {
     set folder [file join $::scratch $name]
     file mkdir [file join $folder tt]
     set vgs {}
@@ -59,7 +60,8 @@ proc synthetic_table {name gm_ids} {
         foreach vds {0.5 1} {
             foreach vsb {0 0.5} {
                 foreach v $vgs gm_id $gm_ids {
-                    lappend lines "$l $vds $vsb $v 1e-6 $gm_id 1e-8 100 2 2e-15 3e-16 1e9 0.8 0.1"
+                    set cgd [expr $formula]
+                    lappend lines "$l $vds $vsb $v 1e-6 $gm_id 1e-8 100 2 2e-15 $cgd 1e9 0.8 0.1"
                 }
             }
         }
@@ -136,6 +138,25 @@ test lookup-command-refused {menkar lookup outside the table exits 1 with the re
     } output]
     list $status $output
 } -match glob -result {1 {menkar lookup: Vgs = 2.0 is outside the table (0 to 1.8) in *}}
+
+test cubic-vgs {a cubic in Vgs is interpolated exactly between grid points} -body {
+    set folder [synthetic_table cubic {20 16 12 8 4} {$v * $v * $v - $v}]
+    format %.9f [menkar::tables::lookup nfet_g5v0d10v5 tt cgd_w -folder $folder -l 1 -vds 0.5 -vsb 0 -vgs 0.6]
+} -result -0.384000000
+
+test inverse-length {a quantity that follows 1/L is interpolated exactly inside a bin} -body {
+    set folder [synthetic_table inverse {20 16 12 8 4} {1.0 / $l}]
+    format %.9f [menkar::tables::lookup nfet_g5v0d10v5 tt cgd_w -folder $folder -l 1.5 -vds 0.5 -vsb 0 -vgs 0.5]
+} -result 0.666666667
+
+test linear-vds {a quantity linear in Vds is interpolated exactly on a grid of two} -body {
+    set folder [synthetic_table linear {20 16 12 8 4} {2.0 * $vds + $vsb}]
+    format %.9f [menkar::tables::lookup nfet_g5v0d10v5 tt cgd_w -folder $folder -l 1 -vds 0.7 -vsb 0.2 -vgs 0.5]
+} -result 1.600000000
+
+test length-bin-empty {an L in a model bin that holds no grid length is refused} -body {
+    fixture_lookup nfet_g5v0d10v5 id_w -l 0.75 -vds 0.8 -vsb 0 -vgs 1.2
+} -returnCodes error -match glob -result {L = 0.75: the table has no length in the model's bin 0.6 to 0.8 um, in *}
 
 # points just outside the table
 

@@ -1,15 +1,17 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, and `menkar lookup`, which reads them (docs/tables.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
 
 ## Running it
 
 On a fresh machine of the project's kind, from a clone:
 
-    make          # emits the netlists and layout scripts and builds every layout from source
+    make          # emits the netlists and layout scripts, builds every layout from source and writes the gm/ID tables
     make test     # unit tests, then signoff run signoff/samplehold.toml
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
+
+Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
 
 ## Tools it needs
 
@@ -28,4 +30,4 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | signoff/ | samplehold.toml, the locked limits file and the pending list |
 | docs/ | Design notes |
 | doc/ | design_review.rst, the review table with every finding, its severity, its fix and the test or run that covers it |
-| tests/ | tcltest files, own cases in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
+| tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures, planted faults in tests/faults and the benchmark of the tables in tests/benchmark |
