@@ -479,8 +479,8 @@ proc deviations {folder} {
 
 # gm/ID, ID/W and gds within 1%, fT within 5%, and Cgg, overlaps included,
 # within 1% of the gate current's capacitance. The unity current-gain
-# frequency is printed only: the table's fT is gm/(2 pi Cgg), which leaves
-# out the drain's transcapacitance.
+# frequency is printed only, because the table's fT is gm/(2 pi Cgg) by
+# convention and sits about 7% below it.
 set tolerance {gm_id 1 id_w 1 gds_w 1 ft 5 cgg_w 1}
 dict for {corner settings} $corners {
     foreach device [dict keys $menkar::tables::devices] {

@@ -44,11 +44,11 @@ A table file starts with a header that names the generator and the command, the 
 
 ## How the tables are made
 
-Each corner has one ngspice deck in build/tables/runs/CORNER/. It loads the corner's section of the kit's combined library once and holds one device of each type and length, 30 in all. Every device hangs from one gate source, which the control script sweeps from 0 to 3.6 V at each of the 84 pairs of Vds and Vsb, set with `alter` on the drain and bulk sources. An nfet has its source at ground. A pfet has its source on the swept node and its gate at ground, so the same sweep gives both devices the same |Vgs|. ngspice does not substitute variables inside vector names, so the deck is written out in full by menkar/tables.tcl with every device vector named. Each run uses `set num_threads=1` and the same .spiceinit as `signoff` (`ngbehavior=hsa`). The five corners run in parallel, one process each, and a corner's tables are written as soon as its run ends.
+Each corner has one ngspice deck in build/tables/runs/CORNER/. It loads the corner's section of the kit's combined library once and holds one device of each type and length, 30 in all. Every device hangs from one gate source, which the control script sweeps from 0 to 3.6 V at each of the 84 pairs of Vds and Vsb, set with `alter` on the drain and bulk sources. An nfet has its source at ground. A pfet has its source on the swept node and its gate at ground, so the same sweep gives both devices the same |Vgs|. ngspice does not substitute variables inside vector names, so the deck is written out in full by menkar/tables.tcl with every device vector named. Each run uses `set num_threads=1` and the compatibility mode that `signoff` sets for its own runs (`ngbehavior=hsa` in .spiceinit). The five corners run in parallel, one process each, and a corner's tables are written as soon as its run ends.
 
 A run is checked before its tables are written. Its output must show exactly one model load (one "Circuit:" line, which ngspice prints each time it reads the deck and its library), 84 analyses, all at the corner's temperature, and no error line, and every sweep file must hold all 73 points. Anything else stops `menkar tables` with an error.
 
-BSIM4 reports the overlap capacitances cgso, cgdo and cgbo apart from its intrinsic cgg, so the table's Cgg is their sum. Without the overlaps the nfet's Cgg at tt, L = 1 um and gm/ID = 10 would be 25% low (7.70 fF of 10.26 fF in an operating point of the lone device), and its fT 33% high. The table follows the gm/ID convention fT = gm/(2π Cgg). That is 6.3 to 7.4% below the frequency at which the current gain of the device with its drain held falls through 1, because the current gain also carries the drain's transcapacitance (second simulation below).
+BSIM4 reports the overlap capacitances cgso, cgdo and cgbo apart from its intrinsic cgg, so the table's Cgg is their sum. Without the overlaps the nfet's Cgg at tt, L = 1 um and gm/ID = 10 would be 25% low (7.70 fF of 10.26 fF in an operating point of the lone device), and its fT 33% high. The table follows the gm/ID convention fT = gm/(2π Cgg). That is 6.3 to 7.4% below the frequency at which the current gain of the device with its drain held falls through 1 (second simulation below). The AC drain current there is larger than gm·vgs, and the cause was not looked into further.
 
 ## Lookup
 
@@ -59,7 +59,7 @@ A lookup takes the device, the corner, the quantity, L, Vds, Vsb and either Vgs 
 
 In Tcl it is `menkar::tables::lookup nfet_g5v0d10v5 ss_hot id_w -l 0.75 -vds 0.7 -vsb 0.3 -gm_id 10`, with `-folder` for tables outside build/tables. The quantity `vgs` gives the gate voltage at a gm/ID. For a pfet like the cascodes of ota at ss_hot, for example, gm/ID = 12 at L = 1.25 um, Vds = 0.4 V and Vsb = 0.4 V needs Vgs = 1.105 V and gives 0.205 uA/um, gm/gds = 77.3 and fT = 185 MHz (the same command with pfet_g5v0d10v5 and those values).
 
-The lookup interpolates cubically in Vgs, Vds and Vsb, through the four nearest grid points, and cubically in 1/L through the lengths of the bin that holds L. ID/W, gds/W and fT are interpolated in their logarithms, because they grow exponentially in weak inversion. A gm/ID is found on the falling side of the gm/ID curve past its peak, as in the starter kit. At the longer lengths the nfet's gm/ID climbs again in deep weak inversion (33.7 at L = 4 um and Vgs = 0 at tt, against 17.2 to 18.3 between 0.5 and 0.75 V), so the peak lies at Vgs = 0 there, and a gm/ID above about 18 is found at an ID/W below 1e-10 A/um rather than refused. A point outside the grid is refused with the axis, the value and the table's range, never extrapolated, and so is a gm/ID above the curve's peak or below its end. An unknown device, corner or quantity, a kit other than the tables' own, a missing table file and a table with a garbled or missing line are refused with a message that names the file.
+The lookup interpolates cubically in Vgs, Vds and Vsb, through the four nearest grid points, and in 1/L through the lengths of the bin that holds L, cubically where the bin holds four lengths or more and with a lower order where it holds fewer. ID/W, gds/W and fT are interpolated in their logarithms, because they grow exponentially in weak inversion. A gm/ID is found on the falling side of the gm/ID curve past its peak, as in the starter kit. At the longer lengths the nfet's gm/ID climbs again in deep weak inversion (33.7 at L = 4 um and Vgs = 0 at tt, against 17.2 to 18.3 between 0.5 and 0.75 V), so the peak lies at Vgs = 0 there, and a gm/ID above 18.3 is found at an ID/W below 1e-10 A/um rather than refused. A point outside the grid is refused with the axis, the value and the table's range, never extrapolated, and so is a gm/ID above the curve's peak or below its end. An unknown device, corner or quantity, a kit other than the tables' own, a missing table file and a table with a garbled or missing line are refused with a message that names the file.
 
 Linear interpolation was tried first, on a grid with Vsb steps of 0.2 V and lengths that did not hold the bin edges, and it missed the second simulation below by up to 2.3% in ID/W. With L interpolated across the 0.8 um edge, gm/gds at L = 0.9 um was 17.5% off. These were one-off comparisons run while the tables were being built, and their scripts were not kept. A later one-off probe of the final tables at tt, at L = 0.525, 0.65, 0.85, 1.1, 1.4, 2.25, 3.25 and 3.8 um (all off the grid) with gm/ID = 10, Vds = 0.7 V and Vsb = 0.3 V, gave ID/W within 0.25% and gm/gds within 2.6% of a lone device. The largest gm/gds errors were at L = 0.525 um (pfet, +2.6%) and L = 0.85 um (nfet, −2.4%).
 
@@ -95,7 +95,7 @@ tests/benchmark/tables.tcl (`make benchmark`) times the ngspice runs of the whol
 | 2 | per corner | 5 | 25.3 | 27.5 | 27.5 |
 | 2 | per length and corner | 75 | 143.5 | 153.7 | 162.1 |
 
-The ratio of the medians is 5.73 in the first run and 5.60 in the second. During the first run the tables were rebuilt on two other cores of the machine, and during the first two repeats of the second `make test` and the unit tests ran on four other cores, so the slower repeats may carry some of that load. The ratio follows from the model load. At 3.3 s a load, 75 loads on two cores take about 124 s before any sweep, against 8 s for five.
+The ratio of the medians is 5.73 in the first run and 5.60 in the second. During the first run the tables were rebuilt on two other cores of the machine, and during the first two repeats of the second `make test` and the unit tests ran on four other cores, so the slower repeats may carry some of that load. The ratio follows from the model load. At 3.3 s a load, 75 loads on two cores take about 124 s before any sweep, against about 10 s for five, which run in three rounds.
 
 ## Plots
 
