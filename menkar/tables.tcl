@@ -564,17 +564,36 @@ proc menkar::tables::load {folder device corner} {
 
     set expected [expr {[llength [dict get $table lengths]] * [llength [dict get $table vds]]
                         * [llength [dict get $table vsb]] * [llength [dict get $table vgs]]}]
+    # rows run through vgs fastest, then vsb, vds and l
+    set points {}
+    foreach l [dict get $table lengths] {
+        foreach d [dict get $table vds] {
+            foreach s [dict get $table vsb] {
+                foreach v [dict get $table vgs] {
+                    lappend points [list $l $d $s $v]
+                }
+            }
+        }
+    }
     set values [dict create]
     set rows 0
     foreach line [lrange $lines $data_line end] {
         incr number
         if {[string trim $line] eq ""} continue
         if {[catch {llength $line} fields] || $fields != [llength $columns]} {
-            error "$path line [expr {$number - 1}]: not a row of [llength $columns] numbers"
+            error "$path line $number: not a row of [llength $columns] numbers"
         }
         foreach value $line {
             if {![string is double -strict $value]} {
-                error "$path line [expr {$number - 1}]: $value is not a number"
+                error "$path line $number: $value is not a number"
+            }
+        }
+        if {$rows < $expected} {
+            set point [lindex $points $rows]
+            foreach value [lrange $line 0 3] coordinate $point {
+                if {abs($value - $coordinate) > 1e-6} {
+                    error "$path line $number: the row is at [lrange $line 0 3], not at $point"
+                }
             }
         }
         foreach name $columns value $line {

@@ -251,10 +251,15 @@ test garbled-short {a row with a field missing is refused} -body {
     menkar::tables::lookup pfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
 } -returnCodes error -match glob -result {*pfet_g5v0d10v5.table line *: not a row of 14 numbers}
 
-test garbled-dropped {a table with a row missing is refused} -body {
-    set folder [garbled_copy dropped nfet_g5v0d10v5 {^0.5 0.4 0 0.0000 } {}]
+test garbled-dropped {a table with its last row missing is refused} -body {
+    set folder [garbled_copy dropped nfet_g5v0d10v5 {^2 0.8 0.4 1.8000 } {}]
     menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
 } -returnCodes error -match glob -result {*nfet_g5v0d10v5.table holds 227 rows, not 228}
+
+test garbled-order {a row out of its place in the grid is refused with its line} -body {
+    set folder [garbled_copy order nfet_g5v0d10v5 {^0.5 0.4 0 0.1000 } [list "0.5 0.4 0 0.2000 1e-9 20 1e-10 10 1 1e-15 1e-16 1e9 0.8 0.1"]]
+    menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
+} -returnCodes error -match glob -result {*nfet_g5v0d10v5.table line 17: the row is at 0.5 0.4 0 0.2000, not at 0.5 0.4 0 0.1}
 
 test garbled-header {a table without its temperature line is refused} -body {
     set folder [garbled_copy header nfet_g5v0d10v5 {^temp } {}]
