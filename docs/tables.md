@@ -84,7 +84,7 @@ The same file counts the model loads of each corner's run from its ngspice outpu
 
 ## Run time and benchmark
 
-`make tables` took 32 s on two cores of this machine (taskset to two cores). One corner's run took 8.7 s in ngspice on one core, of which about 3.3 s is the model load, and 2.6 s in Tcl to write its two tables of about 11 MB each. Loading a table for a lookup takes about 0.5 s, once per table and process.
+`make tables` took 32 s on two cores of this machine (taskset to two cores). One corner's run took 8.7 s in ngspice on one core, of which about 3.3 s is the model load, and 2.6 s in Tcl to write its two tables of about 11 MB each. Loading a table for a lookup takes about 0.6 s, once per table and process.
 
 tests/benchmark/tables.tcl (`make benchmark`) times the ngspice runs of the whole table set both ways, with two jobs at a time: the tables' way, one process per corner, against one process per length and corner, 75 processes that each hold one nfet and one pfet and run the same 84 sweeps. The two ways take turns, the way that goes first changes from one repeat to the next, and every run passes the same run check as `menkar tables`. Writing the tables is the same work either way and is left out. Two runs of `taskset -c 2,3 tclsh tests/benchmark/tables.tcl 3 2` on this machine gave, in seconds:
 
