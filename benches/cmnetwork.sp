@@ -2,6 +2,9 @@
 
 * defaults, overridden by params.sp in the run folder
 .param cs=0.4p ch=0.532p cg=0.5p ron=10k
+* each switch on its own: CS to the output, CS top plate to vcmfb, CS to
+* vcm_ref, CS top plate to vbias_cm
+.param ron_out={ron} ron_top={ron} ron_ref={ron} ron_bias={ron}
 .param gm=1m rout=10meg cout=2.9p
 .param vstar=1.0 vbias=1.0 vref0=1.65 step=50m
 * span is the cycles from each step to the next or to the end, enough for
@@ -36,7 +39,10 @@ vfix fix 0 {vfix}
 * phase clocks
 vphase1 phase1 0 pulse(0 1 {gap} 0.1n 0.1n {period/2 - 2*gap - 0.2n} {period})
 vphase2 phase2 0 pulse(0 1 {period/2 + gap} 0.1n 0.1n {period/2 - 2*gap - 0.2n} {period})
-.model switch sw vt=0.5 vh=0 ron={ron} roff=1e12
+.model sw_out sw vt=0.5 vh=0 ron={ron_out} roff=1e12
+.model sw_top sw vt=0.5 vh=0 ron={ron_top} roff=1e12
+.model sw_ref sw vt=0.5 vh=0 ron={ron_ref} roff=1e12
+.model sw_bias sw vt=0.5 vh=0 ron={ron_bias} roff=1e12
 
 * OTA stand-in, raising vcmfb lowers both outputs
 gp voutp 0 vcmfb star {gm}
@@ -56,16 +62,16 @@ cs1 a1 b1 {cs}
 cs2 a2 b2 {cs}
 
 * phase 1 share
-s1a a1 voutp phase1 0 switch
-s1b b1 vcmfb phase1 0 switch
-s2a a2 voutn phase1 0 switch
-s2b b2 vcmfb phase1 0 switch
+s1a a1 voutp phase1 0 sw_out
+s1b b1 vcmfb phase1 0 sw_top
+s2a a2 voutn phase1 0 sw_out
+s2b b2 vcmfb phase1 0 sw_top
 
 * phase 2 charge
-s1c a1 vcm_ref phase2 0 switch
-s1d b1 vbias_cm phase2 0 switch
-s2c a2 vcm_ref phase2 0 switch
-s2d b2 vbias_cm phase2 0 switch
+s1c a1 vcm_ref phase2 0 sw_ref
+s1d b1 vbias_cm phase2 0 sw_bias
+s2c a2 vcm_ref phase2 0 sw_ref
+s2d b2 vbias_cm phase2 0 sw_bias
 
 .ic v(vcmfb)={vstar} v(voutp)={vfix} v(voutn)={vfix}
 .ic v(a1)={vref0} v(b1)={vbias} v(a2)={vref0} v(b2)={vbias}

@@ -596,8 +596,9 @@ proc menkar::predict::network {spec sizes point} {
                 output $output sink $sink cgd1 [dict get $n1 cgd] switch [dict get $hold switch]]
 }
 
-# Output over gate voltage of the half circuit at angular frequency w
-proc menkar::predict::response {point network w} {
+# Nodal matrix of the half circuit (folding node, output, NMOS cascode
+# source) at angular frequency w
+proc menkar::predict::half_matrix {point network w} {
     lassign [half $point] p1 n1 n5 p3 n3
     set g3 [expr {[dict get $p3 gm] + [dict get $p3 gmb]}]
     set gn3 [expr {[dict get $n3 gm] + [dict get $n3 gmb]}]
@@ -616,8 +617,22 @@ proc menkar::predict::response {point network w} {
         [list {0 0} \
               [list [expr {-$gdsn3}] 0] \
               [list [expr {[dict get $n5 gds] + $gn3 + $gdsn3}] [expr {$w * [dict get $network sink]}]]]]
+    return $matrix
+}
+
+# Output over gate voltage of the input pair, one side
+proc menkar::predict::response {point network w} {
+    set n1 [dict get $point n1]
+    set cgd1 [dict get $network cgd1]
     set drive [list [list [expr {-[dict get $n1 gm]}] [expr {$w * $cgd1}]] {0 0} {0 0}]
-    return [lindex [solve $matrix $drive] 1]
+    return [lindex [solve [half_matrix $point $network $w] $drive] 1]
+}
+
+# Output over the voltage on the sink gates (vcmfb), one side
+proc menkar::predict::sink_response {point network w} {
+    set n5 [dict get $point n5]
+    set drive [list {0 0} {0 0} [list [expr {-[dict get $n5 gm]}] [expr {$w * [dict get $n5 cgd]}]]]
+    return [lindex [solve [half_matrix $point $network $w] $drive] 1]
 }
 
 # Loop gain of the hold phase: beta through the switch, times the ota
@@ -846,19 +861,24 @@ proc menkar::predict::table_text {results} {
     variable figures
     set corners [dict keys $results]
     set lines {}
-    set header [format %-14s figure]
+    set header [format %-16s figure]
     foreach corner $corners {
         append header [format %10s $corner]
     }
     append header [format "  %-9s %s" worst meaning]
     lappend lines $header
-    dict for {name about} $figures {
+    set rows $figures
+    if {[info exists ::menkar::cmfb::figures]} {
+        set rows [dict merge $rows $::menkar::cmfb::figures]
+    }
+    dict for {name about} $rows {
+        if {![dict exists $results [lindex $corners 0] figures $name]} continue
         set values {}
         foreach corner $corners {
             dict set values $corner [dict get $results $corner figures $name]
         }
         set chosen [worst $values [dict get $about sense]]
-        set line [format %-14s $name]
+        set line [format %-16s $name]
         foreach corner $corners {
             set text [format [dict get $about format] [dict get $values $corner]]
             if {$corner eq $chosen} {
@@ -897,5 +917,26 @@ proc menkar::predict::command {path options} {
     }
     set sizes [menkar::sizes::read $source]
     set results [run $spec $sizes $source]
+
+    # the CMFB of the sizes file, or sized here from the spec
+    if {[dict exists $sizes cmfb]} {
+        set design [dict filter [dict get $sizes cmfb] key cs ch ratio]
+        foreach key {cs ch ratio switches} {
+            if {![dict exists $sizes cmfb $key]} {
+                error "sizes file $source: cmfb has no $key"
+            }
+        }
+        if {abs([dict get $design ch] - [dict get $spec hold cmfb_hold]) > 1e-3 * [dict get $design ch]} {
+            assume "CH is [dict get $design ch] F from $source, not the spec's [dict get $spec hold cmfb_hold] F"
+            dict set spec hold cmfb_hold [dict get $design ch]
+            set results [run $spec $sizes $source]
+        }
+        dict set design switches [menkar::cmfb::measure $spec $results [dict get $sizes cmfb switches]]
+    } else {
+        assume "$source has no CMFB; CS, CH and the switches are sized from the spec"
+        set design [dict get $spec cmfb_capacitors]
+        dict set design switches [menkar::cmfb::size_switches $spec $results $design]
+    }
+    set results [menkar::cmfb::figures $spec $results $design]
     return [table_text $results]
 }

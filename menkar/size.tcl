@@ -349,6 +349,14 @@ proc menkar::size::margin_short {spec results} {
     return [expr {[dict get $spec figures phase_margin min] + [dict get $spec ota pm_tolerance] - $margin}]
 }
 
+# The ota's share of the settling row (s) and of the supply row (mA)
+proc menkar::size::budgets {spec} {
+    set ota [dict get $spec ota]
+    set figures [dict get $spec figures]
+    return [list [expr {[dict get $ota settling_share] * [dict get $figures settling max] * 1e-9}] \
+                 [expr {[dict get $figures supply_current max] - [dict get $ota other_current] * 1e3}]]
+}
+
 proc menkar::size::run {spec} {
     variable roles
     variable lines
@@ -358,12 +366,10 @@ proc menkar::size::run {spec} {
     set figures [dict get $spec figures]
     set ota [dict get $spec ota]
     set tolerance [dict get $ota tolerance]
-    set settle_limit [dict get $figures settling max]
-    set budget [expr {[dict get $ota settling_share] * $settle_limit * 1e-9}]
+    lassign [budgets $spec] budget supply
     set slew_time [expr {[dict get $ota slew_share] * $budget}]
     set linear_time [expr {$budget - $slew_time}]
     set step [dict get $ota full_scale]
-    set supply [expr {[dict get $figures supply_current max] - [dict get $ota other_current] * 1e3}]
 
     menkar::predict::assume [format "the ota may use %.0f%% of the settling row, %.1f ns, and %.0f%% of that for slewing" \
         [expr {100 * [dict get $ota settling_share]}] [expr {$budget * 1e9}] [expr {100 * [dict get $ota slew_share]}]]
@@ -696,6 +702,18 @@ proc menkar::size::write {sizes spec path} {
     }
     puts $channel "currents [list $currents]"
     puts $channel "design [list [dict get $sizes design]]"
+    if {[dict exists $sizes cmfb]} {
+        puts $channel "cmfb \{"
+        foreach key {cs ch ratio} {
+            puts $channel "    $key [dict get $sizes cmfb $key]"
+        }
+        puts $channel "    switches \{"
+        dict for {name switch} [dict get $sizes cmfb switches] {
+            puts $channel "        $name [list $switch]"
+        }
+        puts $channel "    \}"
+        puts $channel "\}"
+    }
     close $channel
 }
 
@@ -710,7 +728,51 @@ proc menkar::size::command {path options} {
         }
     }
     file delete $out
+
+    # The ota is sized with CH in its load. Where the CMFB needs a lower
+    # CH/CS for cm_step, the ota is predicted again with that CH, and sized
+    # again only where one of its rows then breaks.
     set sized [run $spec]
-    write [dict get $sized sizes] $spec $out
-    return "[dict get $sized text]\n[menkar::predict::table_text [dict get $sized results]]\nwrote $out"
+    for {set round 1} {1} {incr round} {
+        set found [menkar::cmfb::run $spec [dict get $sized results]]
+        if {[lindex $found 0] ne "lower"} break
+        if {$round == 3} {
+            error "refused: the CMFB sizing did not settle in 3 rounds of the ota"
+        }
+        set capacitors [dict get $spec cmfb_capacitors]
+        dict set capacitors ratio [lindex $found 1]
+        dict set capacitors ch [format %.4g [expr {[lindex $found 1] * [dict get $capacitors cs]}]]
+        dict set spec cmfb_capacitors $capacitors
+        dict set spec hold cmfb_hold [dict get $capacitors ch]
+        set results [predict $spec [dict get $sized sizes] 1]
+        lassign [budgets $spec] budget supply
+        set lines [rules $spec [dict get $sized sizes] $results $budget $supply]
+        set broken 0
+        foreach line $lines {
+            if {[lindex $line 0] eq "broken" && [lindex $line 1] in {gain fullscale_gain phase_margin settling supply_current}} {
+                set broken 1
+            }
+        }
+        if {$broken} {
+            set sized [run $spec]
+        } else {
+            dict set sized results $results
+            dict set sized text [join $lines \n]
+        }
+    }
+    lassign $found design results lines
+    set sizes [dict get $sized sizes]
+    dict set sizes cmfb [cmfb_sizes $design]
+    write $sizes $spec $out
+    return "[dict get $sized text]\n[join $lines \n]\n[menkar::predict::table_text $results]\nwrote $out"
+}
+
+# The CMFB part of the sizes file: capacitors and switches
+proc menkar::size::cmfb_sizes {design} {
+    set switches {}
+    dict for {name switch} [dict get $design switches] {
+        dict set switches $name [dict filter $switch key clock passes w l nf dummy_nf]
+    }
+    return [dict create cs [format %.4g [dict get $design cs]] ch [format %.4g [dict get $design ch]] \
+                ratio [dict get $design ratio] switches $switches]
 }

@@ -8,11 +8,14 @@ namespace eval menkar::spec {
         settling       {figure hold.settle_ns    bound max unit ns}
         supply_current {figure hold.idd_ma       bound max unit mA}
         fullscale_gain {figure swing.gain_fs_db  bound min unit dB}
+        cm_step        {figure cmstep.settle_cycles bound max unit cycles}
+        cm_error       {figure hold.cm_error_mv  bound {min max} unit mV}
+        vcmfb_ripple   {figure hold.ripple_mv    bound max unit mV}
     }
 
     variable required {
         block kit tables corners devices supply temperature load clock ota
-        hold parasitics
+        hold cmfb parasitics
     }
     variable ota_keys {
         ibias common_mode full_scale accuracy settling_share slew_share
@@ -96,13 +99,25 @@ proc menkar::spec::read {path} {
         }
         set previous $length
     }
-    foreach key {sampling cmfb_hold switch} {
+    foreach key {sampling switch} {
         if {![dict exists $spec hold $key]} {
             error "$path: hold has no $key"
         }
         number $path hold.$key [dict get $spec hold $key] 0
     }
-    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input}} {
+    if {[dict exists $spec hold cmfb_hold]} {
+        error "$path: hold.cmfb_hold is no input; CH comes from the CMFB sizing"
+    }
+    foreach {key high} {step 1 band 1 gap 1e-6 hold_cycles 1000} {
+        if {![dict exists $spec cmfb $key]} {
+            error "$path: cmfb has no $key"
+        }
+        number $path cmfb.$key [dict get $spec cmfb $key] 0 $high
+    }
+    if {[dict get $spec cmfb band] >= [dict get $spec cmfb step]} {
+        error "$path: cmfb.band must be less than cmfb.step"
+    }
+    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input vcmfb}} {
         foreach key $keys {
             if {![dict exists $spec parasitics $group $key]} {
                 error "$path: parasitics.$group has no $key"
@@ -134,11 +149,12 @@ proc menkar::spec::read {path} {
         if {![dict exists $found $name]} {
             error "$path: no row $name in [expr {[dict exists $spec limits] ? [dict get $spec limits] : {the inline rows}}]"
         }
-        set bound [dict get $row bound]
-        if {![dict exists $found $name $bound]} {
-            error "$path: row $name has no $bound"
+        foreach bound [dict get $row bound] {
+            if {![dict exists $found $name $bound]} {
+                error "$path: row $name has no $bound"
+            }
+            dict set figures $name $bound [number $path $name.$bound [dict get $found $name $bound]]
         }
-        dict set figures $name $bound [number $path $name.$bound [dict get $found $name $bound]]
         dict set figures $name unit [dict get $row unit]
     }
     dict set spec figures $figures
@@ -159,6 +175,11 @@ proc menkar::spec::read {path} {
         }
     }
     dict set spec corner_set $corners
+
+    # CS and CH, which the ota takes into its hold-phase load
+    set capacitors [menkar::cmfb::capacitors $spec]
+    dict set spec cmfb_capacitors $capacitors
+    dict set spec hold cmfb_hold [dict get $capacitors ch]
     return $spec
 }
 
@@ -179,6 +200,10 @@ proc menkar::spec::table_corner {spec corner} {
         }
     }
     menkar::tables::load [dict get $spec tables] [dict get $spec devices pfet] $corner
+    set switches [menkar::switches::load [dict get $spec tables] $corner [dict get $spec kit]]
+    if {abs([dict get $switches vdd] - $vdd) > 1e-9 || abs([dict get $switches temp] - $temp) > 1e-9} {
+        error "$path: the switch table of corner $corner is at [dict get $switches vdd] V and [dict get $switches temp] C, its gm/ID tables at $vdd V and $temp C"
+    }
     return [dict create vdd $vdd temp $temp section [dict get $table section]]
 }
 
