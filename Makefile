@@ -4,9 +4,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all emit gds tables size predict plots benchmark test unit signoff clean
+.PHONY: all emit gds tables switches size predict plots benchmark test unit signoff clean
 
-all: emit gds tables size predict
+all: emit gds tables switches size predict
 
 emit:
 	@$(call TIMED,tclsh menkar/menkar emit specs/ota.sizes build/emit,emit)
@@ -28,6 +28,15 @@ build/tables/done: menkar/tables.tcl menkar/menkar signoff/samplehold.limits.tom
 	mkdir -p build/tables
 	rm -f $@
 	@$(call TIMED,tclsh menkar/menkar tables --out build/tables > build/tables.txt || { cat build/tables.txt; false; },tables)
+	touch $@
+
+switches: build/tables/switches.done
+
+# on-resistance of a transmission gate, one ngspice process per corner
+build/tables/switches.done: menkar/switches.tcl menkar/tables.tcl menkar/menkar signoff/samplehold.limits.toml
+	mkdir -p build/tables
+	rm -f $@
+	@$(call TIMED,tclsh menkar/menkar switches --out build/tables > build/switches.txt || { cat build/switches.txt; false; },switches)
 	touch $@
 
 # the ota sized from the spec at the worst corner of the table set

@@ -106,6 +106,22 @@ proc menkar::tables::table_set {limits} {
     return $corners
 }
 
+# The corners of the table set that names lists, or all of them when it is empty
+proc menkar::tables::chosen_corners {limits names} {
+    set corners [table_set $limits]
+    if {$names eq {}} {
+        return $corners
+    }
+    set chosen {}
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            error "unknown corner $name; the table set holds [dict keys $corners]"
+        }
+        dict set chosen $name [dict get $corners $name]
+    }
+    return $chosen
+}
+
 proc menkar::tables::kit_library {kit} {
     variable library
     global env
@@ -453,17 +469,7 @@ proc menkar::tables::build {arguments command} {
     variable devices
     set options [options $arguments]
     set library [kit_library [dict get $options kit]]
-    set corners [table_set [dict get $options limits]]
-    if {[dict get $options corners] ne {}} {
-        set chosen {}
-        foreach name [dict get $options corners] {
-            if {![dict exists $corners $name]} {
-                error "unknown corner $name; the table set holds [dict keys $corners]"
-            }
-            dict set chosen $name [dict get $corners $name]
-        }
-        set corners $chosen
-    }
+    set corners [chosen_corners [dict get $options limits] [dict get $options corners]]
     set grid [dict filter $options key lengths vds vsb vgs_step vgs_max]
 
     set runs {}

@@ -378,7 +378,7 @@ dict for {corner settings} $corners {
         close $channel
         list [regexp -all -line {^\.lib } $deck] \
             [menkar::tables::model_loads [file join $folder ngspice.out]] \
-            [llength [glob -nocomplain -directory [file join $built $corner] *.table]]
+            [llength [glob -nocomplain -directory [file join $built $corner] *_g5v0d10v5.table]]
     } -result {1 1 2}
 }
 

@@ -106,3 +106,42 @@ Each plot shows gm/ID against ID/W and gm/gds against gm/ID at Vds = 1.0 V and V
 ![pfet at tt](tables/pfet_g5v0d10v5-tt.png)
 
 The other corners are in docs/tables/: nfet_g5v0d10v5-CORNER.png and pfet_g5v0d10v5-CORNER.png for ss_hot, ff_cold, ss_cold and ff_hot.
+
+## Switch tables
+
+Every switch of samplehold is a transmission gate, an nfet_g5v0d10v5 and a pfet_g5v0d10v5 of equal width in parallel at L = 0.5 um, and it passes a level near mid-supply, where such a gate is weakest. We size each switch for its highest on-resistance over the levels that it passes, at the worst corner of the table set. `menkar switches` (`make switches`) writes one table per corner, build/tables/CORNER/switch.table. It holds one 1 um finger of each device against the level that the gate passes, from 0 to the corner's supply in 50 mV steps.
+
+Each corner has one ngspice deck in build/tables/runs/switches/CORNER that loads the corner's section of the combined library once. Its nfet has the gate at the supply and the bulk at ground, its pfet the gate at ground and the bulk at the supply, and both have their source on the swept level and their drain on a 1 mV source above it. The run is checked in the same way as a gm/ID run, and the table's header follows the gm/ID tables. `make switches` took 13 s for the five corners on two cores of this machine. The conductances are the drain currents over 1 mV. The channel charge is only an estimate, the intrinsic Cgg that BSIM4 reports times the overdrive, because these models report qinv as 0.
+
+| Column | Quantity | Unit |
+|---|---|---|
+| level | Level at both sources | V |
+| gn_w, gp_w | \|ID\| / 1 mV / W | S/um |
+| qn_w, qp_w | Cgg · max(0, \|Vgs\| − \|Vth\|) / W, with the intrinsic Cgg | C/um |
+| covn_w, covp_w | Drain-side gate overlap cgdo / W | F/um |
+
+`menkar::switches::load FOLDER CORNER` reads a table, and `ron TABLE LEVEL WN WP` gives the on-resistance in ohms of a gate of WN um of nfet and WP um of pfet, with the conductances interpolated linearly in level. `charge` gives the channel charge of each device in C at a level, `overlap` the largest overlap over the levels in F, and `worst TABLE LOW HIGH WN WP` the level of highest on-resistance in a range together with that resistance. A level outside the table is refused. For example, the worst level of a 1/1 um gate at ss_cold:
+
+    $ tclsh
+    % source menkar/tables.tcl; source menkar/switches.tcl
+    % menkar::switches::worst [menkar::switches::load build/tables ss_cold] 0 3.0 1 1
+    1.75 25244.814746607066
+
+That figure for every corner, with the full supply range searched, from `make switches` on this machine:
+
+| Corner | Worst level | Ron of a 1/1 um gate there | Ron at 1.65 V |
+|---|---|---|---|
+| tt | 2.15 V | 13.9 kΩ | 5.86 kΩ |
+| ss_hot | 1.90 V | 21.3 kΩ | 14.2 kΩ |
+| ff_cold | 2.40 V | 8.90 kΩ | 2.93 kΩ |
+| ss_cold | 1.75 V | 25.2 kΩ | 19.6 kΩ |
+| ff_hot | 2.05 V | 14.5 kΩ | 8.46 kΩ |
+
+tests/switches.test builds the ss_cold table itself and checks it against a second simulation, a deck of its own with ten repeated 1 um fingers of each device that passes 1.65 V and 1.7 V with 1 mV across. The table must agree within 2%. The same deck with two single 10 um devices is run too, and its figure is printed and not judged, because the models are binned in W and a 10 um finger is not ten 1 um fingers. At both levels the table lies 11 to 18% above the 10 um devices. The 10/10 gate at ss_cold:
+
+| Level | Table (`make switches`, then `ron` with WN = WP = 10) | Ten 1 um fingers (`tclsh tests/all.tcl`) | Two 10 um devices (`tclsh tests/all.tcl`) |
+|---|---|---|---|
+| 1.65 V | 1964 Ω | 1964 Ω | 1661 Ω |
+| 1.7 V | 2425 Ω | 2425 Ω | 2176 Ω |
+
+Finding R8 of doc/design_review.rst gives 2.2 kΩ for two 10/0.5 devices at this corner and 1.65 V. This deck gives that figure at 1.7 V (2176 Ω), and 1661 Ω at 1.65 V.
