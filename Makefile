@@ -40,7 +40,8 @@ build/tables/switches.done: menkar/switches.tcl menkar/tables.tcl menkar/menkar 
 	touch $@
 
 # the ota sized from the spec at the worst corner of the table set
-SIZE_SOURCES := specs/samplehold.spec menkar/spec.tcl menkar/predict.tcl menkar/size.tcl build/tables/done
+SIZE_SOURCES := specs/samplehold.spec menkar/spec.tcl menkar/predict.tcl menkar/size.tcl menkar/cmfb.tcl \
+    menkar/switches.tcl build/tables/done build/tables/switches.done
 size: build/size/samplehold.sizes
 
 build/size/samplehold.sizes: $(SIZE_SOURCES)
@@ -60,10 +61,12 @@ build/size/ota.predict.txt: specs/ota.sizes $(SIZE_SOURCES)
 # committed plots of the tables, remade by hand when the tables change
 TABLE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 TABLE_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
-plots: tables
+plots: tables size
 	@for corner in $(TABLE_CORNERS); do for device in $(TABLE_DEVICES); do \
 	    gnuplot -e "table='build/tables/$$corner/$$device.table'; out='docs/tables/$$device-$$corner.png'" docs/tables/plot.gp || exit 1; \
 	done; done
+	tclsh docs/cmfb/cycles.tcl specs/samplehold.spec build/size/samplehold.sizes tt build/plots/cmfb
+	gnuplot -e "data='build/plots/cmfb'; out='docs/cmfb/cycles.png'" docs/cmfb/cycles.gp
 
 benchmark:
 	tclsh tests/benchmark/tables.tcl 3 2

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::test
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {sizes tables spec predict} {
+foreach part {sizes tables switches spec predict cmfb} {
     source [file join $root menkar $part.tcl]
 }
 source [file join $root tests common.tcl]
@@ -128,6 +128,8 @@ set hand [file join $root specs ota.sizes]
 test hand-ota-tt {the predicted point and figures of the hand-drawn ota at tt} -body {
     cd $root
     set spec [menkar::spec::read $spec_path]
+    # the loop and holdstep benches hold CH at 0.36 pF
+    dict set spec hold cmfb_hold 0.36e-12
     set sizes [menkar::sizes::read $hand]
     set result [menkar::predict::corner $spec $sizes tt]
     set point [dict get $result point]
