@@ -66,8 +66,18 @@ not built yet, the row names that part and its key in signoff/pending.
      - The exact recursion with its one-cycle delay decides, so seven shares
        must suffice and CH/CS is at most 1.33. cmstep steps just after φ2
        ends.
-     - Exact recursion in the tool and the worst-timed step of cmstep. Not
-       built yet (menkar:review:R4, menkar:bench:cmstep).
+     - The exact recursion of ``menkar size`` and ``menkar predict``
+       (menkar/cmfb.tcl) follows every share after a worst-timed step, with
+       the incomplete shares, the charge of CS in phase 2, the loop's lag
+       and its static error. tests/cmfb.test holds the hand figures (7
+       shares and 0.99 mV at 1.33, 8 shares and 8.03 cycles at 1.5) and the
+       averaged model below the exact one at every ratio, and
+       benches/cmnetwork.sp agrees within half a cycle (7.113 against 7.141
+       cycles, network-against-exact). The sizing prints the 3 to 5 times
+       rule as broken by cm_step and keeps CH/CS = 1.31, because at 1.33
+       the loop's static error takes the 13 uV that seven shares leave
+       (docs/cmfb.md). The worst-timed cmstep bench on the block is not
+       built yet (menkar:bench:cmstep).
    * - R5
      - A single pole at 1.7 times the crossover already leaves 59.5°, before
        the other poles and the Cgd zero, so phase_margin fails.
@@ -118,7 +128,9 @@ not built yet, the row names that part and its key in signoff/pending.
    * - R8
      - Mid-supply transmission gates are weakest at ss, −40 °C and 3.0 V,
        which the table set did not hold. A check simulation of two 10/0.5
-       devices at 1.65 V gave 2.2 kΩ there against 1.9 kΩ at ss and 125 °C.
+       devices gave 2.2 kΩ there against 1.9 kΩ at ss and 125 °C (the
+       plan's figures; see the fix column for what the switch tables
+       give).
      - Medium
      - The table set adds the crossings, and each switch is sized for its
        highest on-resistance over the levels it passes at the worst table
@@ -126,9 +138,18 @@ not built yet, the row names that part and its key in signoff/pending.
      - The gm/ID tables hold both crossings, ss_cold and ff_hot
        (tests/tables.test, corners-spec, built-loads-ss_cold,
        built-loads-ff_hot and the second simulations at both, in
-       docs/tables.md). The switch sizing at the worst corner is not built
-       yet (menkar:review:R8). The openloop bench already runs at both
-       crossings (docs/ota.md).
+       docs/tables.md). ``menkar switches`` writes the on-resistance of a
+       transmission gate against the level it passes at every corner, one
+       ngspice process each, and a gate of ten 1 um fingers simulated on its
+       own agrees within 0.001% (tests/switches.test). There two 10/0.5
+       devices give 1.66 kΩ at 1.65 V and 2.18 kΩ at 1.7 V at ss_cold, so
+       the 2.2 kΩ of the finding is at 1.7 V (docs/tables.md).
+       ``menkar size`` sizes every switch for its highest on-resistance over
+       its levels at the worst corner, ss_cold for the mid-supply gates and
+       ss_hot for the two on vbias_cm (docs/cmfb.md; tests/cmfb.test,
+       pick-order, pick-tie, hand-switch-corner). The on-resistance of the
+       drawn cmfb waits for the cell (menkar:cell:cmfb). The openloop bench
+       already runs at both crossings (docs/ota.md).
    * - R9
      - The gain row was judged at zero output only. At ss_hot and at the ff,
        125 °C, 3.0 V crossing the extracted ota gave 64.5 dB at zero but
@@ -153,8 +174,15 @@ not built yet, the row names that part and its key in signoff/pending.
      - The tool takes Cg from the ota's sizes into the common-mode loop and
        ripple predictions. The vcmfb load check still counts wiring only,
        against 5% of CH.
-     - Common-mode loop and ripple prediction of the tool. Not built yet
-       (menkar:tool:predict_cmfb).
+     - ``menkar predict`` takes Cg of both sinks from the ota's sizes at
+       every corner, with their gate-drain part raised by the gain to the
+       sink nodes, into the sense share 2CH/(2CH + Cg + wiring), the
+       common-mode loop and the ripple bound (docs/cmfb.md). For the
+       hand-drawn ota at tt it gives 0.217 pF against 215.40 fF from
+       vcmfb_ac on its schematic (tests/cmfb.test, hand-cg), and the loop's
+       unity-gain frequency and margin agree with a hand calculation
+       (hand-cm-loop). The transient benches on the block are not built
+       (menkar:bench:cmstep, menkar:bench:hold).
    * - R11
      - The fault moved vcmfb to an NMOS that sets the PMOS sources through a
        mirror, which the drawn ota does not have. On the PMOS source pair the
@@ -177,8 +205,13 @@ not built yet, the row names that part and its key in signoff/pending.
        cmstep also prints its final level, held by the own row cm_level
        (cmstep.level_mv within ±10 mV). vcmfb_swapped must fail cm_level and
        cm_error, and cm_step only where the faulted run shows it.
-     - cmstep bench and row cm_level. Not built yet (samplehold:spec:cm_level,
-       menkar:bench:cmstep).
+     - The band around the level before the step plus the step is built in
+       the second simulation of the recursion, benches/cmnetwork.sp, and its
+       counter (tests/cmnetwork.test, in both step directions), and the
+       exact recursion of the tool counts to the same band, including the
+       loop's static error, which moves CH/CS from 1.33 to 1.31
+       (docs/cmfb.md). The cmstep bench on the block and the row cm_level
+       are not built yet (samplehold:spec:cm_level, menkar:bench:cmstep).
    * - R13
      - The extracted ota carried 54.1 fF on vcmfb (33.3 fF to vss, 8.7 and
        11.8 fF to sinkn and sinkp), while the whole block may carry under
@@ -192,9 +225,10 @@ not built yet, the row names that part and its key in signoff/pending.
      - Own bench wiring (``menkar wiring``, which sums the extracted
        capacitors on vcmfb) and own row vcmfb_load (at most 10 fF for the ota
        alone) in ``signoff run signoff/samplehold.toml``. It reads 21.8 fF,
-       so the row stays open (samplehold:spec:vcmfb_load). The limit of 5%
-       of CH for the whole block waits for the samplehold layout
-       (menkar:check:vcmfb_load).
+       so the row stays open (samplehold:spec:vcmfb_load). ``menkar size``
+       prints 5% of the chosen CH, 26.2 fF at 0.524 pF, beside that 21.8 fF
+       (docs/cmfb.md). The limit of 5% of CH for the whole block waits for
+       the samplehold layout (menkar:check:vcmfb_load).
    * - R14
      - 70 cycles of the bare ota took 53 s on one core at a 0.1 ns step, and
        the block has about three times the devices, so cmstep is likely to

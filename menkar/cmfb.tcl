@@ -444,6 +444,11 @@ proc menkar::cmfb::run {spec results} {
     # of the whole shares to count.
     set capacitors [dict get $spec cmfb_capacitors]
     set limit [dict get $spec figures cm_step max]
+    menkar::predict::assume [format "a phase lasts half the period less two gaps of %g ns, %.1f ns" \
+        [expr {[dict get $spec cmfb gap] * 1e9}] [expr {[phase $spec] * 1e9}]]
+    menkar::predict::assume "a switch passes the output and input at the common mode +- half the full scale, vcm_ref +- the step, and vbias_cm and vcmfb at their predicted levels"
+    menkar::predict::assume "Cg is the sinks' Cgg, their gate-drain part raised by the gain to the sink nodes with the outputs held"
+    menkar::predict::assume "the channel charge of a switch is its intrinsic Cgg times its overdrive, and the ripple and injection count no dummy"
     foreach share {0.05 0.025 0.0125} {
         set design $capacitors
         dict set design share $share
@@ -514,11 +519,19 @@ proc menkar::cmfb::run {spec results} {
         lappend rule_cycles [lindex [exact_cycles [dict merge $ideal [dict create ch [expr {$rule_ratio * $cs}]]]] 0]
     }
     lassign [shares $step $band $ratio] count left
+    set whole [largest_ratio $step $band $limit]
+    set static [expr {$step / (1.0 + [dict get $timing gain]) * 1e6}]
     set held [expr {[lindex $rule_cycles 0] <= $limit && $ratio >= [lindex $ratio_rule 0]}]
+    if {$ratio == $whole} {
+        set chosen "CH/CS = $ratio, the largest whose whole shares meet the row"
+    } else {
+        set chosen [format "CH/CS = %s, lowered from the %s that whole shares allow, because the output stops %.0f uV short of the level at %s" \
+                        $ratio $whole $static $cycles_corner]
+    }
     lappend lines [rule ch_ratio $held \
-        [format "CH three to five times CS: %s times takes %.2f and %s times %.2f cycles after a worst-timed step, so row cm_step (at most %g cycles) breaks it; CH/CS = %s, %d shares, %.2f mV left" \
+        [format "CH three to five times CS: %s times takes %.2f and %s times %.2f cycles after a worst-timed step, so row cm_step (at most %g cycles) breaks it; %s, %d shares leave %.2f mV" \
              [lindex $ratio_rule 0] [lindex $rule_cycles 0] [lindex $ratio_rule 1] [lindex $rule_cycles 1] $limit \
-             $ratio $count [expr {$left * 1e3}]]]
+             $chosen $count [expr {$left * 1e3}]]]
     set phase [phase $spec]
     set highest {}
     dict for {name switch} [dict get $design switches] {

@@ -932,11 +932,32 @@ proc menkar::predict::command {path options} {
             set results [run $spec $sizes $source]
         }
         dict set design switches [menkar::cmfb::measure $spec $results [dict get $sizes cmfb switches]]
+        set results [menkar::cmfb::figures $spec $results $design]
     } else {
+        # sized as menkar size does, with the ota kept
         assume "$source has no CMFB; CS, CH and the switches are sized from the spec"
-        set design [dict get $spec cmfb_capacitors]
-        dict set design switches [menkar::cmfb::size_switches $spec $results $design]
+        for {set round 1} {$round <= 3} {incr round} {
+            if {[catch {menkar::cmfb::run $spec $results} found]} {
+                assume "the CMFB sizing refuses these sizes, so its figures are shown unsized: [lindex [split $found \n] 0]"
+                set design [dict get $spec cmfb_capacitors]
+                dict set design switches [menkar::cmfb::size_switches $spec $results $design]
+                set results [menkar::cmfb::figures $spec $results $design]
+                break
+            }
+            if {[lindex $found 0] ne "lower"} {
+                lassign $found design results
+                break
+            }
+            set capacitors [dict get $spec cmfb_capacitors]
+            dict set capacitors ratio [lindex $found 1]
+            dict set capacitors ch [format %.4g [expr {[lindex $found 1] * [dict get $capacitors cs]}]]
+            dict set spec cmfb_capacitors $capacitors
+            dict set spec hold cmfb_hold [dict get $capacitors ch]
+            set results [run $spec $sizes $source]
+        }
+        if {$round > 3} {
+            error "the CMFB sizing did not settle in 3 rounds"
+        }
     }
-    set results [menkar::cmfb::figures $spec $results $design]
     return [table_text $results]
 }

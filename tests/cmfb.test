@@ -220,6 +220,17 @@ test hand-corrections {the first-order correction is CS/CH and the exact one CS/
     list [format %.2f [dict get $figures cm_first_mv]] [format %.2f [dict get $figures cm_exact_mv]]
 } -result {38.17 21.65}
 
+test hand-cm-loop {the common-mode loop against a hand calculation: f_u = sense gm5 / (2 pi C_out), and 90 deg less the sink pole's lag} -body {
+    set result [dict get $hand_results tt]
+    set figures [dict get $result figures]
+    set sense [dict get $figures sense_share]
+    set output [expr {[dict get $result network output] - [dict get $hand_design ch] * $sense}]
+    set hand [expr {$sense * [dict get $result point n5 gm] / (2 * acos(-1) * $output) / 1e6}]
+    set lag [expr {atan([dict get $figures cm_ugf_mhz] / [dict get $figures sink_pole_mhz]) * 180 / acos(-1)}]
+    list [near [dict get $figures cm_ugf_mhz] $hand [expr {0.15 * $hand}]] \
+         [near [dict get $figures cm_pm_deg] [expr {90 - $lag}] 3]
+} -result {1 1}
+
 test hand-switch-corner {the mid-supply switches take their size from ss_cold} -body {
     list [dict get $hand_design switches cmfb_out corner] [dict get $hand_design switches feedback corner]
 } -result {ss_cold ss_cold}

@@ -30,8 +30,12 @@ set band [dict get $spec cmfb band]
 # the tool's two figures, the ota and switches kept, CH varied
 set channel [open [file join $folder cycles.dat] w]
 puts $channel "# ratio averaged exact"
+set ratios {}
 for {set i 10} {$i <= 100} {incr i} {
-    set ratio [format %.2f [expr {$i * 0.05}]]
+    lappend ratios [format %.2f [expr {$i * 0.05}]]
+}
+lappend ratios [dict get $design ratio]
+foreach ratio [lsort -real -unique $ratios] {
     puts $channel [format "%s %.4f %.4f" $ratio [menkar::cmfb::averaged_cycles $step $band $ratio] \
                        [menkar::cmfb::cycles_at $spec $corner $result $design $ratio]]
 }
@@ -40,8 +44,7 @@ close $channel
 # the deck at a few ratios, up and down steps
 set channel [open [file join $folder deck.dat] w]
 puts $channel "# ratio up down"
-foreach ratio {1.0 [dict get $design ratio] 1.5 2.0 3.0 4.0} {
-    set ratio [subst $ratio]
+foreach ratio [list 1.0 [dict get $design ratio] 1.5 2.0 3.0 4.0] {
     set trial $design
     dict set trial ch [expr {$ratio * [dict get $design cs]}]
     set params [menkar::cmfb::network_params $spec $corner $result $trial]

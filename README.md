@@ -1,18 +1,19 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, and `menkar lookup`, which reads them (docs/tables.md), `menkar size`, which sizes the OTA from a spec file at the worst corner of the table set, and `menkar predict`, which predicts its figures at every corner (docs/prediction.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
 
 ## Running it
 
 On a fresh machine of the project's kind, from a clone:
 
-    make          # emits the netlists and layout scripts, builds every layout from source, writes the gm/ID tables,
-                  # sizes the ota from specs/samplehold.spec and predicts its figures and those of the drawn ota
+    make          # emits the netlists and layout scripts, builds every layout from source, writes the gm/ID and switch
+                  # tables, sizes the ota and the CMFB from specs/samplehold.spec and predicts their figures and those
+                  # of the drawn ota
     make test     # unit tests, then signoff run signoff/samplehold.toml
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
 
-Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
+Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and of the common-mode step in docs/cmfb/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
 
 ## Tools it needs
 

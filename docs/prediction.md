@@ -9,15 +9,16 @@ A spec file is a Tcl dict. specs/samplehold.spec holds the design inputs of the 
 | Key | Holds |
 |---|---|
 | block, kit | Name of the block, and the kit that the tables must be of |
-| limits or rows | Limits files, or the rows gain, phase_margin, settling, supply_current and fullscale_gain inline |
+| limits or rows | Limits files, or the rows gain, phase_margin, settling, supply_current, fullscale_gain, cm_step, cm_error and vcmfb_ripple inline |
 | tables, corners, devices | Folder of the table set, the corners used and the nfet and pfet device names. A corner's supply and temperature are read from its tables and must lie in the ranges below |
 | supply, temperature | Ranges in V and °C |
 | load, clock | Load on each output and clock frequency. Both must equal cload and fclk of every corner of the limits file |
 | ota | ibias, the common mode, the full-scale differential step, the settling band, the ota's share of the settling row and the slew part of it, the current of the rest of the block, the folding-to-tail current ratio, the saturation margin of sources and sinks, the gain and phase prediction tolerances (3 dB, 5°), the length of the bias diodes, a gm/ID per role and the lengths to choose from |
-| hold | Sampling capacitor, CMFB hold capacitor CH and the hold-phase switch resistance |
-| parasitics | Junction capacitance per um of device width on each node a device touches, and wiring capacitance of the folding, output, NMOS cascode source and input nodes |
+| hold | Sampling capacitor and the on-resistance that the hold phase takes for the switches of the block |
+| cmfb | The common-mode step of the cm_step row (50 mV to 1 mV, held for 24 cycles) and the non-overlap gap of the clocks |
+| parasitics | Junction capacitance per um of device width on each node a device touches, and wiring capacitance of the folding, output, NMOS cascode source and input nodes and of vcmfb |
 
-A missing or garbled value, an unknown device, a kit other than that of the tables (the tests use the made-up kit nokit), a corner without tables and a corner outside the supply or temperature range each stop the tool with an error that names the key. CH (0.36 pF) is the budget's value until the CMFB is sized. The parasitics are taken from the extracted hand-drawn ota: 137 fF of wiring on foldn, 86 fF on voutn, 33 fF on sinkn and 25 fF on vinp, and 0.15 um² of junction area per um of width on each of these nodes. A lone device with that area at 1 V of reverse bias gave 0.12 fF/um (nfet) and 0.20 fF/um (pfet) in an ngspice op at tt, which the spec takes.
+A missing or garbled value, an unknown device, a kit other than that of the tables (the tests use the made-up kit nokit), a corner without tables and a corner outside the supply or temperature range each stop the tool with an error that names the key. CH is not an input. It comes from the CMFB sizing (docs/cmfb.md) and joins the hold load of the ota. The parasitics are taken from the extracted hand-drawn ota: 137 fF of wiring on foldn, 86 fF on voutn, 33 fF on sinkn and 25 fF on vinp, and 0.15 um² of junction area per um of width on each of these nodes. A lone device with that area at 1 V of reverse bias gave 0.12 fF/um (nfet) and 0.20 fF/um (pfet) in an ngspice op at tt, which the spec takes.
 
 ## Operating point
 
@@ -61,34 +62,34 @@ It prints every rule once as held or broken, with the corner and the row behind 
 
 ### The sized ota
 
-`make size predict` sized specs/samplehold.spec in 64 s. Every rule held. Sizes per side, from build/size/samplehold.sizes:
+`make size predict` sized specs/samplehold.spec in 80 s, the CMFB included, with CH = 0.524 pF in the hold load. Every rule of the ota held. Sizes per side, from build/size/samplehold.sizes:
 
 | Devices | Role | Fingers × W (um) | L (um) |
 |---|---|---|---|
-| xn1, xn2 | Input pair | 22 × 4 | 0.5 |
-| xn0 | Tail | 38 × 4 | 1 |
-| xp1, xp2 | PMOS sources | 31 × 16 | 1.5 |
-| xp3, xp4 | PMOS cascodes | 12 × 16 | 1 |
-| xn3, xn4 | NMOS cascodes | 71 × 4 | 1.5 |
-| xn5, xn6 | Sinks | 29 × 4 | 1 |
-| xpb3, xnb2 | Bias diodes | 6.68, 3.35 | 2 |
+| xn1, xn2 | Input pair | 24 × 4 | 0.5 |
+| xn0 | Tail | 41 × 4 | 1 |
+| xp1, xp2 | PMOS sources | 33 × 16 | 1.5 |
+| xp3, xp4 | PMOS cascodes | 13 × 16 | 1 |
+| xn3, xn4 | NMOS cascodes | 75 × 4 | 1.5 |
+| xn5, xn6 | Sinks | 30 × 4 | 1 |
+| xpb3, xnb2 | Bias diodes | 6.73, 3.32 | 2 |
 
-The tail is 253 uA and each source 310 uA. From build/size/samplehold.predict.txt, at the worst corner of each row:
+The tail is 273 uA and each source 330 uA. From build/size/samplehold.predict.txt, at the worst corner of each row:
 
 | Figure | Predicted | Worst corner | Row |
 |---|---|---|---|
-| gain_db | 63.43 dB | ff_hot | 60 dB, held with the 3 dB tolerance |
-| gain_fs_db | 60.24 dB | ff_hot | 60 dB |
-| pm_deg | 71.3° | ff_cold | 60°, held with the 5° tolerance |
-| settle_ns | 19.82 ns | ss_hot | the ota's 20 ns of 40 ns |
-| idd_ma | 0.720 mA | tt | the ota's 1.1 mA of 1.2 mA |
-| gain_cut_db | 56.21 dB | ff_hot | |
+| gain_db | 63.61 dB | ff_hot | 60 dB, held with the 3 dB tolerance |
+| gain_fs_db | 60.45 dB | ff_hot | 60 dB |
+| pm_deg | 70.9° | ff_cold | 60°, held with the 5° tolerance |
+| settle_ns | 19.69 ns | ss_hot | the ota's 20 ns of 40 ns |
+| idd_ma | 0.761 mA | tt | the ota's 1.1 mA of 1.2 mA |
+| gain_cut_db | 56.30 dB | ff_hot | |
 
 This ota is not drawn. The layout and the signoff run use the hand-drawn ota of specs/ota.sizes until emit takes the tool's sizes.
 
 ## The hand-drawn ota against its simulations
 
-`menkar predict specs/samplehold.spec --sizes specs/ota.sizes` (build/size/ota.predict.txt) against `signoff sim signoff/samplehold.toml BENCH --corner C` on the extracted netlist, with `--schematic` where named, at the three corners and the two crossings (ss_cold as `--corner ss_hot --at temp=-40`, ff_hot as `--corner ff_cold --at temp=125 --at vdd=3.0`). For the open-loop figures, `--beta 1 --load 2e-12` sets the conditions of the openloop bench (unity feedback, 2 pF, no CH).
+`menkar predict specs/samplehold.spec --sizes specs/ota.sizes` (build/size/ota.predict.txt, as made at commit 4e059d7, when the spec's CH was the 0.36 pF that the loop and holdstep benches hold; tests/predict.test sets CH to 0.36 pF for the same comparison) against `signoff sim signoff/samplehold.toml BENCH --corner C` on the extracted netlist, with `--schematic` where named, at the three corners and the two crossings (ss_cold as `--corner ss_hot --at temp=-40`, ff_hot as `--corner ff_cold --at temp=125 --at vdd=3.0`). For the open-loop figures, `--beta 1 --load 2e-12` sets the conditions of the openloop bench (unity feedback, 2 pF, no CH).
 
 | Figure | Source | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,115 @@
+# Common-mode feedback
+
+samplehold holds its output common mode with a four-capacitor switched-capacitor CMFB. CH1 and CH2 sit between voutp, voutn and vcmfb all the time. During phase 2 (hold) CS1 and CS2 are charged between vcm_ref and vbias_cm, and during phase 1 (track) each is put across its CH. vcmfb drives the gates of the NMOS sinks xn5 and xn6 of ota, so the loop is negative. In steady state CS and CH carry the same voltage and no charge moves, so the output common mode sits at vcm_ref plus the difference between the level that ota needs on vcmfb and vbias_cm. The top plate of each capacitor faces vcmfb, because the bottom plate carries most of the parasitic capacitance.
+
+`menkar size SPEC` sizes the CMFB along with ota, and `menkar predict SPEC` prints its figures at every corner of the table set, below the ota's. Neither cell is drawn yet (menkar:cell:cmfb and menkar:cell:clockgen in signoff/pending), so every figure here is a prediction or a simulation of the capacitor network alone.
+
+## Sizes
+
+The sizes below are from `make size` (build/size/samplehold.size.txt and build/size/samplehold.sizes) on the commit that added this page.
+
+| Part | Size | Set by |
+|---|---|---|
+| CS1, CS2 | 0.400 pF each | a fifth of the 2 pF load, the most that the rule allows |
+| CH1, CH2 | 0.524 pF each | CH/CS = 1.31, from the exact recursion and the cm_step row |
+| Cg (both sinks, not drawn by the CMFB) | 0.684 to 0.783 pF | the ota's sizes, most at ff_cold |
+
+CS is taken at the most the load rule allows, because CH follows it at a fixed ratio and CH must stay large against Cg and the wiring on vcmfb. The hold load of ota becomes 2 pF plus CH, and the ota is sized with that load.
+
+Every switch is a transmission gate of equal nfet and pfet width at L = 0.5 um, drawn from 1 um fingers (the finger of the switch tables, docs/tables.md), in an even count so that its half-size dummy on the opposite clock is whole fingers too.
+
+| Switch | Clock | Passes | Fingers | Dummy | Highest on-resistance | Target |
+|---|---|---|---|---|---|---|
+| cmfb_out (CS to the output) | phase 1 | 1.15 to 2.15 V | 6 | 3 | 4.21 kΩ at ss_cold, 1.75 V | 5.88 kΩ |
+| cmfb_top (CS top plate to vcmfb) | phase 1 | vcmfb | 2 | 1 | 2.97 kΩ at ss_hot, 0.91 V | 5.88 kΩ |
+| cmfb_ref (CS to vcm_ref) | phase 2 | 1.60 to 1.70 V | 6 | 3 | 4.04 kΩ at ss_cold, 1.70 V | 5.88 kΩ |
+| cmfb_bias (CS top plate to vbias_cm) | phase 2 | vbias_cm | 2 | 1 | 2.97 kΩ at ss_hot, 0.91 V | 5.88 kΩ |
+| sample_in (input to Cs) | phase 1 | 1.15 to 2.15 V | 26 | 13 | 0.97 kΩ at ss_cold, 1.75 V | 1 kΩ |
+| sample_cm (ota input to vcm_ref) | phase 1e | 1.60 to 1.70 V | 26 | 13 | 0.93 kΩ at ss_cold, 1.70 V | 1 kΩ |
+| feedback (Cs to the output) | phase 2 | 1.15 to 2.15 V | 26 | 13 | 0.97 kΩ at ss_cold, 1.75 V | 1 kΩ |
+| short (output short) | phase 1 | 1.15 to 2.15 V | 26 | 13 | 0.97 kΩ at ss_cold, 1.75 V | 1 kΩ |
+
+Each switch is sized for its highest on-resistance over the levels that it passes, at the worst corner of the table set. For the gates that pass mid-supply levels that is ss at −40 °C and 3.0 V, as R8 of the design review expected. The two switches on vbias_cm pass about 0.9 V, where the nfet carries the gate, and there ss at 125 °C is worse. The switches of the block take the 1 kΩ that the hold-phase prediction of ota assumes (`hold switch` in specs/samplehold.spec).
+
+The CMFB switches are sized for Ron·CS at a twentieth of the phase, which the switched-capacitor CMFB article prefers (section 3.2), rather than the tenth that the usual rule allows. The reason is the last share of the common-mode step. At 10 kΩ, which meets the tenth, CS charges through two switches with a time constant of 8 ns in the 47 ns phase and stays about 0.3% short of its new level. That alone adds an eighth share at CH/CS = 1.33 (benches/cmnetwork.sp gave 8.03 cycles at 10 kΩ and 7.22 at 9 kΩ, from the runs of tests/cmnetwork.test). If the twentieth still missed the row, the tool would halve the target again.
+
+## Rules
+
+Every rule is printed once by `make size` as held or broken. Where a rule and a row disagree, the row wins.
+
+| Rule | Verdict | Figure | Row that decides |
+|---|---|---|---|
+| CS at most a fifth of the load | held | 0.400 pF of 2 pF | |
+| CH three to five times CS | broken | 3 times takes 14.03 and 5 times 22.03 cycles | cm_step, at most 8 cycles |
+| Ron·CS below a tenth of the phase | held | 1.68 ns (cmfb_out at ss_cold) against 4.70 ns | |
+| Switches of the block at the hold-phase resistance | held | 0.97 kΩ against 1 kΩ | |
+| Transmission gates with half-size dummies on the opposite clock | held | as sized | |
+| Cs tracks within the phase | held | 13.15 ns against 47 ns | |
+| Common-mode loop at 0.5 to 1 times the differential crossover | held | 0.61 (ff_cold) to 0.72 (ss_hot) | |
+| Common-mode loop margin at least 55° | held | 81.3° at ff_cold | |
+| cm_step | held | 7.16 cycles at ss_hot | cm_step |
+| cm_error | held | 6.04 mV at ff_cold | cm_error |
+| vcmfb_ripple | held | 12.42 mV at ff_cold | vcmfb_ripple (stretch) |
+| vcmfb wiring under 5% of CH | held | 21.8 fF of the ota against 26.2 fF | vcmfb_load (own, the ota's share) |
+
+A broken binding row refuses the sizing with the row and the best figure reached, and nothing is written. A cm_step row of 2 cycles, for example, is refused with 2.05 cycles at CH/CS = 0.02 (tests/cases/size/cm_step_past.spec), because one share at that ratio leaves only 8 fF of CH against Cg and the common-mode loop inside ota becomes slow.
+
+## The common-mode step
+
+After a step on vcm_ref, each phase 1 shares CS with CH, and the error shrinks by z = CH/(CH + CS). A new vcm_ref reaches CS only in phase 2, so a step that arrives just as phase 2 ends waits one cycle, and its k-th share ends a little after k cycles. A 50 mV step needs 50 mV·z^k ≤ 1 mV, and the cm_step row of 8 cycles leaves room for seven shares. That allows CH/CS up to 1.33, where seven shares leave 0.99 mV.
+
+The exact recursion of the tool follows the charge of CH and CS through every phase. Each phase-1 share ends incomplete after its switches' time constant, CS charges in phase 2 through its own, and the output follows the voltage on CH through the closed common-mode loop of ota (one time constant, 1/2π f_u of that loop). The output also stops short of the new level by the step over the loop's DC gain from vcmfb to the output common mode, because ota needs a slightly different vcmfb at the new level. At 1.33 the 13 uV that seven shares leave inside the band are less than that static error, 33 uV at ss_hot for the sized ota, so the tool lowers CH/CS to 1.31 and takes 7.16 cycles at the worst corner. The averaged model, a resistor 1/(fclk·CS) charging CH, gives CH/CS·ln 50 cycles, 5.12 at 1.31. It is optimistic at every ratio, because e^−x < 1/(1 + x).
+
+The second simulation is benches/cmnetwork.sp, the capacitor network alone with ideal switches at the sized on-resistance of each, Cg and the wiring on vcmfb, and a bench stand-in for ota (the sinks' gm into the output load and the output resistance). It steps vcm_ref up and down 0.1 ns after a phase 2 ends and counts the cycles until the output common mode stays within 1 mV of the level before the step plus the step for 24 cycles. It is the project's own check, and its stand-in never enters a cell.
+
+![Cycles of a worst-timed 50 mV step against CH/CS](cmfb/cycles.png)
+
+The plot comes from `make plots` (docs/cmfb/cycles.tcl and docs/cmfb/cycles.gp) at tt for the sized ota, with the ota and switches kept and CH varied. The deck lands within 0.05 cycle of the exact recursion at every ratio plotted.
+
+| CH/CS | Exact recursion | cmnetwork up | cmnetwork down | Averaged model |
+|---|---|---|---|---|
+| 1.0 | 6.08 | 6.07 | 6.07 | 3.91 |
+| 1.31 | 7.12 | 7.10 | 7.10 | 5.12 |
+| 1.5 | 8.07 | 8.07 | 8.07 | 5.87 |
+| 3.0 | 14.06 | 14.06 | 14.06 | 11.74 |
+
+These are from `make plots` (build/plots/cmfb/cycles.dat and deck.dat). For the hand-drawn ota at tt, with the CMFB sized from the spec at 1.31, tests/cmfb.test (network-against-exact) prints 7.141 cycles from the recursion against 7.113 up and 7.113 down from the deck, and 5.125 from the averaged model.
+
+## The common-mode loop inside ota
+
+The loop runs from vcmfb through the sinks to the outputs and back through CH. In phase 2 only 2CH/(2CH + Cg + wiring) of an output common-mode change reaches vcmfb, because the sink gates load vcmfb (R10 of the design review). The tool takes Cg from the ota's sizes at each corner, as the sinks' Cgg with their gate-drain part raised by the gain from vcmfb to the sink nodes. It then solves the same three-node half circuit as for the differential loop, driven at the sink gates, for the unity-gain frequency and margin of the loop.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Cg (pF) | 0.731 | 0.684 | 0.783 | 0.771 | 0.700 |
+| Sense share | 0.582 | 0.598 | 0.566 | 0.569 | 0.592 |
+| Common-mode f_u (MHz) | 65.8 | 53.4 | 79.0 | 78.0 | 53.8 |
+| Over the differential crossover | 0.67 | 0.72 | 0.61 | 0.64 | 0.72 |
+| Margin (°) | 81.4 | 81.5 | 81.3 | 81.3 | 81.4 |
+| First-order correction of a 50 mV change (mV) | 38.17 | 38.17 | 38.17 | 38.17 | 38.17 |
+| Exact charge share of it (mV) | 21.65 | 21.65 | 21.65 | 21.65 | 21.65 |
+| Exact cycles | 7.12 | 7.16 | 7.09 | 7.12 | 7.15 |
+| Averaged cycles | 5.12 | 5.12 | 5.12 | 5.12 | 5.12 |
+
+These are from `make predict` (build/size/samplehold.predict.txt). The loop stability article aims the common-mode loop at 0.5 to 1 times the differential one with 55 to 70° of margin (section 3), and the sized ota meets both. The margin is high because the loop bypasses the folding node, and its only other pole is the NMOS cascode source node at about 370 MHz. The first-order correction (CS/CH)·ΔV overstates the exact CS/(CS + CH)·ΔV by the factor 1 + CS/CH, 1.76 at this ratio.
+
+Cg was compared once with a simulation. For the hand-drawn ota at tt the tool gives 0.217 pF (build/size/ota.predict.txt), and vcmfb_ac gave 215.40 fF on its schematic (docs/ota.md). The common-mode f_u and margin were compared with a hand calculation, sense·gm5/(2π C_out) and 90° less the lag of the sink pole, within 15% and 3° (tests/cmfb.test, hand-cm-loop).
+
+## Ripple, injection and the common-mode error
+
+| Figure (mV) | tt | ss_hot | ff_cold | ss_cold | ff_hot | Row |
+|---|---|---|---|---|---|---|
+| vcmfb ripple, bound | 10.79 | 9.44 | 12.42 | 7.43 | 10.80 | vcmfb_ripple, at most 30 |
+| Injection on CS, output shift | 5.15 | 4.36 | 6.15 | 3.47 | 5.10 | |
+| Replica offset plus injection | 4.90 | 4.06 | 6.04 | 3.35 | 4.78 | cm_error, within ±10 |
+
+These are from `make predict` as well. The ripple is a bound. At each edge of cmfb_top, the switch on vcmfb, the channel charge of either device with its gate feedthrough may land on vcmfb, and the bound takes the larger, both switches and both edges, over the capacitance of vcmfb (2CH + Cg + wiring). Because Cg is larger than CH, it keeps the ripple small. The injection figure is the even split of cmfb_bias at its opening, the half of the nfet's and pfet's charge that does not cancel plus their feedthrough, on the CS top plate. Both leave out the half-size dummies, which are drawn to remove exactly that part, so they hold for a dummy that does nothing. The channel charge is the intrinsic Cgg times the overdrive from the switch tables, an estimate.
+
+The wiring of vcmfb in the whole block must stay under 5% of CH, 26.2 fF at this CH. The hand-drawn ota alone carries 21.8 fF (the wiring bench, docs/ota.md), which leaves 4.4 fF for the CMFB switches, the CH top plates and the route. The sized ota's larger sinks would carry more (R16 of the design review).
+
+## Weak points
+
+- The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
+- The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
+- The ripple and injection figures count no dummy and take the channel charge from Cgg, so they were only checked against a transient of one gate (tests/injection.test), not on the drawn cmfb, which does not exist yet.
+- The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
