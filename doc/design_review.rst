@@ -181,7 +181,11 @@ not built yet, the row names that part and its key in signoff/pending.
        hand-drawn ota at tt it gives 0.217 pF against 215.40 fF from
        vcmfb_ac on its schematic (tests/cmfb.test, hand-cg), and the loop's
        unity-gain frequency and margin agree with a hand calculation
-       (hand-cm-loop). The transient benches on the block are not built
+       (hand-cm-loop). The channel charge behind the ripple bound and the
+       injection was compared with a transient of one gate
+       (tests/injection.test): the simulated charge is 34% to 51% of the
+       bound, and the even split used for the injection is low by 1.16 to
+       1.92 times. The transient benches on the block are not built
        (menkar:bench:cmstep, menkar:bench:hold).
    * - R11
      - The fault moved vcmfb to an NMOS that sets the PMOS sources through a

@@ -105,11 +105,22 @@ Cg was compared once with a simulation. For the hand-drawn ota at tt the tool gi
 
 These are from `make predict` as well. The ripple is a bound. At each edge of cmfb_top, the switch on vcmfb, the channel charge of either device with its gate feedthrough may land on vcmfb, and the bound takes the larger, both switches and both edges, over the capacitance of vcmfb (2CH + Cg + wiring). Because Cg is larger than CH, it keeps the ripple small. The injection figure is the even split of cmfb_bias at its opening, the half of the nfet's and pfet's charge that does not cancel plus their feedthrough, on the CS top plate. Both leave out the half-size dummies, which are drawn to remove exactly that part, so they hold for a dummy that does nothing. The channel charge is the intrinsic Cgg times the overdrive from the switch tables, an estimate.
 
+The channel charge was compared once with a transient of one transmission gate, 2 fingers of 1 um on each side at the switch length, turning off with 0.2 ns edges onto 0.5 pF (tests/injection.test, run on 2026-12-25 with `tclsh tests/all.tcl`). The charge is the step of the held node times its capacitance:
+
+| Corner, level | Simulated (fC) | Even split (fC) | Simulated/split | Bound (fC) | With a half-size dummy (aC) |
+|---|---|---|---|---|---|
+| ss_cold, 1.0 V | −1.811 | −1.449 | 1.25 | 3.546 | +9.48 |
+| ss_cold, 1.65 V | −0.680 | −0.354 | 1.92 | 1.960 | +0.02 |
+| tt, 1.0 V | −2.330 | −2.006 | 1.16 | 4.748 | +22.39 |
+| tt, 1.65 V | −1.077 | −0.752 | 1.43 | 3.149 | +0.30 |
+
+The even split has the simulated sign and comes out low, by 1.16 to 1.92 times, so the injection column above may be short by up to about twice when no dummy works. The simulated charge stays at 34% to 51% of the bound, so the ripple bound holds with room. A half-size dummy clocked the other way removed the charge to within 1% in this bench, whose two clocks are exact mirrors. The test fails if the sign turns or the ratio leaves 0.5 to 2, so the ratio of 1.92 at ss_cold sits near its edge.
+
 The wiring of vcmfb in the whole block must stay under 5% of CH, 26.2 fF at this CH. The hand-drawn ota alone carries 21.8 fF (the wiring bench, docs/ota.md), which leaves 4.4 fF for the CMFB switches, the CH top plates and the route. The sized ota's larger sinks would carry more (R16 of the design review).
 
 ## Weak points
 
 - The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
-- The ripple and injection figures count no dummy and take the channel charge from Cgg, so they were only checked against a transient of one gate (tests/injection.test), not on the drawn cmfb, which does not exist yet.
+- The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
