@@ -135,33 +135,10 @@ proc menkar::switches::header {corner settings kit command} {
 proc menkar::switches::options {arguments} {
     set options [dict create out build/tables runs "" limits signoff/samplehold.limits.toml \
         corners {} kit $menkar::tables::kit jobs 0]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {![string match --* $option]} {
-            error "unexpected argument $option"
-        }
-        if {[llength $arguments] == 0} {
-            error "option $option has no value"
-        }
-        set arguments [lassign $arguments value]
-        switch -- $option {
-            --out - --runs - --limits - --kit - --jobs {
-                dict set options [string range $option 2 end] $value
-            }
-            --corner {
-                dict lappend options corners $value
-            }
-            default {
-                error "unknown option $option"
-            }
-        }
-    }
+    set options [menkar::tables::read_options $options $arguments]
     # apart from the runs of the gm/ID tables, which menkar tables deletes
     if {[dict get $options runs] eq ""} {
         dict set options runs [file join [dict get $options out] runs switches]
-    }
-    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 0} {
-        error "--jobs: [dict get $options jobs] is not a count"
     }
     return $options
 }

@@ -396,13 +396,10 @@ proc menkar::tables::device_rows {device grid sweeps} {
     return $rows
 }
 
-# Options of menkar tables, with their defaults
-proc menkar::tables::options {arguments} {
-    variable grid
-    variable kit
-    set options [dict create out build/tables runs "" limits signoff/samplehold.limits.toml \
-        corners {} kit $kit jobs 0]
-    set options [dict merge $options $grid]
+# Reads the options that menkar tables and menkar switches share into
+# options; any other option goes to the command prefix other, which
+# returns the options with it set, or is refused when other is empty
+proc menkar::tables::read_options {options arguments {other {}}} {
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         if {![string match --* $option]} {
@@ -419,31 +416,55 @@ proc menkar::tables::options {arguments} {
             --corner {
                 dict lappend options corners $value
             }
-            --lengths - --vds - --vsb {
-                foreach number $value {
-                    if {![string is double -strict $number] || $number < 0
-                            || ($option eq "--lengths" && $number == 0)} {
-                        error "$option: $number is not a length or voltage"
-                    }
-                }
-                dict set options [string range $option 2 end] [lsort -real -unique $value]
-            }
-            --vgs-step - --vgs-max {
-                if {![string is double -strict $value] || $value <= 0} {
-                    error "$option: $value is not a positive voltage"
-                }
-                dict set options [string map {- _} [string range $option 2 end]] $value
-            }
             default {
-                error "unknown option $option"
+                if {$other eq ""} {
+                    error "unknown option $option"
+                }
+                set options [{*}$other $options $option $value]
             }
         }
     }
-    if {[dict get $options runs] eq ""} {
-        dict set options runs [file join [dict get $options out] runs]
-    }
     if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 0} {
         error "--jobs: [dict get $options jobs] is not a count"
+    }
+    return $options
+}
+
+# One option of the grid of menkar tables
+proc menkar::tables::grid_option {options option value} {
+    switch -- $option {
+        --lengths - --vds - --vsb {
+            foreach number $value {
+                if {![string is double -strict $number] || $number < 0
+                        || ($option eq "--lengths" && $number == 0)} {
+                    error "$option: $number is not a length or voltage"
+                }
+            }
+            dict set options [string range $option 2 end] [lsort -real -unique $value]
+        }
+        --vgs-step - --vgs-max {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$option: $value is not a positive voltage"
+            }
+            dict set options [string map {- _} [string range $option 2 end]] $value
+        }
+        default {
+            error "unknown option $option"
+        }
+    }
+    return $options
+}
+
+# Options of menkar tables, with their defaults
+proc menkar::tables::options {arguments} {
+    variable grid
+    variable kit
+    set options [dict create out build/tables runs "" limits signoff/samplehold.limits.toml \
+        corners {} kit $kit jobs 0]
+    set options [dict merge $options $grid]
+    set options [read_options $options $arguments menkar::tables::grid_option]
+    if {[dict get $options runs] eq ""} {
+        dict set options runs [file join [dict get $options out] runs]
     }
     foreach key {lengths vds vsb} {
         if {[llength [dict get $options $key]] < 2} {
