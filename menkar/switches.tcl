@@ -216,39 +216,8 @@ proc menkar::switches::load {folder corner {kit ""}} {
 
 proc menkar::switches::read_table {path corner} {
     variable columns
-    if {![file isfile $path]} {
-        error "switch table $path does not exist"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set table [dict create path $path]
-    set number 0
-    set data_line 0
-    foreach line $lines {
-        incr number
-        if {[string match {#*} $line] || [string trim $line] eq ""} continue
-        if {[catch {lindex $line 0} key]} {
-            error "$path line $number: not a key and its values: $line"
-        }
-        if {$key eq "data"} {
-            set data_line $number
-            break
-        }
-        dict set table $key [lrange $line 1 end]
-    }
-    foreach key {kit corner section temp vdd devices width length levels columns} {
-        if {![dict exists $table $key]} {
-            error "$path: the header has no $key line"
-        }
-    }
-    if {!$data_line} {
-        error "$path: no data line"
-    }
-    if {[dict get $table columns] ne $columns} {
-        error "$path: columns [dict get $table columns] are not [join $columns]"
-    }
+    lassign [menkar::tables::read_table_file $path "switch table" \
+        {kit corner section temp vdd devices width length levels} $columns] table data
     if {[dict get $table corner] ne $corner} {
         error "$path: holds corner [dict get $table corner], not $corner"
     }
@@ -260,28 +229,13 @@ proc menkar::switches::read_table {path corner} {
     if {[llength [dict get $table levels]] < 2} {
         error "$path: the levels line holds fewer than two levels"
     }
-    set previous ""
-    foreach value [dict get $table levels] {
-        if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
-            error "$path: the levels line is not a rising list of numbers"
-        }
-        set previous $value
-    }
+    menkar::tables::check_rising $table levels
 
     set levels [dict get $table levels]
     set values [dict create]
     set rows 0
-    foreach line [lrange $lines $data_line end] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} fields] || $fields != [llength $columns]} {
-            error "$path line $number: not a row of [llength $columns] numbers"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$path line $number: $value is not a number"
-            }
-        }
+    foreach row $data {
+        lassign $row number line
         if {$rows < [llength $levels] && abs([lindex $line 0] - [lindex $levels $rows]) > 1e-6} {
             error "$path line $number: the row is at level [lindex $line 0], not at [lindex $levels $rows]"
         }

@@ -546,6 +546,72 @@ proc menkar::tables::convert {options corners grid command folder status} {
 
 # Reading
 
+# Reads a table file of menkar tables or menkar switches: the key lines up
+# to the data line, which must hold every key of keys and the columns line,
+# then rows of numbers. Returns {header rows}, each row {line_number values}.
+proc menkar::tables::read_table_file {path what keys columns} {
+    if {![file isfile $path]} {
+        error "$what $path does not exist"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header [dict create path $path]
+    set number 0
+    set data_line 0
+    foreach line $lines {
+        incr number
+        if {[string match {#*} $line] || [string trim $line] eq ""} continue
+        if {[catch {lindex $line 0} key]} {
+            error "$path line $number: not a key and its values: $line"
+        }
+        if {$key eq "data"} {
+            set data_line $number
+            break
+        }
+        dict set header $key [lrange $line 1 end]
+    }
+    foreach key [concat $keys columns] {
+        if {![dict exists $header $key]} {
+            error "$path: the header has no $key line"
+        }
+    }
+    if {!$data_line} {
+        error "$path: no data line"
+    }
+    if {[dict get $header columns] ne $columns} {
+        error "$path: columns [dict get $header columns] are not [join $columns]"
+    }
+
+    set rows {}
+    foreach line [lrange $lines $data_line end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} fields] || $fields != [llength $columns]} {
+            error "$path line $number: not a row of [llength $columns] numbers"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $number: $value is not a number"
+            }
+        }
+        lappend rows [list $number $line]
+    }
+    return [list $header $rows]
+}
+
+# Refuses a header line that is not a rising list of numbers
+proc menkar::tables::check_rising {header key} {
+    set previous ""
+    foreach value [dict get $header $key] {
+        if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+            error "[dict get $header path]: the $key line is not a rising list of numbers"
+        }
+        set previous $value
+    }
+}
+
 proc menkar::tables::load {folder device corner} {
     variable loaded
     variable columns
@@ -560,48 +626,13 @@ proc menkar::tables::load {folder device corner} {
     if {![file isdirectory [file join $folder $corner]]} {
         error "no tables for corner $corner in $folder"
     }
-    if {![file isfile $path]} {
-        error "table $path does not exist"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set table [dict create path $path]
-    set number 0
-    set data_line 0
-    foreach line $lines {
-        incr number
-        if {[string match {#*} $line] || [string trim $line] eq ""} continue
-        set key [lindex $line 0]
-        if {$key eq "data"} {
-            set data_line $number
-            break
-        }
-        dict set table $key [lrange $line 1 end]
-    }
-    foreach key {kit device corner section temp vdd width lengths vds vsb vgs columns} {
-        if {![dict exists $table $key]} {
-            error "$path: the header has no $key line"
-        }
-    }
-    if {!$data_line} {
-        error "$path: no data line"
-    }
-    if {[dict get $table columns] ne $columns} {
-        error "$path: columns [dict get $table columns] are not [join $columns]"
-    }
+    lassign [read_table_file $path table {kit device corner section temp vdd width lengths vds vsb vgs} \
+        $columns] table data
     if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
         error "$path: holds [dict get $table device] at [dict get $table corner]"
     }
     foreach key {lengths vds vsb vgs} {
-        set previous ""
-        foreach value [dict get $table $key] {
-            if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
-                error "$path: the $key line is not a rising list of numbers"
-            }
-            set previous $value
-        }
+        check_rising $table $key
     }
 
     set expected [expr {[llength [dict get $table lengths]] * [llength [dict get $table vds]]
@@ -619,17 +650,8 @@ proc menkar::tables::load {folder device corner} {
     }
     set values [dict create]
     set rows 0
-    foreach line [lrange $lines $data_line end] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} fields] || $fields != [llength $columns]} {
-            error "$path line $number: not a row of [llength $columns] numbers"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$path line $number: $value is not a number"
-            }
-        }
+    foreach row $data {
+        lassign $row number line
         if {$rows < $expected} {
             set point [lindex $points $rows]
             foreach value [lrange $line 0 3] coordinate $point {
