@@ -122,5 +122,5 @@ The wiring of vcmfb in the whole block must stay under 5% of CH, 26.2 fF at this
 
 - The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
-- The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
+- The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
