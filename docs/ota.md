@@ -180,16 +180,17 @@ The cell measures 14,509 um² with 1,254 fF of wiring capacitance, as the same r
 
 `signoff sim` of openloop or biasramp at one corner on the extracted netlist takes about 2.5 s of wall time on this machine, and swing 8 to 10 s, inside the 15 s budget of a bench. Each swing point costs one AC analysis with its own operating point, and the deck reads the output reached from that operating point through a reverse-biased sense diode rather than a separate op, which halved its time (22 s before).
 
-.ci/run on a clean clone of main, limited to two cores with taskset, printed these part times, once the sizing and prediction steps (docs/prediction.md) and the loop and holdstep benches were added (run of commit 48bbd64):
+.ci/run on a clean clone of main, limited to two cores with taskset, printed these part times once the switch tables, the CMFB sizing and the common-mode predictions (docs/cmfb.md) were added (run of commit ab17311, 2026-12-25):
 
 | Part | Time (s) |
 |---|---|
 | install | 0 |
 | emit | 0 |
-| layout ota | 2 |
-| tables | 46 |
-| size | 70 |
+| layout ota | 1 |
+| tables | 26 |
+| switches | 7 |
+| size | 43 |
 | predict, sized and hand-drawn ota | 20 |
-| unit tests (197, of which the nine sizing cases and the second simulations of the tables take most) | 139 |
-| signoff | 36 |
-| total | 313 |
+| unit tests (346, of which the sizing cases and the second simulations of the tables take most) | 154 |
+| signoff | 23 |
+| total | 274 |
