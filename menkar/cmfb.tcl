@@ -38,7 +38,8 @@ namespace eval menkar::cmfb {
         inject_mv       {sense far  format %.2f about "output common-mode shift from the injection on CS, dummies not counted"}
         cm_error_mv     {sense far  format %.2f about "replica offset plus the injection"}
         vcmfb_budget_ff {sense low  format %.1f about "5% of CH, the wiring budget of vcmfb"}
-        vcmfb_ota_ff    {sense high format %.1f about "the ota's measured share of the vcmfb wiring"}
+        vcmfb_ota_ff    {sense high format %.1f about "the ota's share of the vcmfb wiring, from its sink fingers on vcmfb"}
+        vcmfb_wiring_ff {sense high format %.1f about "all vcmfb wiring: the ota's share, the CMFB's switches and the route"}
     }
 }
 
@@ -341,17 +342,19 @@ proc menkar::cmfb::corner {spec corner result design} {
     set ch [dict get $design ch]
     set step [dict get $spec cmfb step]
     set band [dict get $spec cmfb band]
-    set wiring [dict get $spec parasitics wiring vcmfb]
     set switches [dict get $design switches]
+    set ota_wiring [ota_wiring $spec [expr {2 * [dict get $point n5v w]}]]
+    set wiring [expr {$ota_wiring + [cmfb_wiring $spec $switches]}]
     set vdd [dict get $point vdd]
 
     # Cg with the gate-drain part of the sinks seen through the gain from
     # vcmfb to the sink nodes with the outputs held, then the sense share
     # and the loop, with CH's load on the outputs less what vcmfb follows
     set n5 [dict get $point n5]
+    set n5v [dict get $point n5v]
     set n3 [dict get [lindex [dict get $point sides] 0] n3]
-    set sink_gain [expr {-[dict get $n5 gm] / ([dict get $n5 gds] + [dict get $n3 gm] + [dict get $n3 gmb] + [dict get $n3 gds])}]
-    set cg [expr {2 * ([dict get $n5 cgg] - $sink_gain * [dict get $n5 cgd])}]
+    set sink_gain [expr {-[dict get $n5v gm] / ([dict get $n5 gds] + [dict get $n3 gm] + [dict get $n3 gmb] + [dict get $n3 gds])}]
+    set cg [expr {2 * ([dict get $n5v cgg] - $sink_gain * [dict get $n5v cgd])}]
     set node [expr {2 * $ch + $cg + $wiring}]
     set sense [expr {2 * $ch / $node}]
     dict set network sense $sense
@@ -396,8 +399,44 @@ proc menkar::cmfb::corner {spec corner result design} {
         cm_avg_cycles [averaged_cycles $step $band [expr {$ch / $cs}]] cm_exact_cycles $cycles \
         ripple_mv [expr {1e3 * $ripple}] inject_mv [expr {1e3 * $inject}] \
         cm_error_mv [expr {[dict get $result figures replica_mv] + 1e3 * $inject}] \
-        vcmfb_budget_ff [expr {0.05 * $ch * 1e15}] vcmfb_ota_ff [expr {$wiring * 1e15}]]
+        vcmfb_budget_ff [expr {0.05 * $ch * 1e15}] vcmfb_ota_ff [expr {$ota_wiring * 1e15}] \
+        vcmfb_wiring_ff [expr {$wiring * 1e15}]]
     return [dict create figures $figures settled $settled timing $timing]
+}
+
+# vcmfb wiring
+
+# The ota's share: each sink finger on vcmfb couples to its own contact
+# columns and to the strap over it, whatever the routing, so the share grows
+# with the gate width on vcmfb (both sinks, um)
+proc menkar::cmfb::ota_wiring {spec width} {
+    set model [dict get $spec parasitics vcmfb]
+    return [expr {[dict get $model gate] * $width + [dict get $model strap]}]
+}
+
+# The CMFB's share: the junctions of the top-plate switches and their
+# dummies on each side, and the route to the ota
+proc menkar::cmfb::cmfb_wiring {spec switches} {
+    set top [dict get $switches cmfb_top]
+    set junction [expr {[dict get $spec parasitics junction nfet] + [dict get $spec parasitics junction pfet]}]
+    set width [expr {[dict get $top w] * ([dict get $top nf] + 2 * [dict get $top dummy_nf])}]
+    return [expr {2 * $junction * $width + [dict get $spec parasitics vcmfb route]}]
+}
+
+# What is left of 5% of CH for the ota once the CMFB has its share, and the
+# own row vcmfb_load, whichever is less, with the row that sets it
+proc menkar::cmfb::ota_share {spec ch switches} {
+    set left [expr {0.05 * $ch}]
+    if {$switches ne {}} {
+        set left [expr {$left - [cmfb_wiring $spec $switches]}]
+    } else {
+        set left [expr {$left - [dict get $spec parasitics vcmfb route]}]
+    }
+    set row [expr {[dict get $spec figures vcmfb_load max] * 1e-15}]
+    if {$row <= $left} {
+        return [list $row vcmfb_load]
+    }
+    return [list $left vcmfb_budget]
 }
 
 # The common-mode figures added to every corner's result
@@ -498,8 +537,9 @@ proc menkar::cmfb::run {spec results} {
 
     lappend lines "CMFB: CS [format %.3f [expr {$cs * 1e12}]] pF, CH [format %.3f [expr {$ch * 1e12}]] pF (CH/CS = $ratio) on each side"
     lassign [worst $results cg_pf high] cg cg_corner
-    lappend lines [format "  Cg %.3f pF of the sink gates at %s, the most of any corner, and %.1f fF of vcmfb wiring" \
-        $cg $cg_corner [expr {[dict get $spec parasitics wiring vcmfb] * 1e15}]]
+    lassign [worst $results vcmfb_wiring_ff high] wiring
+    lappend lines [format "  Cg %.3f pF of the sink gates on vcmfb at %s, the most of any corner, and %.1f fF of vcmfb wiring" \
+        $cg $cg_corner $wiring]
     lappend lines "switches (transmission gates, nfet and pfet of equal width, half-size dummies on the opposite clock):"
     dict for {name switch} [dict get $design switches] {
         lappend lines [format "  %-10s %-7s %2d x %g/%g um, dummy %d x %g um, %.2f kohm at %s and %.2f V, target %.2f kohm" \
@@ -584,11 +624,13 @@ proc menkar::cmfb::run {spec results} {
     set ripple_limit [dict get $spec figures vcmfb_ripple max]
     lappend lines [rule vcmfb_ripple [expr {$ripple <= $ripple_limit}] \
         [format "%.2f mV at %s, a bound without dummies, stretch row vcmfb_ripple at most %g mV" $ripple $corner $ripple_limit]]
-    set budget [expr {0.05 * $ch}]
-    set ota [dict get $spec parasitics wiring vcmfb]
-    lappend lines [rule vcmfb_wiring [expr {$ota <= $budget}] \
-        [format "5%% of CH is %.1f fF for all vcmfb wiring; the ota's measured share is %.1f fF, which leaves %.1f fF for the CMFB and the route (own row vcmfb_load holds the ota to 10 fF)" \
-             [expr {$budget * 1e15}] [expr {$ota * 1e15}] [expr {($budget - $ota) * 1e15}]]]
+    set budget [expr {0.05 * $ch * 1e15}]
+    lassign [worst $results vcmfb_wiring_ff high] wiring
+    lassign [worst $results vcmfb_ota_ff high] ota
+    set row [dict get $spec figures vcmfb_load max]
+    lappend lines [rule vcmfb_wiring [expr {$wiring <= $budget && $ota <= $row}] \
+        [format "5%% of CH is %.1f fF for all vcmfb wiring, against %.1f fF predicted; the ota's share is %.1f fF, own row vcmfb_load at most %g fF" \
+             $budget $wiring $ota $row]]
 
     # a broken binding row refuses
     if {$error < $low || $error > $high} {
@@ -610,8 +652,8 @@ proc menkar::cmfb::network_params {spec corner result design} {
     set ch [dict get $design ch]
     lassign [menkar::predict::output_resistance $point [lindex [dict get $point sides] 0]] up down
     set params [dict create cs [dict get $design cs] ch $ch \
-        cg [expr {[dict get $result figures cg_pf] * 1e-12 + [dict get $spec parasitics wiring vcmfb]}] \
-        gm [dict get $point n5 gm] rout [expr {$up * $down / ($up + $down)}] \
+        cg [expr {([dict get $result figures cg_pf] + [dict get $result figures vcmfb_wiring_ff] * 1e-3) * 1e-12}] \
+        gm [dict get $point n5v gm] rout [expr {$up * $down / ($up + $down)}] \
         cout [expr {[dict get $network output] - $ch}] \
         vstar [dict get $point vcmfb] vbias [dict get $point vbias_cm] \
         vref0 [dict get $spec ota common_mode] step [dict get $spec cmfb step] \

@@ -12,6 +12,10 @@ namespace eval menkar::predict {
     }
     variable pairs {xn1 xn2 xp1 xp2 xp3 xp4 xn3 xn4 xn5 xn6 xnria xnrib}
 
+    # The sink fingers on vbias_cm, drawn where vcmfb drives only part of
+    # each sink. A cell has both or neither.
+    variable split {xn7 nfet xn8 nfet}
+
     # figures in the order printed, with the sense in which a corner is worse
     variable figures {
         gm_ms         {sense low  format %.3f about "input pair gm"}
@@ -219,7 +223,16 @@ proc menkar::predict::carrying {name spec type corner length width current vds v
 proc menkar::predict::check_sizes {sizes source} {
     variable topology
     variable pairs
+    variable split
     set devices [dict get $sizes devices]
+    set present [expr {[dict exists $devices xn7] + [dict exists $devices xn8]}]
+    if {$present == 1} {
+        error "$source has one of xn7 and xn8, and a split sink needs both"
+    }
+    if {$present == 2} {
+        set topology [concat $topology $split]
+        lappend pairs xn7 xn8
+    }
     foreach {name type} $topology {
         if {![dict exists $devices $name]} {
             error "$source has no $name, which the folded cascode needs"
@@ -358,8 +371,8 @@ proc menkar::predict::operating_point {spec sizes corner outputs {start {}}} {
         set n3 [carrying xn3 $spec nfet $corner [length $sizes xn3] [width $sizes xn3] $branch \
                     [bounded [expr {$vcm - $sink}] "Vds of xn3"] $sink]
         set sink [bounded [expr {$vbnc - [dict get $n3 vgs]}] "sink node"]
-        set n5 [carrying xn5 $spec nfet $corner [length $sizes xn5] [width $sizes xn5] $branch $sink 0]
-        set vcmfb [dict get $n5 vgs]
+        lassign [sink $spec $sizes $corner $branch $sink $vbias_cm] n5 n5v
+        set vcmfb [dict get $n5v vgs]
 
         # replica: xpr and xprc, inputs at vcm, xnrt, then xnrc on the diode xnr
         set pr [copy $spec $sizes $corner xpr $vsg0 [bounded [expr {$vdd - $rfold}] "Vsd of xpr"] 0]
@@ -415,13 +428,55 @@ proc menkar::predict::operating_point {spec sizes corner outputs {start {}}} {
     set point [dict create vdd $vdd vsg0 $vsg0 vsd0 $vsd0 vbn $vbn vbnc $vbnc vbpc $vbpc \
                    tail $tail fold $fold sink $sink vcmfb $vcmfb vbias_cm $vbias_cm \
                    vds_nb1 $vds_nb1 rfold $rfold rtail $rtail rsink $rsink \
-                   n0 $n0 n1 $n1 p1 $p1 p3 $p3 n3 $n3 n5 $n5 pb3 $pb3 branch $branch]
+                   n0 $n0 n1 $n1 p1 $p1 p3 $p3 n3 $n3 n5 $n5 n5v $n5v pb3 $pb3 branch $branch]
     set idd [expr {$iref + [dict get $pb1 id] + [dict get $pb2 id] + 2 * [dict get $p1 id]
                    + [dict get $nb3 id] + [dict get $pr id] + [dict get $sp id]}]
     dict set point idd $idd
 
     dict set point sides [dict get [operating_point_sides $spec $sizes $corner $point $outputs] sides]
     return $point
+}
+
+# The sink of one side at its drain voltage: the fingers on vbias_cm, if
+# any, carry their share and xn5 on vcmfb carries the rest. Returns the
+# whole sink, as the differential path sees it, and the part on vcmfb.
+proc menkar::predict::sink {spec sizes corner branch vds vbias_cm} {
+    if {![dict exists $sizes devices xn7]} {
+        set n5 [carrying xn5 $spec nfet $corner [length $sizes xn5] [width $sizes xn5] $branch $vds 0]
+        return [list $n5 $n5]
+    }
+    variable left
+    set n7 [copy $spec $sizes $corner xn7 $vbias_cm $vds 0]
+    set rest [expr {$branch - [dict get $n7 id]}]
+
+    # a first guess of vbias_cm can leave xn5 nothing; a point that settles so is refused
+    if {$rest < 0.05 * $branch} {
+        lappend left [format "the sink fingers on vbias_cm carry %.1f uA of the %.1f uA branch" \
+                          [expr {[dict get $n7 id] * 1e6}] [expr {$branch * 1e6}]]
+        set rest [expr {0.05 * $branch}]
+    }
+    set n5v [carrying xn5 $spec nfet $corner [length $sizes xn5] [width $sizes xn5] $rest $vds 0]
+    return [list [parallel $n5v $n7] $n5v]
+}
+
+# Two devices side by side at one drain and source, taken as one
+proc menkar::predict::parallel {a b} {
+    set both $a
+    foreach quantity {w id gm gmb gds cgg cgd} {
+        dict set both $quantity [expr {[dict get $a $quantity] + [dict get $b $quantity]}]
+    }
+    dict set both gm_id [expr {[dict get $both gm] / [dict get $both id]}]
+    dict set both vdsat [expr {max([dict get $a vdsat], [dict get $b vdsat])}]
+    return $both
+}
+
+# Width of one side's sink, both parts
+proc menkar::predict::sink_width {sizes} {
+    set total [width $sizes xn5]
+    if {[dict exists $sizes devices xn7]} {
+        set total [expr {$total + [width $sizes xn7]}]
+    }
+    return $total
 }
 
 # Gate voltage of a diode-connected device at a current
@@ -591,7 +646,7 @@ proc menkar::predict::network {spec sizes point} {
     set output [expr {$load + [dict get $p3 cgd] + [dict get $n3 cgd]
                       + $jp * [width $sizes xp3] + $jn * [width $sizes xn3] + [dict get $wiring output]}]
     set sink [expr {[dict get $n3 cgg] - [dict get $n3 cgd] + [dict get $n5 cgd]
-                    + $jn * ([width $sizes xn3] + [width $sizes xn5]) + [dict get $wiring sink]}]
+                    + $jn * ([width $sizes xn3] + [sink_width $sizes]) + [dict get $wiring sink]}]
     return [dict create beta $beta input $input series $series load $load fold $fold \
                 output $output sink $sink cgd1 [dict get $n1 cgd] switch [dict get $hold switch]]
 }
@@ -630,8 +685,8 @@ proc menkar::predict::response {point network w} {
 
 # Output over the voltage on the sink gates (vcmfb), one side
 proc menkar::predict::sink_response {point network w} {
-    set n5 [dict get $point n5]
-    set drive [list {0 0} {0 0} [list [expr {-[dict get $n5 gm]}] [expr {$w * [dict get $n5 cgd]}]]]
+    set n5v [dict get $point n5v]
+    set drive [list {0 0} {0 0} [list [expr {-[dict get $n5v gm]}] [expr {$w * [dict get $n5v cgd]}]]]
     return [lindex [solve [half_matrix $point $network $w] $drive] 1]
 }
 

@@ -9,7 +9,7 @@ namespace eval menkar::size {
         source   {xpb0 xpb1 xpb2 xp1 xp2 xpr xsp}
         pcascode {xpb0c xpb1c xp3 xp4 xprc}
         ncascode {xnb1c xn3 xn4 xnrc}
-        sink     {xnb1 xn0 xnb3 xnrt xsn xn5 xn6 xnr}
+        sink     {xnb1 xn0 xnb3 xnrt xsn xn5 xn6 xn7 xn8 xnr}
     }
 
     # the floorplan of the hand-drawn ota, which the sized cell keeps
@@ -18,7 +18,7 @@ namespace eval menkar::size {
         {xpb0c xpb1c xprc xp3 xp4}
         {xnria xnrib xnrt xn1 xn0 xn2}
         {xnrc xn3 xn4}
-        {xnr xn5 xn6 xnb1c xnb1 xnb2 xnb3 xsn xsk}
+        {xnr xn7 xn5 xn6 xn8 xnb1c xnb1 xnb2 xnb3 xsn xsk}
     }
     variable ports {vdd vss vinp vinn voutp voutn vcmfb vbias_cm ibias}
     variable nets {
@@ -39,6 +39,7 @@ namespace eval menkar::size {
         xp3   {voutn vbpc foldn vdd}    xp4   {voutp vbpc foldp vdd}
         xn3   {voutn vbnc sinkn vss}    xn4   {voutp vbnc sinkp vss}
         xn5   {sinkn vcmfb vss vss}     xn6   {sinkp vcmfb vss vss}
+        xn7   {sinkn vbias_cm vss vss}  xn8   {sinkp vbias_cm vss vss}
     }
 
     # the start-up devices are not sized by a rule: these are the hand cell's
@@ -137,10 +138,16 @@ proc menkar::size::build {spec lengths tail_target bias} {
     set nf5 [fingers_worst $spec nfet $l(sink) [dict get $gm_id sink] [dict get $bias sink_vds] 0 \
                  $branch [dict get $bias branch_ratio] $wn]
 
+    # the replica in whole fingers, with the sink count that it matches,
+    # then the sink fingers on vcmfb that the wiring allows
+    set replica [replica_counts $nf_p1 $nf0 $nf1 $nf3 $nf_n3 $nf5 $unit_p $unit_n]
+    set nf5 [dict get $replica sink]
+    set nf_v [vcmfb_fingers $spec $nf5 $wn]
+
     set devices [dict create]
     foreach {name nf width} [list \
         xn0 $nf0 $wn  xn1 $nf1 $wn  xn2 $nf1 $wn  xp1 $nf_p1 $wp  xp2 $nf_p1 $wp \
-        xp3 $nf3 $wp  xp4 $nf3 $wp  xn3 $nf_n3 $wn  xn4 $nf_n3 $wn  xn5 $nf5 $wn  xn6 $nf5 $wn \
+        xp3 $nf3 $wp  xp4 $nf3 $wp  xn3 $nf_n3 $wn  xn4 $nf_n3 $wn  xn5 $nf_v $wn  xn6 $nf_v $wn \
         xpb0 $nf_ref_p $wp  xpb1 $nf_ref_p $wp  xpb2 $nf_ref_p $wp \
         xpb0c [expr {max(1, round($nf3 * $iref / $branch))}] $wp \
         xpb1c [expr {max(1, round($nf3 * $iref / $branch))}] $wp \
@@ -153,14 +160,13 @@ proc menkar::size::build {spec lengths tail_target bias} {
     dict set devices xpb3 [dict create w [dict get $bias xpb3] nf 1]
     dict set devices xnb2 [dict create w [dict get $bias xnb2] nf 1]
 
-    # replica: 1/k of a half circuit, k the sink fingers, so its sink is one finger
-    set k $nf5
-    foreach {name width} [list \
-        xpr [expr {$wp * $nf_p1 / double($k)}]  xprc [expr {$wp * $nf3 / double($k)}] \
-        xnria [expr {$wn * $nf1 / (2.0 * $k)}]  xnrib [expr {$wn * $nf1 / (2.0 * $k)}] \
-        xnrt [expr {$wn * $nf0 / (2.0 * $k)}]  xnrc [expr {$wn * $nf_n3 / double($k)}] \
-        xnr $wn] {
-        dict set devices $name [dict create w [rounded $width] nf 1]
+    if {$nf_v < $nf5} {
+        foreach name {xn7 xn8} {
+            dict set devices $name [dict create w $wn nf [expr {$nf5 - $nf_v}]]
+        }
+    }
+    foreach {name type} {xpr pfet xprc pfet xnria nfet xnrib nfet xnrt nfet xnrc nfet xnr nfet} {
+        dict set devices $name [dict create w [dict get $finger $type] nf [dict get $replica $name]]
     }
     dict for {name device} $startup {
         dict set devices $name [dict create w [dict get $device w] nf [dict get $device nf]]
@@ -178,19 +184,67 @@ proc menkar::size::build {spec lengths tail_target bias} {
     foreach name {xpb3 xnb2} {
         dict set devices $name l [dict get $ota bias_length]
     }
-    set ordered [dict create]
+    set drawn {}
     foreach row $rows {
+        lappend drawn [lmap name $row {expr {[dict exists $devices $name] ? $name : [continue]}}]
+    }
+    set ordered [dict create]
+    foreach row $drawn {
         foreach name $row {
             set device [dict get $devices $name]
-            set type [dict get $menkar::predict::topology $name]
+            set type [dict get [dict merge $menkar::predict::topology $menkar::predict::split] $name]
             dict set ordered $name [dict create type $type nets [dict get $nets $name] \
                 w [dict get $device w] l [dict get $device l] nf [dict get $device nf]]
         }
     }
     dict set ordered xn5 gate_contacts top
     dict set ordered xn6 gate_contacts top
-    return [dict create cell ota ports $ports devices $ordered rows $rows straps {vcmfb} \
-                currents [dict create tail $tail source $source branch $branch unit_n $unit_n unit_p $unit_p]]
+    return [dict create cell ota ports $ports devices $ordered rows $drawn straps {vcmfb} \
+                currents [dict create tail $tail source $source branch $branch unit_n $unit_n unit_p $unit_p] \
+                replica [dict get $replica mismatch]]
+}
+
+# Whole fingers of the replica. Its branch (xpr less xnrt) must carry per
+# finger of xnr what the half circuit's branch carries per sink finger, so
+# the source, tail and sink counts are searched for the least mismatch, a
+# mismatch under 0.2% counting as none, then the least current and the
+# fewest added sink fingers. The other replica devices follow at the half
+# circuit's current density.
+proc menkar::size::replica_counts {nf_p1 nf0 nf1 nf3 nf_n3 nf5 unit_p unit_n} {
+    set branch [expr {$nf_p1 * $unit_p - $nf0 * $unit_n / 2.0}]
+    set best {}
+    for {set sink $nf5} {$sink <= $nf5 + 3} {incr sink} {
+        set per_finger [expr {$branch / $sink}]
+        for {set source 1} {$source <= 6} {incr source} {
+            for {set tail 1} {$tail * $unit_n < $source * $unit_p} {incr tail} {
+                set replica [expr {$source * $unit_p - $tail * $unit_n}]
+                for {set diode 1} {$diode <= 8} {incr diode} {
+                    set mismatch [expr {$replica / ($diode * $per_finger) - 1}]
+                    set off [expr {abs($mismatch) < 0.002 ? 0 : abs($mismatch)}]
+                    set score [list $off $source [expr {$sink - $nf5}] $diode]
+                    if {$best eq {} || [better $score [lindex $best 0]]} {
+                        set best [list $score $sink $source $tail $diode $mismatch $replica]
+                    }
+                }
+            }
+        }
+    }
+    lassign $best score sink source tail diode mismatch replica
+    set input [expr {max(1, round($tail * $nf1 / double($nf0)))}]
+    return [dict create sink $sink mismatch $mismatch xpr $source xnrt $tail xnr $diode \
+                xnria $input xnrib $input \
+                xprc [expr {max(1, round($nf3 * $replica / $branch))}] \
+                xnrc [expr {max(1, round($nf_n3 * $replica / $branch))}]]
+}
+
+# The most sink fingers on vcmfb, each side, that the ota's share of the
+# vcmfb wiring allows, and at least one
+proc menkar::size::vcmfb_fingers {spec nf5 width} {
+    set switches [expr {[dict exists $spec cmfb_switches] ? [dict get $spec cmfb_switches] : {}}]
+    lassign [menkar::cmfb::ota_share $spec [dict get $spec hold cmfb_hold] $switches] share
+    set model [dict get $spec parasitics vcmfb]
+    set fingers [expr {int(floor(($share - [dict get $model strap]) / (2 * [dict get $model gate] * $width) + 1e-9))}]
+    return [expr {max(1, min($nf5, $fingers))}]
 }
 
 proc menkar::size::table_width {spec type} {
@@ -357,20 +411,29 @@ proc menkar::size::budgets {spec} {
                  [expr {[dict get $figures supply_current max] - [dict get $ota other_current] * 1e3}]]
 }
 
+# The ota sized at the worst corner: passes that set the currents from the
+# settling budget, refine the network and bias from the last predictions,
+# lengthen a role while a gain rule is short, and scale the tail current to
+# the least that meets the settling rule
 proc menkar::size::run {spec} {
-    variable roles
     variable lines
     variable starts
     set lines {}
     set starts {}
-    set figures [dict get $spec figures]
-    set ota [dict get $spec ota]
-    set tolerance [dict get $ota tolerance]
-    lassign [budgets $spec] budget supply
-    set slew_time [expr {[dict get $ota slew_share] * $budget}]
-    set linear_time [expr {$budget - $slew_time}]
-    set step [dict get $ota full_scale]
+    set state [start $spec]
+    for {set pass 1} {$pass <= 60} {incr pass} {
+        set state [step $spec $state]
+        if {[dict get $state next] eq "done"} break
+    }
+    dict set state passes $pass
+    return [verdict $spec $state]
+}
 
+# Assumptions, first lengths and first guesses of the network and bias
+proc menkar::size::start {spec} {
+    variable roles
+    set ota [dict get $spec ota]
+    lassign [budgets $spec] budget supply
     menkar::predict::assume [format "the ota may use %.0f%% of the settling row, %.1f ns, and %.0f%% of that for slewing" \
         [expr {100 * [dict get $ota settling_share]}] [expr {$budget * 1e9}] [expr {100 * [dict get $ota slew_share]}]]
     menkar::predict::assume [format "the ota may draw %.3f mA, the supply row less %.3f mA for the rest of the block" \
@@ -381,131 +444,169 @@ proc menkar::size::run {spec} {
     foreach role $roles {
         dict set lengths $role [lindex [dict get $ota lengths] 0]
     }
-    # first guesses for the network, refined from the predictions
-    set output [expr {1.2 * ([dict get $spec load] + [dict get $spec hold cmfb_hold])}]
-    set beta 0.85
     set bias [dict merge [dict create input_vds 1.5 input_vsb 0.5 source_vds 0.4 sink_vds 0.4 \
                               input_ratio 1.0 branch_ratio 1.0] \
                   [initial_bias $spec $lengths]]
-    set scale 1.0
-    set refusal {}
-    set seen {}
-    set meets {}
-    set misses {}
-    set least {}
-    set within {}
-    for {set pass 1} {$pass <= 60} {incr pass} {
-        # currents from the settling budget: the slew rate that ends slewing
-        # within its part, and the time constant of the linear part
-        lassign [settling_split $step [dict get $ota accuracy] $slew_time $linear_time] slew tau
-        set gm [expr {$output / ($beta * $tau)}]
-        set tail_gm [expr {2 * $gm / [dict get $ota gm_id input]}]
-        set tail_slew [expr {$slew * $output}]
-        set tail [expr {$scale * max($tail_gm, $tail_slew)}]
+    return [dict create budget $budget supply $supply lengths $lengths \
+                output [expr {1.2 * ([dict get $spec load] + [dict get $spec hold cmfb_hold])}] \
+                beta 0.85 bias $bias scale 1.0 refusal {} seen {} meets {} misses {} least {} within {} \
+                sizes {} results {} next {}]
+}
 
-        set sizes [build $spec $lengths $tail $bias]
-        set results [predict $spec $sizes]
+# One pass: currents, sizes and predictions, then the next move
+proc menkar::size::step {spec state} {
+    set tail [tail_current $spec $state]
+    set sizes [build $spec [dict get $state lengths] $tail [dict get $state bias]]
+    set results [predict $spec $sizes]
+    dict set state sizes $sizes
+    dict set state results $results
+    lassign [refine $spec $state] state moved
 
-        # network and bias of the worst corners for the next pass
-        lassign [worst_network $results] next_output next_beta
-        set widths [bias_widths $spec $sizes $results]
-        set next_bias [dict merge [bias_points $sizes $results] [dict create xpb3 [dict get $widths xpb3] xnb2 [dict get $widths xnb2]]]
-        set moved [expr {abs($next_output / $output - 1) > 0.01 || abs($next_beta / $beta - 1) > 0.01
-                         || abs([dict get $next_bias xpb3] / [dict get $bias xpb3] - 1) > 0.005
-                         || abs([dict get $next_bias xnb2] / [dict get $bias xnb2] - 1) > 0.005}]
-        # whole fingers can make the passes cycle; sizes seen before count as settled
-        set signature [dict get $sizes devices]
-        if {$signature in $seen} {
-            set moved 0
-        }
-        lappend seen $signature
-        set output $next_output
-        set beta $next_beta
-        set bias $next_bias
-        # Lengths for the gain rules, one role one step longer at a time. A
-        # large shortfall is taken at once, a small one once the bias has settled.
-        set short [gain_short $spec $results]
-        if {$moved && $short <= 1.0} continue
-        if {$short > 0} {
-            set corners [lsort -unique [list [lindex [worst $results gain_db low] 1] \
-                [lindex [worst $results gain_fs_db low] 1] [lindex [worst $results pm_deg low] 1]]]
-
-            # the role that costs least phase margin and NMOS cascode pole ratio (3
-            # asked), and of those the one that gains most
-            set chosen {}
-            foreach role {source pcascode ncascode sink} {
-                set trial [longer $spec $lengths $role]
-                if {$trial eq {}} continue
-                set trial_results [predict $spec [build $spec $trial $tail $bias] 0 $corners]
-                set penalty [expr {max(0, [margin_short $spec $trial_results])
-                                   + 10 * max(0, 3 - [pole_ratio $trial_results sink_pole_mhz])}]
-                set score [list [format %.2f $penalty] [gain_short $spec $trial_results]]
-                if {$chosen eq {} || [better $score $chosen_score]} {
-                    set chosen $role
-                    set chosen_score $score
-                }
-            }
-            # at the longest lengths the currents still settle, and the rules judge the gain
-            if {$chosen ne {}} {
-                set lengths [longer $spec $lengths $chosen]
-                continue
-            }
-        }
-        if {$moved} continue
-
-        # The least current that meets the settling rule: the tail current
-        # is scaled until a scale that meets it and one that misses it lie
-        # within 3% of each other, and the sizing ends at the one that meets it.
-        lassign [worst $results settle_ns high] settle
-        lassign [worst $results idd_ma high] idd
-        set target [expr {$budget * 1e9}]
-        if {$settle <= $target} {
-            set meets $scale
-            if {$least eq {} || $idd < [lindex $least 0]} {
-                set least [list $idd $sizes $results $lengths $scale]
-            }
-            if {$idd <= $supply && ($within eq {} || $settle < [lindex $within 0])} {
-                set within [list $settle $idd]
-            }
-        } else {
-            set misses $scale
-            if {$idd <= $supply && ($within eq {} || $settle < [lindex $within 0])} {
-                set within [list $settle $idd]
-            }
-        }
-        if {$meets ne {} && $misses ne {}} {
-            if {$meets / $misses < 1.03} {
-                lassign $least idd sizes results lengths scale
-                break
-            }
-            set scale [expr {sqrt($meets * $misses)}]
-        } elseif {$meets ne {}} {
-            set scale [expr {$scale * max(0.6, min(0.97, $settle / $target))}]
-        } else {
-            set scale [expr {$scale * min(1.5, max(1.03, $settle / $target))}]
-        }
-        if {$scale < 0.2 || $scale > 20} {
-            if {$meets eq {}} {
-                set refusal settling
-            } else {
-                lassign $least idd sizes results lengths scale
-            }
-            break
+    # a large gain shortfall is taken at once, a small one once the bias has settled
+    set short [gain_short $spec $results]
+    if {$moved && $short <= 1.0} {
+        return [dict replace $state next pass]
+    }
+    if {$short > 0} {
+        set role [lengthen $spec $state $results $tail]
+        if {$role ne {}} {
+            return [dict replace $state lengths [longer $spec [dict get $state lengths] $role] next pass]
         }
     }
-    if {$refusal eq {} && $pass <= 60} {
-        lassign [worst $results idd_ma high] idd
-        if {$idd > $supply} {
-            set refusal conflict
+    if {$moved} {
+        return [dict replace $state next pass]
+    }
+    return [rescale $state]
+}
+
+# Tail current from the settling budget: the slew rate that ends slewing
+# within its part, and the time constant of the linear part
+proc menkar::size::tail_current {spec state} {
+    set ota [dict get $spec ota]
+    set budget [dict get $state budget]
+    set slew_time [expr {[dict get $ota slew_share] * $budget}]
+    lassign [settling_split [dict get $ota full_scale] [dict get $ota accuracy] $slew_time \
+                 [expr {$budget - $slew_time}]] slew tau
+    set output [dict get $state output]
+    set gm [expr {$output / ([dict get $state beta] * $tau)}]
+    set tail_gm [expr {2 * $gm / [dict get $ota gm_id input]}]
+    return [expr {[dict get $state scale] * max($tail_gm, $slew * $output)}]
+}
+
+# Network and bias of the worst corners for the next pass, and whether they moved
+proc menkar::size::refine {spec state} {
+    set sizes [dict get $state sizes]
+    set results [dict get $state results]
+    set output [dict get $state output]
+    set beta [dict get $state beta]
+    set bias [dict get $state bias]
+    lassign [worst_network $results] next_output next_beta
+    set widths [bias_widths $spec $sizes $results]
+    set next_bias [dict merge [bias_points $sizes $results] [dict create xpb3 [dict get $widths xpb3] xnb2 [dict get $widths xnb2]]]
+    set moved [expr {abs($next_output / $output - 1) > 0.01 || abs($next_beta / $beta - 1) > 0.01
+                     || abs([dict get $next_bias xpb3] / [dict get $bias xpb3] - 1) > 0.005
+                     || abs([dict get $next_bias xnb2] / [dict get $bias xnb2] - 1) > 0.005}]
+
+    # whole fingers can make the passes cycle; sizes seen before count as settled
+    set signature [dict get $sizes devices]
+    if {$signature in [dict get $state seen]} {
+        set moved 0
+    }
+    dict lappend state seen $signature
+    return [list [dict replace $state output $next_output beta $next_beta bias $next_bias] $moved]
+}
+
+# The role to lengthen by one step for the gain rules: the one that costs
+# least phase margin and NMOS cascode pole ratio (3 asked), and of those the
+# one that gains most, or none at the longest lengths
+proc menkar::size::lengthen {spec state results tail} {
+    set lengths [dict get $state lengths]
+    set corners [lsort -unique [list [lindex [worst $results gain_db low] 1] \
+        [lindex [worst $results gain_fs_db low] 1] [lindex [worst $results pm_deg low] 1]]]
+    set chosen {}
+    foreach role {source pcascode ncascode sink} {
+        set trial [longer $spec $lengths $role]
+        if {$trial eq {}} continue
+        set trial_results [predict $spec [build $spec $trial $tail [dict get $state bias]] 0 $corners]
+        set penalty [expr {max(0, [margin_short $spec $trial_results])
+                           + 10 * max(0, 3 - [pole_ratio $trial_results sink_pole_mhz])}]
+        set score [list [format %.2f $penalty] [gain_short $spec $trial_results]]
+        if {$chosen eq {} || [better $score $chosen_score]} {
+            set chosen $role
+            set chosen_score $score
         }
     }
-    if {$pass > 60 && $refusal eq {}} {
+    return $chosen
+}
+
+# The least current that meets the settling rule: the tail current is
+# scaled until a scale that meets it and one that misses it lie within 3%
+# of each other, and the sizing ends at the one that meets it
+proc menkar::size::rescale {state} {
+    set results [dict get $state results]
+    set scale [dict get $state scale]
+    lassign [worst $results settle_ns high] settle
+    lassign [worst $results idd_ma high] idd
+    set target [expr {[dict get $state budget] * 1e9}]
+    set within [dict get $state within]
+    set least [dict get $state least]
+    if {$idd <= [dict get $state supply] && ($within eq {} || $settle < [lindex $within 0])} {
+        dict set state within [list $settle $idd]
+    }
+    if {$settle <= $target} {
+        dict set state meets $scale
+        if {$least eq {} || $idd < [lindex $least 0]} {
+            dict set state least [list $idd [dict get $state sizes] $results [dict get $state lengths] $scale]
+        }
+    } else {
+        dict set state misses $scale
+    }
+    set meets [dict get $state meets]
+    set misses [dict get $state misses]
+    if {$meets ne {} && $misses ne {}} {
+        if {$meets / $misses < 1.03} {
+            return [keep_least $state]
+        }
+        set scale [expr {sqrt($meets * $misses)}]
+    } elseif {$meets ne {}} {
+        set scale [expr {$scale * max(0.6, min(0.97, $settle / $target))}]
+    } else {
+        set scale [expr {$scale * min(1.5, max(1.03, $settle / $target))}]
+    }
+    if {$scale < 0.2 || $scale > 20} {
+        if {$meets eq {}} {
+            return [dict replace $state refusal settling next done]
+        }
+        return [keep_least $state]
+    }
+    return [dict replace $state scale $scale next pass]
+}
+
+# The sizing that met the settling rule with the least current
+proc menkar::size::keep_least {state} {
+    lassign [dict get $state least] idd sizes results lengths scale
+    return [dict replace $state sizes $sizes results $results lengths $lengths scale $scale next done]
+}
+
+# Refusals, then every rule printed, and a broken binding row refuses
+proc menkar::size::verdict {spec state} {
+    variable lines
+    set refusal [dict get $state refusal]
+    set sizes [dict get $state sizes]
+    set results [dict get $state results]
+    set lengths [dict get $state lengths]
+    set supply [dict get $state supply]
+    set budget [dict get $state budget]
+    if {[dict get $state next] ne "done"} {
         set refusal converge
+    } elseif {$refusal eq {} && [lindex [worst $results idd_ma high] 0] > $supply} {
+        set refusal conflict
     }
 
     # the least current that meets the settling row is over the supply row
     if {$refusal eq "conflict"} {
         lassign [worst $results idd_ma high] need need_corner
+        set within [dict get $state within]
         set reached [expr {$within eq {} ? "no sizing within it was reached"
             : [format "the best settling within it was %.2f ns at %.3f mA" {*}$within]}]
         error [format "refused: rows settling and supply_current cannot both be met; the least current that meets the settling rule is %.3f mA at %s against the ota's %.3f mA of the supply row, and %s, against the ota's %.2f ns\nlast sizing: lengths %s" \
@@ -517,25 +618,31 @@ proc menkar::size::run {spec} {
     foreach line $rules {
         say $line
     }
-    dict set sizes design [dict create lengths $lengths scale $scale passes $pass]
-    # a broken row refuses the sizing; the other rules are printed only
-    set broken {}
-    foreach line $rules {
-        if {[lindex $line 0] eq "broken" && [lindex $line 1] in {gain fullscale_gain phase_margin settling supply_current}} {
-            lappend broken $line
-        }
-    }
+    dict set sizes design [dict create lengths $lengths scale [dict get $state scale] passes [dict get $state passes]]
+    set broken [broken_rows $rules]
     if {$refusal eq "converge"} {
         error "refused: the sizing did not settle in 60 passes\n[join $lines \n]"
     }
     if {$refusal ne {} || $broken ne {}} {
-        set row [expr {$refusal ne {} ? $refusal : [lindex [lindex $broken 0] 1]}]
+        set row [expr {$refusal ne {} ? $refusal : [lindex $broken 0]}]
         set currents [dict get $sizes currents]
         error [format "refused: row %s cannot be met; %s\nlast sizing: lengths %s, tail %.1f uA, each PMOS source %.1f uA\n%s" \
                    $row [best $spec $results $row] $lengths [expr {[dict get $currents tail] * 1e6}] \
                    [expr {[dict get $currents source] * 1e6}] [join $lines \n]]
     }
-    return [dict create sizes $sizes results $results text [join $lines \n]]
+    return [dict create sizes $sizes results $results text [join $lines \n] \
+                tail [dict get $sizes currents tail] bias [dict get $state bias]]
+}
+
+# The binding rows that a list of rules breaks
+proc menkar::size::broken_rows {rules} {
+    set broken {}
+    foreach line $rules {
+        if {[lindex $line 0] eq "broken" && [lindex $line 1] in {gain fullscale_gain phase_margin settling supply_current}} {
+            lappend broken [lindex $line 1]
+        }
+    }
+    return $broken
 }
 
 # Slew rate and time constant that settle a step to the band in the two
@@ -729,10 +836,25 @@ proc menkar::size::command {path options} {
     }
     file delete $out
 
-    # The ota is sized with CH in its load. Where the CMFB needs a lower
-    # CH/CS for cm_step, the ota is predicted again with that CH, and sized
-    # again only where one of its rows then breaks.
     set sized [run $spec]
+    lassign [size_cmfb $spec $sized] spec sized found
+    lassign [least_area $spec $sized [lindex $found 0]] chosen area_lines
+    if {$chosen ne {}} {
+        lassign [size_cmfb $spec $chosen] spec sized found
+    }
+    lassign $found design results lines
+    set sizes [dict get $sized sizes]
+    set trade [split_trade $spec $sized $design]
+    dict set sizes cmfb [cmfb_sizes $design]
+    write $sizes $spec $out
+    return [join [list [dict get $sized text] [join $lines \n] [join $area_lines \n] $trade \
+                      [menkar::predict::table_text $results] "wrote $out"] \n]
+}
+
+# The CMFB sized on the ota's predictions. The ota is sized with CH in its
+# load. Where the CMFB needs a lower CH/CS for cm_step, the ota is predicted
+# again with that CH, and sized again only where one of its rows then breaks.
+proc menkar::size::size_cmfb {spec sized} {
     for {set round 1} {1} {incr round} {
         set found [menkar::cmfb::run $spec [dict get $sized results]]
         if {[lindex $found 0] ne "lower"} break
@@ -747,24 +869,15 @@ proc menkar::size::command {path options} {
         set results [predict $spec [dict get $sized sizes] 1]
         lassign [budgets $spec] budget supply
         set lines [rules $spec [dict get $sized sizes] $results $budget $supply]
-        set broken 0
-        foreach line $lines {
-            if {[lindex $line 0] eq "broken" && [lindex $line 1] in {gain fullscale_gain phase_margin settling supply_current}} {
-                set broken 1
-            }
-        }
-        if {$broken} {
+        if {[broken_rows $lines] ne {}} {
             set sized [run $spec]
         } else {
             dict set sized results $results
             dict set sized text [join $lines \n]
         }
     }
-    lassign $found design results lines
-    set sizes [dict get $sized sizes]
-    dict set sizes cmfb [cmfb_sizes $design]
-    write $sizes $spec $out
-    return "[dict get $sized text]\n[join $lines \n]\n[menkar::predict::table_text $results]\nwrote $out"
+    dict set spec cmfb_switches [dict get [lindex $found 0] switches]
+    return [list $spec $sized $found]
 }
 
 # The CMFB part of the sizes file: capacitors and switches

@@ -11,6 +11,7 @@ namespace eval menkar::spec {
         cm_step        {figure cmstep.settle_cycles bound max unit cycles}
         cm_error       {figure hold.cm_error_mv  bound {min max} unit mV}
         vcmfb_ripple   {figure hold.ripple_mv    bound max unit mV}
+        vcmfb_load     {figure wiring.vcmfb_wiring_ff bound max unit fF}
     }
 
     variable required {
@@ -117,7 +118,7 @@ proc menkar::spec::read {path} {
     if {[dict get $spec cmfb band] >= [dict get $spec cmfb step]} {
         error "$path: cmfb.band must be less than cmfb.step"
     }
-    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input vcmfb}} {
+    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input vcmfb} vcmfb {gate strap route}} {
         foreach key $keys {
             if {![dict exists $spec parasitics $group $key]} {
                 error "$path: parasitics.$group has no $key"
