@@ -1,6 +1,6 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net).
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net). `menkar area` predicts the drawn box of a cell from its sizes without Magic, so that sizings can be compared by area, and with `--drawn` it sets the box of a drawn GDS or Magic cell beside the prediction.
 
 ## Running it
 
