@@ -36,6 +36,42 @@ test draw-pair {two devices in one row give a GDS} -body {
     lrange [make_gds [layout_copy pair $pair]] 0 1
 } -result {0 1}
 
+# Instances in the saved top cell, sorted
+proc drawn_instances {folder} {
+    set channel [open [file join $folder build magic demo.mag]]
+    set text [read $channel]
+    close $channel
+    lsort [lmap {- instance} [regexp -all -inline -line {^use \S+ +(\S+)} $text] {set instance}]
+}
+
+test draw-last-cell {the last device with a cell of its own is drawn, as every other one} -body {
+    set folder [layout_copy last $pair]
+    lassign [make_gds $folder] status made
+    list $status $made [drawn_instances $folder]
+} -result {0 1 {xa xb}}
+
+test draw-last-cell-shared {a last device that shares its cell is drawn with the first} -body {
+    set folder [layout_copy shared {
+        menkar::draw::cell demo {vss a b} {{xa xb xc}} {
+            xa {type nfet nets {a b vss vss} w 2 l 0.5 nf 2}
+            xb {type nfet nets {b a vss vss} w 2 l 0.5 nf 1}
+            xc {type nfet nets {a a vss vss} w 2 l 0.5 nf 2}
+        }
+    }]
+    lassign [make_gds $folder] status made
+    list $status $made [drawn_instances $folder]
+} -result {0 1 {xa xb xc}}
+
+test draw-cell-gone {placing a device cell that Magic no longer holds stops the build} -body {
+    set folder [layout_copy gone {
+        dict set menkar::draw::shapes nocell {extent {0 0 400 400} gate {0 0 400 80} ring {0 0 400 400} stripes {}}
+        load demo
+        menkar::draw::place xa nocell 0 0 400
+    }]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*device cell nocell of xa is not in memory*" $output]
+} -result {1 0 1}
+
 test draw-narrow {a device too narrow for its bars stops the build} -body {
     set folder [layout_copy narrow {
         menkar::draw::cell demo {vss a b} {{xa}} {

@@ -79,8 +79,11 @@ proc menkar::draw::generate {device} {
 proc menkar::draw::layers {cell} {
     variable scratch
     file mkdir $scratch
+    # Saving under a path would rename the cell to that path, and a later getcell
+    # of the last new device would find nothing, so the folder goes on the cell
     load $cell
-    save [file join $scratch $cell]
+    cellname filepath $cell $scratch
+    save
     set channel [open [file join $scratch $cell.mag]]
     set text [read $channel]
     close $channel
@@ -220,6 +223,9 @@ proc menkar::draw::place {instance cell x y width} {
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
     set ox [expr {$x + ($width - ($ex2 - $ex1)) / 2 - $ex1}]
     set oy [expr {$y - $ey1}]
+    if {[cellname list exists $cell] eq "0"} {
+        error "device cell $cell of $instance is not in memory"
+    }
     box values 0i 0i 0i 0i
     getcell $cell child 0 0 parent ${ox}i ${oy}i
     identify $instance
