@@ -149,6 +149,43 @@ test draw-strap {neighbours on a strap give a GDS with the port on the strap, 56
     list $status $made [expr {$y2 - $y1}]
 } -result {0 1 56}
 
+test draw-strap-short {a strap runs only between the facing halves of the strapped devices} -body {
+    set folder [layout_copy strapshort $strapped]
+    make_gds $folder
+    set channel [open [file join $folder build magic demo.mag]]
+    set text [read $channel]
+    close $channel
+    regexp {rlabel metal2 -?\d+ (-?\d+) -?\d+ (-?\d+) 0 g\n} $text -> y1 y2
+    set centres {}
+    foreach {- instance x} [regexp -all -inline {use \S+ +(x[ab])[^\n]*\n[^\n]*\ntransform 1 0 (-?\d+)} $text] {
+        dict set centres $instance $x
+    }
+    set layer {}
+    set xs {}
+    foreach line [split $text \n] {
+        regexp {^<< (\S+) >>$} $line -> layer
+        if {$layer eq "metal2" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> rx1 ry1 rx2 ry2]
+                && $ry1 < $y2 && $ry2 > $y1} {
+            lappend xs $rx1 $rx2
+        }
+    }
+    list [expr {[tcl::mathfunc::min {*}$xs] > [dict get $centres xa]}] \
+        [expr {[tcl::mathfunc::max {*}$xs] < [dict get $centres xb]}]
+} -result {1 1}
+
+test draw-strap-single {a strap on one device gives a GDS with the port on it} -body {
+    set folder [layout_copy strapsingle {
+        menkar::draw::cell demo {vss g a} {{xa}} {
+            xa {type nfet nets {a g vss vss} w 2 l 1 nf 2 gate_contacts top}
+        } {g}
+    }]
+    lassign [make_gds $folder] status made
+    set channel [open [file join $folder build magic demo.mag]]
+    set text [read $channel]
+    close $channel
+    list $status $made [regexp {rlabel metal2 [^\n]* 0 g\n} $text]
+} -result {0 1 1}
+
 test draw-strap-apart {a strap across another device stops the build} -body {
     set folder [layout_copy strapapart [string map {{{xc xa xb}} {{xa xc xb}}} $strapped]]
     lassign [make_gds $folder] status made output

@@ -216,9 +216,8 @@ proc menkar::draw::via1 {x y direction} {
 # Place one device centred in a slot from x to x + width, and tie its fingers.
 # Each terminal becomes a metal2 strip across the slot, so that a narrow device
 # still has room for one stub per net. Returns the terminals in cell coordinates.
-proc menkar::draw::place {instance cell x y width} {
+proc menkar::draw::place {instance cell x y width {strapped 0}} {
     variable shapes
-    variable bar_height
     set shape [dict get $shapes $cell]
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
     set ox [expr {$x + ($width - ($ex2 - $ex1)) / 2 - $ex1}]
@@ -230,14 +229,29 @@ proc menkar::draw::place {instance cell x y width} {
     getcell $cell child 0 0 parent ${ox}i ${oy}i
     identify $instance
 
-    set extent [menkar::draw::shift [dict get $shape extent] $ox $oy]
-    set gate [menkar::draw::shift [dict get $shape gate] $ox $oy]
-    set ring [menkar::draw::shift [dict get $shape ring] $ox $oy]
-    lassign $extent - by1 - by2
-    set strip_x1 [expr {$x + 40}]
-    set strip_x2 [expr {$x + $width - 40}]
+    lassign [menkar::draw::shift [dict get $shape extent] $ox $oy] - by1 - by2
+    set strip [list [expr {$x + 40}] [expr {$x + $width - 40}]]
+    lassign [menkar::draw::bars $instance $shape $ox $oy $strip] drain_y source_y
+    set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped]
 
-    # Drain and source bars across the stripes
+    # Tap ring via sits inside its metal1 top edge
+    lassign [menkar::draw::shift [dict get $shape ring] $ox $oy] rx1 ry1 rx2 ry2
+    set bulk_y [expr {$ry2 - 26}]
+    menkar::draw::via1 [expr {($rx1 + $rx2) / 2}] $bulk_y horizontal
+    menkar::draw::rect metal2 [lindex $strip 0] [expr {$bulk_y - 28}] [lindex $strip 1] [expr {$bulk_y + 28}]
+
+    return [dict create extent [list $x $by1 [expr {$x + $width}] $by2] \
+        drain [linsert $strip end $drain_y] \
+        source [linsert $strip end $source_y] \
+        gate $gate \
+        bulk [linsert $strip end $bulk_y]]
+}
+
+# Drain and source bars across the stripes, drain on even stripes and source
+# on odd ones. Returns the heights of the two bars.
+proc menkar::draw::bars {instance shape ox oy strip} {
+    variable bar_height
+    lassign $strip strip_x1 strip_x2
     set top {}
     set bottom {}
     foreach stripe [dict get $shape stripes] {
@@ -255,33 +269,32 @@ proc menkar::draw::place {instance cell x y width} {
             $strip_x2 [expr {$bar_y + $bar_height / 2}]
     }
 
-    # Drain on even stripes, source on odd ones
     set index 0
     foreach stripe [dict get $shape stripes] {
         set sx [expr {[lindex $stripe 0] + $ox}]
-        set bar_y [expr {$index % 2 == 0 ? $drain_y : $source_y}]
-        menkar::draw::via1 $sx $bar_y vertical
+        menkar::draw::via1 $sx [expr {$index % 2 == 0 ? $drain_y : $source_y}] vertical
         incr index
     }
+    return [list $drain_y $source_y]
+}
 
-    # Gate contacts joined by one metal1 bar, taken up to a metal2 strip
+# Gate contacts joined by one metal1 bar, taken up to a metal2 strip across the
+# slot. A strapped gate has no strip, which would run beside the drain bar over
+# the whole slot, and its bar is the narrowest metal1 along the top of the
+# contacts, as far from the drain and source columns as it can be. The strap
+# brings its own vias.
+proc menkar::draw::gate {gate strip strapped} {
     lassign $gate gx1 gy1 gx2 gy2
     set gate_y [expr {$gy1 + 40}]
+    if {$strapped} {
+        menkar::draw::rect metal1 $gx1 [expr {$gy2 - 28}] $gx2 $gy2
+        return [list $gx1 $gx2 $gate_y]
+    }
+    lassign $strip strip_x1 strip_x2
     menkar::draw::rect metal1 $gx1 $gy1 $gx2 [expr {$gy1 + 80}]
     menkar::draw::via1 [expr {($gx1 + $gx2) / 2}] $gate_y horizontal
     menkar::draw::rect metal2 $strip_x1 [expr {$gate_y - 28}] $strip_x2 [expr {$gate_y + 28}]
-
-    # Tap ring via sits inside its metal1 top edge
-    lassign $ring rx1 ry1 rx2 ry2
-    set bulk_y [expr {$ry2 - 26}]
-    menkar::draw::via1 [expr {($rx1 + $rx2) / 2}] $bulk_y horizontal
-    menkar::draw::rect metal2 $strip_x1 [expr {$bulk_y - 28}] $strip_x2 [expr {$bulk_y + 28}]
-
-    return [dict create extent [list $x $by1 [expr {$x + $width}] $by2] \
-        drain [list $strip_x1 $strip_x2 $drain_y] \
-        source [list $strip_x1 $strip_x2 $source_y] \
-        gate [list $strip_x1 $strip_x2 $gate_y] \
-        bulk [list $strip_x1 $strip_x2 $bulk_y]]
+    return [list $strip_x1 $strip_x2 $gate_y]
 }
 
 # Slot width of a device: its own width, or more where its nets need stubs
@@ -397,7 +410,7 @@ proc menkar::draw::nets {rows devices power straps} {
         dict set trunks $net [list [expr {$x + $width / 2}] $width]
         incr x [expr {$width + $trunk_space}]
     }
-    return [dict create rows $row_nets trunks $trunks left [expr {$x + $device_gap}]]
+    return [dict create rows $row_nets trunks $trunks left [expr {$x + $device_gap}] straps $straps]
 }
 
 # Height of a channel with its margins
@@ -433,8 +446,10 @@ proc menkar::draw::placement {rows devices generated nets} {
         set placed {}
         foreach instance $row {
             set cell [dict get $cells $instance]
-            set width [menkar::draw::slot $cell [dict get $devices $instance nets]]
-            set terminals [menkar::draw::place $instance $cell $x $bottom $width]
+            set device_nets [dict get $devices $instance nets]
+            set width [menkar::draw::slot $cell $device_nets]
+            set strapped [expr {[lindex $device_nets 1] in [dict get $nets straps]}]
+            set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped]
             set x [expr {[lindex [dict get $terminals extent] 2] + $device_gap}]
             dict set placed $instance $terminals
         }
@@ -532,43 +547,66 @@ proc menkar::draw::trunks {nets channels} {
     }
 }
 
-# A strap joins the gate strips of neighbouring devices in one row on metal2,
-# so that a sensitive gate net never runs in a channel beside other tracks
+# Gate terminals of the devices on a strap net, which must be neighbours in one
+# row and have the net on their gates only
+proc menkar::draw::members {net rows devices placement} {
+    set found {}
+    foreach row $rows row_placement $placement {
+        set members {}
+        foreach instance $row {
+            set device_nets [dict get $devices $instance nets]
+            if {$net ni $device_nets} continue
+            if {[lsearch -all $device_nets $net] ne {1}} {
+                error "strap net $net is not only the gate of $instance"
+            }
+            lappend members $instance
+        }
+        if {$members eq {}} continue
+        if {$found ne {}} {
+            error "strap net $net is in more than one row"
+        }
+        set first [lsearch $row [lindex $members 0]]
+        if {[lrange $row $first [expr {$first + [llength $members] - 1}]] ne $members} {
+            error "the devices on strap net $net are not neighbours in their row"
+        }
+        set found [lmap instance $members {dict get $row_placement placed $instance gate}]
+    }
+    if {$found eq {}} {
+        error "strap net $net is on no device"
+    }
+    return $found
+}
+
+# A strap joins the gate bars of neighbouring devices in one row on metal2, so
+# that a sensitive gate net never runs in a channel beside other tracks. The
+# outer devices are taken up at the ends of their bars that face the others,
+# which keeps the strap as short as the gap between them.
 proc menkar::draw::straps {straps rows devices placement} {
     set drawn {}
     foreach net $straps {
-        set found {}
-        foreach row $rows row_placement $placement {
-            set members {}
-            foreach instance $row {
-                set device_nets [dict get $devices $instance nets]
-                if {$net ni $device_nets} continue
-                if {[lsearch -all $device_nets $net] ne {1}} {
-                    error "strap net $net is not only the gate of $instance"
-                }
-                lappend members $instance
-            }
-            if {$members eq {}} continue
-            if {$found ne {}} {
-                error "strap net $net is in more than one row"
-            }
-            set first [lsearch $row [lindex $members 0]]
-            if {[lrange $row $first [expr {$first + [llength $members] - 1}]] ne $members} {
-                error "the devices on strap net $net are not neighbours in their row"
-            }
-            set found [lmap instance $members {dict get $row_placement placed $instance gate}]
-        }
-        if {$found eq {}} {
-            error "strap net $net is on no device"
-        }
+        set found [menkar::draw::members $net $rows $devices $placement]
         set ys [lsort -unique [lmap gate $found {lindex $gate 2}]]
         if {[llength $ys] != 1} {
-            error "the gate strips of strap net $net are not level"
+            error "the gate bars of strap net $net are not level"
         }
-        set x1 [tcl::mathfunc::min {*}[lmap gate $found {lindex $gate 0}]]
-        set x2 [tcl::mathfunc::max {*}[lmap gate $found {lindex $gate 1}]]
         set y [lindex $ys 0]
-        menkar::draw::rect metal2 $x1 [expr {$y - 28}] $x2 [expr {$y + 28}]
+
+        set last [expr {[llength $found] - 1}]
+        set xs {}
+        foreach gate $found index [lsearch -all $found *] {
+            lassign $gate x1 x2
+            set x [expr {($x1 + $x2) / 2}]
+            if {$last > 0 && $index == 0} {
+                set x [expr {$x2 - 40}]
+            } elseif {$last > 0 && $index == $last} {
+                set x [expr {$x1 + 40}]
+            }
+            menkar::draw::via1 $x $y horizontal
+            lappend xs $x
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        menkar::draw::rect metal2 [expr {$x1 - 32}] [expr {$y - 28}] [expr {$x2 + 32}] [expr {$y + 28}]
         dict set drawn $net [list $x1 $y]
     }
     return $drawn
