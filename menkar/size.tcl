@@ -98,7 +98,7 @@ proc menkar::size::rounded {width} {
 
 # Sizes of every device from the lengths, the tail current and the bias
 # targets of the last operating points
-proc menkar::size::build {spec lengths tail_target bias} {
+proc menkar::size::build {spec lengths tail_target bias {split 1}} {
     variable length_roles
     variable nets
     variable startup
@@ -142,7 +142,7 @@ proc menkar::size::build {spec lengths tail_target bias} {
     # then the sink fingers on vcmfb that the wiring allows
     set replica [replica_counts $nf_p1 $nf0 $nf1 $nf3 $nf_n3 $nf5 $unit_p $unit_n]
     set nf5 [dict get $replica sink]
-    set nf_v [vcmfb_fingers $spec $nf5 $wn]
+    set nf_v [expr {$split ? [vcmfb_fingers $spec $nf5 $wn] : $nf5}]
 
     set devices [dict create]
     foreach {name nf width} [list \
@@ -178,12 +178,31 @@ proc menkar::size::build {spec lengths tail_target bias} {
     # lengths, types and nets
     dict for {role names} $length_roles {
         foreach name $names {
-            dict set devices $name l $l($role)
+            if {[dict exists $devices $name]} {
+                dict set devices $name l $l($role)
+            }
         }
     }
     foreach name {xpb3 xnb2} {
         dict set devices $name l [dict get $ota bias_length]
     }
+    set typed {}
+    dict for {name device} $devices {
+        set type [dict get [dict merge $menkar::predict::topology $menkar::predict::split] $name]
+        dict set typed $name [dict create type $type nets [dict get $nets $name] \
+            w [dict get $device w] l [dict get $device l] nf [dict get $device nf]]
+    }
+    lassign [arrange $typed] drawn ordered
+    return [dict create cell ota ports $ports devices $ordered rows $drawn straps {vcmfb} \
+                currents [dict create tail $tail source $source branch $branch unit_n $unit_n unit_p $unit_p] \
+                replica [dict get $replica mismatch]]
+}
+
+# The floorplan's rows less the devices that a sizing does not have, and
+# the devices in the order of the rows, with the vcmfb sinks contacted on
+# the strap's side
+proc menkar::size::arrange {devices} {
+    variable rows
     set drawn {}
     foreach row $rows {
         lappend drawn [lmap name $row {expr {[dict exists $devices $name] ? $name : [continue]}}]
@@ -191,17 +210,12 @@ proc menkar::size::build {spec lengths tail_target bias} {
     set ordered [dict create]
     foreach row $drawn {
         foreach name $row {
-            set device [dict get $devices $name]
-            set type [dict get [dict merge $menkar::predict::topology $menkar::predict::split] $name]
-            dict set ordered $name [dict create type $type nets [dict get $nets $name] \
-                w [dict get $device w] l [dict get $device l] nf [dict get $device nf]]
+            dict set ordered $name [dict get $devices $name]
         }
     }
     dict set ordered xn5 gate_contacts top
     dict set ordered xn6 gate_contacts top
-    return [dict create cell ota ports $ports devices $ordered rows $drawn straps {vcmfb} \
-                currents [dict create tail $tail source $source branch $branch unit_n $unit_n unit_p $unit_p] \
-                replica [dict get $replica mismatch]]
+    return [list $drawn $ordered]
 }
 
 # Whole fingers of the replica. Its branch (xpr less xnrt) must carry per
@@ -209,10 +223,10 @@ proc menkar::size::build {spec lengths tail_target bias} {
 # the source, tail and sink counts are searched for the least mismatch, a
 # mismatch under 0.2% counting as none, then the least current and the
 # fewest added sink fingers. The other replica devices follow at the half
-# circuit's current density.
-proc menkar::size::replica_counts {nf_p1 nf0 nf1 nf3 nf_n3 nf5 unit_p unit_n} {
+# circuit's current density. Returns the choices in that order, best first.
+proc menkar::size::replica_choices {nf_p1 nf0 nf1 nf3 nf_n3 nf5 unit_p unit_n} {
     set branch [expr {$nf_p1 * $unit_p - $nf0 * $unit_n / 2.0}]
-    set best {}
+    set scored {}
     for {set sink $nf5} {$sink <= $nf5 + 3} {incr sink} {
         set per_finger [expr {$branch / $sink}]
         for {set source 1} {$source <= 6} {incr source} {
@@ -221,20 +235,23 @@ proc menkar::size::replica_counts {nf_p1 nf0 nf1 nf3 nf_n3 nf5 unit_p unit_n} {
                 for {set diode 1} {$diode <= 8} {incr diode} {
                     set mismatch [expr {$replica / ($diode * $per_finger) - 1}]
                     set off [expr {abs($mismatch) < 0.002 ? 0 : abs($mismatch)}]
-                    set score [list $off $source [expr {$sink - $nf5}] $diode]
-                    if {$best eq {} || [better $score [lindex $best 0]]} {
-                        set best [list $score $sink $source $tail $diode $mismatch $replica]
-                    }
+                    set input [expr {max(1, round($tail * $nf1 / double($nf0)))}]
+                    lappend scored [list [list $off $source [expr {$sink - $nf5}] $diode] [dict create \
+                        sink $sink mismatch $mismatch xpr $source xnrt $tail xnr $diode xnria $input xnrib $input \
+                        xprc [expr {max(1, round($nf3 * $replica / $branch))}] \
+                        xnrc [expr {max(1, round($nf_n3 * $replica / $branch))}]]]
                 }
             }
         }
     }
-    lassign $best score sink source tail diode mismatch replica
-    set input [expr {max(1, round($tail * $nf1 / double($nf0)))}]
-    return [dict create sink $sink mismatch $mismatch xpr $source xnrt $tail xnr $diode \
-                xnria $input xnrib $input \
-                xprc [expr {max(1, round($nf3 * $replica / $branch))}] \
-                xnrc [expr {max(1, round($nf_n3 * $replica / $branch))}]]
+    set ordered [lsort -command [list apply {{a b} {
+        expr {[menkar::size::better [lindex $a 0] [lindex $b 0]] ? -1 : [menkar::size::better [lindex $b 0] [lindex $a 0]]}
+    }}] $scored]
+    return [lmap choice $ordered {lindex $choice 1}]
+}
+
+proc menkar::size::replica_counts {args} {
+    return [lindex [replica_choices {*}$args] 0]
 }
 
 # The most sink fingers on vcmfb, each side, that the ota's share of the
@@ -456,7 +473,7 @@ proc menkar::size::start {spec} {
 # One pass: currents, sizes and predictions, then the next move
 proc menkar::size::step {spec state} {
     set tail [tail_current $spec $state]
-    set sizes [build $spec [dict get $state lengths] $tail [dict get $state bias]]
+    set sizes [build $spec [dict get $state lengths] $tail [dict get $state bias] 0]
     set results [predict $spec $sizes]
     dict set state sizes $sizes
     dict set state results $results
@@ -527,7 +544,7 @@ proc menkar::size::lengthen {spec state results tail} {
     foreach role {source pcascode ncascode sink} {
         set trial [longer $spec $lengths $role]
         if {$trial eq {}} continue
-        set trial_results [predict $spec [build $spec $trial $tail [dict get $state bias]] 0 $corners]
+        set trial_results [predict $spec [build $spec $trial $tail [dict get $state bias] 0] 0 $corners]
         set penalty [expr {max(0, [margin_short $spec $trial_results])
                            + 10 * max(0, 3 - [pole_ratio $trial_results sink_pole_mhz])}]
         set score [list [format %.2f $penalty] [gain_short $spec $trial_results]]
@@ -631,7 +648,7 @@ proc menkar::size::verdict {spec state} {
                    [expr {[dict get $currents source] * 1e6}] [join $lines \n]]
     }
     return [dict create sizes $sizes results $results text [join $lines \n] \
-                tail [dict get $sizes currents tail] bias [dict get $state bias]]
+                tail [dict get $sizes currents tail] bias [dict get $state bias] gm_id [dict get $spec ota gm_id]]
 }
 
 # The binding rows that a list of rules breaks
@@ -840,14 +857,17 @@ proc menkar::size::command {path options} {
     lassign [size_cmfb $spec $sized] spec sized found
     lassign [least_area $spec $sized [lindex $found 0]] chosen area_lines
     if {$chosen ne {}} {
-        lassign [size_cmfb $spec $chosen] spec sized found
+        set sized $chosen
     }
+    lassign [choose_sink $spec $sized [lindex $found 0]] sized sink_lines
+    lassign [trim_replica $spec $sized] sized replica_line
+    lassign [size_cmfb $spec $sized] spec sized found
     lassign $found design results lines
     set sizes [dict get $sized sizes]
     set trade [split_trade $spec $sized $design]
     dict set sizes cmfb [cmfb_sizes $design]
     write $sizes $spec $out
-    return [join [list [dict get $sized text] [join $lines \n] [join $area_lines \n] $trade \
+    return [join [list [dict get $sized text] [join $lines \n] [join $area_lines \n] [join $sink_lines \n] $replica_line $trade \
                       [menkar::predict::table_text $results] "wrote $out"] \n]
 }
 
