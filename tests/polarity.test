@@ -149,7 +149,7 @@ test unknown-corner {a corner outside the table set fails} -body {
 
 # The cases at tt, and the openloop bench at tt, run together two at a time
 
-set case_names {positive slope_under cm_error_past no_level}
+set case_names {positive slope_under cm_error_past no_level split_sinks}
 set runs {}
 foreach name $case_names {
     set folder [file join $scratch cases $name]
@@ -232,6 +232,15 @@ test released-table {the table gives a row for every corner and the two worst co
         [string match {worst replica_mv (farthest from 0): *} [lindex $lines 6]] \
         [string match {worst |slope| (least): *} [lindex $lines 7]]
 } -result {8 corner {tt ss_hot ff_cold ss_cold ff_hot} 1 1}
+
+test case-split-sinks {with a third of each sink on vcmfb and the rest on vbias_cm the ota passes, and its slope falls by about 3} -body {
+    lassign [case_refusals split_sinks] result refusals
+    set ratio [expr {[dict get $result slope] / [dict get [lindex $released_result 0] tt slope]}]
+    set replica [dict get $result replica_mv]
+    puts [format "split sinks tt: slope %.1f, %.3f of the whole sinks' slope, vcmfb - vbias_cm %.3f mV" \
+        [dict get $result slope] $ratio $replica]
+    list $refusals [expr {$ratio > 0.25 && $ratio < 0.45}] [expr {$replica > 2.5 && $replica < 5}]
+} -result {{} 1 1}
 
 test openloop-replica {the level less vbias_cm at tt is within 0.2 mV of replica_mv of the openloop bench} -body {
     if {[dict get $case_statuses $openloop] != 0} {
