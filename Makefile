@@ -4,12 +4,25 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all emit gds tables switches size predict plots benchmark test unit signoff clean
+.PHONY: all emit polarity release gds tables switches size predict plots benchmark test unit signoff clean
 
-all: emit gds tables switches size predict
+all: tables switches size predict release gds
 
-emit:
-	@$(call TIMED,tclsh menkar/menkar emit specs/ota.sizes build/emit,emit)
+# The tool's sizes are emitted to build/emit, swept by menkar polarity, and
+# only a netlist that passes is copied to cells/ and layout/. The fault
+# builds run make gds alone, so they draw the patched scripts as they are.
+emit: build/size/samplehold.sizes
+	@$(call TIMED,tclsh menkar/menkar emit build/size/samplehold.sizes build/emit,emit)
+
+polarity: emit
+	rm -f build/emit/polarity.done
+	@$(call TIMED,tclsh menkar/menkar polarity build/emit/ota.spice specs/samplehold.spec --out build/emit/polarity --jobs 2 > build/emit/polarity.txt || { cat build/emit/polarity.txt; false; },polarity)
+	touch build/emit/polarity.done
+
+release: polarity
+	test -f build/emit/polarity.done
+	cp build/emit/ota.spice cells/ota.spice
+	cp build/emit/ota.tcl layout/ota.tcl
 
 gds: $(CELLS:%=build/gds/%.gds)
 

@@ -219,35 +219,54 @@ proc menkar::size::arrange {devices} {
 }
 
 # Whole fingers of the replica. Its branch (xpr less xnrt) must carry per
-# finger of xnr what the half circuit's branch carries per sink finger, so
-# the source, tail and sink counts are searched for the least mismatch, a
-# mismatch under 0.2% counting as none, then the least current and the
-# fewest added sink fingers. The other replica devices follow at the half
-# circuit's current density. Returns the choices in that order, best first.
+# finger of xnr what the half circuit's branch carries per sink finger, also
+# when the NMOS mirrors give 5% more or less than the PMOS mirrors, and
+# its cascodes and input devices must run at the half circuit's current
+# densities, so that its nodes sit where the half circuit's do and the
+# tables' errors cancel. The source, tail and sink counts are searched for
+# the worst mismatch of the branch plus a fiftieth of the worst density
+# error, with a small charge for current and for added sink fingers.
+# Returns the choices in that order, best first.
 proc menkar::size::replica_choices {nf_p1 nf0 nf1 nf3 nf_n3 nf5 unit_p unit_n} {
+    variable replica_cache
+    set key [list $nf_p1 $nf0 $nf1 $nf3 $nf_n3 $nf5 $unit_p $unit_n]
+    if {[info exists replica_cache($key)]} {
+        return $replica_cache($key)
+    }
     set branch [expr {$nf_p1 * $unit_p - $nf0 * $unit_n / 2.0}]
     set scored {}
     for {set sink $nf5} {$sink <= $nf5 + 3} {incr sink} {
         set per_finger [expr {$branch / $sink}]
-        for {set source 1} {$source <= 6} {incr source} {
+        for {set source 1} {$source <= 12} {incr source} {
             for {set tail 1} {$tail * $unit_n < $source * $unit_p} {incr tail} {
                 set replica [expr {$source * $unit_p - $tail * $unit_n}]
-                for {set diode 1} {$diode <= 8} {incr diode} {
+                set ratio [expr {$replica / $branch}]
+                set input_ideal [expr {$tail * $nf1 / double($nf0)}]
+                set input [expr {max(1, round($input_ideal))}]
+                set prc [expr {max(1, round($nf3 * $ratio))}]
+                set nrc [expr {max(1, round($nf_n3 * $ratio))}]
+                set density [expr {max(abs($input / $input_ideal - 1), abs($prc / ($nf3 * $ratio) - 1),
+                                       abs($nrc / ($nf_n3 * $ratio) - 1))}]
+                for {set diode 1} {$diode <= 16} {incr diode} {
                     set mismatch [expr {$replica / ($diode * $per_finger) - 1}]
-                    set off [expr {abs($mismatch) < 0.002 ? 0 : abs($mismatch)}]
-                    set input [expr {max(1, round($tail * $nf1 / double($nf0)))}]
-                    lappend scored [list [list $off $source [expr {$sink - $nf5}] $diode] [dict create \
+                    set worst 0.0
+                    foreach spread {0.95 1.05} {
+                        set ratio_n [expr {$spread * $unit_n}]
+                        set half [expr {($nf_p1 * $unit_p - $nf0 * $ratio_n / 2.0) / $sink}]
+                        set copy [expr {($source * $unit_p - $tail * $ratio_n) / $diode}]
+                        set worst [expr {max($worst, abs($copy / $half - 1))}]
+                    }
+                    set cost [expr {max(abs($mismatch), $worst) + 0.02 * $density + 0.0005 * $source + 0.001 * ($sink - $nf5)}]
+                    lappend scored [list $cost [dict create \
                         sink $sink mismatch $mismatch xpr $source xnrt $tail xnr $diode xnria $input xnrib $input \
-                        xprc [expr {max(1, round($nf3 * $replica / $branch))}] \
-                        xnrc [expr {max(1, round($nf_n3 * $replica / $branch))}]]]
+                        xprc $prc xnrc $nrc]]
                 }
             }
         }
     }
-    set ordered [lsort -command [list apply {{a b} {
-        expr {[menkar::size::better [lindex $a 0] [lindex $b 0]] ? -1 : [menkar::size::better [lindex $b 0] [lindex $a 0]]}
-    }}] $scored]
-    return [lmap choice $ordered {lindex $choice 1}]
+    set ordered [lmap choice [lsort -real -index 0 $scored] {lindex $choice 1}]
+    set replica_cache($key) $ordered
+    return $ordered
 }
 
 proc menkar::size::replica_counts {args} {
@@ -335,10 +354,10 @@ proc menkar::size::bias_widths {spec sizes results} {
 # cascodes before any operating point is known
 proc menkar::size::initial_bias {spec lengths} {
     set ota [dict get $spec ota]
-    set margin [dict get $ota saturation_margin]
     set iref [dict get $ota ibias]
     set options [list -folder [dict get $spec tables] -kit [dict get $spec kit]]
     set widths {}
+    set margin [dict get $ota saturation_margin]
     foreach {name type edge_role cascode_role} {
         xpb3 pfet source pcascode
         xnb2 nfet sink ncascode

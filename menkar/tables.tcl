@@ -13,10 +13,12 @@ namespace eval menkar::tables {
     # Both models are binned in L with these edges. The lengths hold every
     # edge and two or more points inside each bin, so that L is interpolated
     # inside one bin only.
+    # Vds is stepped by 50 mV up to 0.5 V, because the sources and sinks sit
+    # near their saturation edge, where a 100 mV step left 0.25% of ID/W.
     variable bin_edges {0.6 0.8 1 2 4 8}
     variable grid {
         lengths {0.5 0.55 0.6 0.7 0.8 0.9 1 1.25 1.5 1.75 2 2.5 3 3.5 4}
-        vds {0.1 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.6 2.0 2.6 3.0 3.6}
+        vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 1.0 1.2 1.6 2.0 2.6 3.0 3.6}
         vsb {0 0.2 0.4 0.6 0.8 1.0 1.5}
         vgs_step 0.05
         vgs_max 3.6
