@@ -293,109 +293,25 @@ proc menkar::predict::copy {spec sizes corner name vgs vds vsb} {
 }
 
 # The quiescent point of the ota at a corner, with the outputs at vout (a
-# list of the levels at which the output branch is taken, vcm first)
+# list of the levels at which the output branch is taken, vcm first). The
+# bias network, the main branch and the replica are solved in turn until no
+# node moves, each from the node voltages of the last pass.
 proc menkar::predict::operating_point {spec sizes corner outputs {start {}}} {
-    set vdd [dict get $spec corner_set $corner vdd]
-    set ota [dict get $spec ota]
-    set iref [dict get $ota ibias]
-    set vcm [dict get $ota common_mode]
-
-    # starting guesses: every diode at ibias, every drain 0.4 V from its rail
-    set vsd0 0.4
-    set vds_nb1 0.4
-    set vbn [dict get [carrying xnb1 $spec nfet $corner [length $sizes xnb1] [width $sizes xnb1] $iref 0.4 0] vgs]
-    set vbnc [diode xnb2 $spec $sizes nfet $corner $iref]
-    set vbpc [expr {$vdd - [diode xpb3 $spec $sizes pfet $corner $iref]}]
-    set fold [expr {$vdd - 0.4}]
-    set tail 0.5
-    set sink 0.4
-    set rfold [expr {$vdd - 0.4}]
-    set rtail 0.5
-    set rsink 0.4
-    set vbias_cm 1.0
-    # a solved point of nearby sizes is a better start
-    foreach name {vsd0 vds_nb1 vbn vbnc vbpc fold tail sink rfold rtail rsink vbias_cm} {
-        if {[dict exists $start $name]} {
-            set $name [dict get $start $name]
-        }
-    }
     variable left
+    set nodes [first_nodes $spec $sizes $corner $start]
+    set names [dict keys $nodes]
     set previous {}
     for {set pass 0} {$pass < 100} {incr pass} {
         set left {}
-        # vbpc from the diode xpb3 fed by xnb3
-        set nb3 [copy $spec $sizes $corner xnb3 $vbn [bounded $vbpc "vbpc"] 0]
-        set vsg_pb3 [dict get [carrying xpb3 $spec pfet $corner [length $sizes xpb3] [width $sizes xpb3] \
-                         [dict get $nb3 id] [expr {$vdd - $vbpc}] 0] vgs]
-        set vbpc [expr {$vdd - $vsg_pb3}]
-        set pb3 [device $spec pfet $corner [length $sizes xpb3] [width $sizes xpb3] $vsg_pb3 $vsg_pb3 0]
+        set bias [bias_network $spec $sizes $corner $nodes]
+        set nodes [dict merge $nodes [dict get $bias nodes]]
+        set vsg0 [dict get $bias devices vsg0]
+        set main [main_branch $spec $sizes $corner $nodes $vsg0]
+        set nodes [dict merge $nodes [dict get $main nodes]]
+        set replica [replica $spec $sizes $corner $nodes $vsg0]
+        set nodes [dict merge $nodes [dict get $replica nodes]]
 
-        # reference leg: xpb0 under its cascode xpb0c, with ibias as the diode node
-        set vsg0 [dict get [carrying xpb0 $spec pfet $corner [length $sizes xpb0] [width $sizes xpb0] $iref $vsd0 0] vgs]
-        set ref_casc [carrying xpb0c $spec pfet $corner [length $sizes xpb0c] [width $sizes xpb0c] $iref \
-                          [bounded [expr {$vsg0 - $vsd0}] "Vsd of xpb0c"] $vsd0]
-        set vsd0 [expr {$vdd - ($vbpc + [dict get $ref_casc vgs])}]
-        set vsd0 [bounded $vsd0 "Vsd of xpb0"]
-
-        # vbn leg: xpb1 and xpb1c into the cascoded diode xnb1 and xnb1c
-        set pb1 [copy $spec $sizes $corner xpb1 $vsg0 $vsd0 0]
-        set inb1 [dict get $pb1 id]
-        set nb1 [carrying xnb1 $spec nfet $corner [length $sizes xnb1] [width $sizes xnb1] $inb1 $vds_nb1 0]
-        set vbn [dict get $nb1 vgs]
-        set nb1c [carrying xnb1c $spec nfet $corner [length $sizes xnb1c] [width $sizes xnb1c] $inb1 \
-                      [bounded [expr {$vbn - $vds_nb1}] "Vds of xnb1c"] $vds_nb1]
-        set vds_nb1 [bounded [expr {$vbnc - [dict get $nb1c vgs]}] "Vds of xnb1"]
-
-        # vbnc from the diode xnb2 fed by xpb2
-        set pb2 [copy $spec $sizes $corner xpb2 $vsg0 [bounded [expr {$vdd - $vbnc}] "Vsd of xpb2"] 0]
-        set nb2 [carrying xnb2 $spec nfet $corner [length $sizes xnb2] [width $sizes xnb2] [dict get $pb2 id] $vbnc 0]
-        set vbnc [dict get $nb2 vgs]
-
-        # tail, input pair and PMOS source
-        set n0 [copy $spec $sizes $corner xn0 $vbn [bounded $tail "tail"] 0]
-        set half [expr {[dict get $n0 id] / 2.0}]
-        set n1 [carrying xn1 $spec nfet $corner [length $sizes xn1] [width $sizes xn1] $half \
-                    [bounded [expr {$fold - $tail}] "Vds of xn1"] $tail]
-        set tail [bounded [expr {$vcm - [dict get $n1 vgs]}] "tail"]
-        set p1 [copy $spec $sizes $corner xp1 $vsg0 [bounded [expr {$vdd - $fold}] "Vsd of xp1"] 0]
-        set branch [expr {[dict get $p1 id] - $half}]
-        if {$branch <= 0} {
-            error [format "%s: xp1 carries %.1f uA, no more than half the tail (%.1f uA)" $corner \
-                       [expr {[dict get $p1 id] * 1e6}] [expr {$half * 1e6}]]
-        }
-
-        # PMOS cascode, NMOS cascode and sink at the quiescent output
-        set p3 [carrying xp3 $spec pfet $corner [length $sizes xp3] [width $sizes xp3] $branch \
-                    [bounded [expr {$fold - $vcm}] "Vsd of xp3"] [expr {$vdd - $fold}]]
-        set fold [expr {$vbpc + [dict get $p3 vgs]}]
-        set n3 [carrying xn3 $spec nfet $corner [length $sizes xn3] [width $sizes xn3] $branch \
-                    [bounded [expr {$vcm - $sink}] "Vds of xn3"] $sink]
-        set sink [bounded [expr {$vbnc - [dict get $n3 vgs]}] "sink node"]
-        lassign [sink $spec $sizes $corner $branch $sink $vbias_cm] n5 n5v
-        set vcmfb [dict get $n5v vgs]
-
-        # replica: xpr and xprc, inputs at vcm, xnrt, then xnrc on the diode xnr
-        set pr [copy $spec $sizes $corner xpr $vsg0 [bounded [expr {$vdd - $rfold}] "Vsd of xpr"] 0]
-        set nrt [copy $spec $sizes $corner xnrt $vbn [bounded $rtail "replica tail"] 0]
-        set rhalf [expr {[dict get $nrt id] / 2.0}]
-        set nria [carrying xnria $spec nfet $corner [length $sizes xnria] [width $sizes xnria] $rhalf \
-                      [bounded [expr {$rfold - $rtail}] "Vds of xnria"] $rtail]
-        set rtail [bounded [expr {$vcm - [dict get $nria vgs]}] "replica tail"]
-        set rbranch [expr {[dict get $pr id] - [dict get $nrt id]}]
-        if {$rbranch <= 0} {
-            error [format "%s: the replica source carries no more than its tail" $corner]
-        }
-        set prc [carrying xprc $spec pfet $corner [length $sizes xprc] [width $sizes xprc] $rbranch \
-                     [bounded [expr {$rfold - $vbias_cm}] "Vsd of xprc"] [expr {$vdd - $rfold}]]
-        set rfold [expr {$vbpc + [dict get $prc vgs]}]
-        set nr [carrying xnr $spec nfet $corner [length $sizes xnr] [width $sizes xnr] $rbranch $rsink 0]
-        set vbias_cm [dict get $nr vgs]
-        set nrc [carrying xnrc $spec nfet $corner [length $sizes xnrc] [width $sizes xnrc] $rbranch \
-                     [bounded [expr {$vbias_cm - $rsink}] "Vds of xnrc"] $rsink]
-        set rsink [bounded [expr {$vbnc - [dict get $nrc vgs]}] "replica sink node"]
-
-        set names {vsd0 vds_nb1 vbnc vbpc tail fold sink rfold rtail rsink vbias_cm}
-        set state [lmap name $names {set $name}]
+        set state [dict values $nodes]
         if {$previous ne {}} {
             set change 0
             foreach a $state b $previous {
@@ -406,9 +322,9 @@ proc menkar::predict::operating_point {spec sizes corner outputs {start {}}} {
             # past 20 passes every node moves half way, which stops a cycle
             if {$pass >= 20} {
                 foreach name $names a $state b $previous {
-                    set $name [expr {0.5 * ($a + $b)}]
+                    dict set nodes $name [expr {0.5 * ($a + $b)}]
                 }
-                set state [lmap name $names {set $name}]
+                set state [dict values $nodes]
             }
         }
         set previous $state
@@ -419,20 +335,138 @@ proc menkar::predict::operating_point {spec sizes corner outputs {start {}}} {
     if {$left ne {}} {
         error "$corner: [lindex $left 0]"
     }
+    return [point $spec $sizes $corner $outputs $nodes \
+                [dict merge [dict get $bias devices] [dict get $main devices] [dict get $replica devices]]]
+}
+
+# Starting guesses, every diode at ibias and every drain 0.4 V from its
+# rail, or the nodes of a solved point of nearby sizes
+proc menkar::predict::first_nodes {spec sizes corner start} {
+    set vdd [dict get $spec corner_set $corner vdd]
+    set iref [dict get $spec ota ibias]
+    set nodes [dict create vsd0 0.4 vds_nb1 0.4 \
+        vbn [dict get [carrying xnb1 $spec nfet $corner [length $sizes xnb1] [width $sizes xnb1] $iref 0.4 0] vgs] \
+        vbnc [diode xnb2 $spec $sizes nfet $corner $iref] \
+        vbpc [expr {$vdd - [diode xpb3 $spec $sizes pfet $corner $iref]}] \
+        tail 0.5 fold [expr {$vdd - 0.4}] sink 0.4 \
+        rfold [expr {$vdd - 0.4}] rtail 0.5 rsink 0.4 vbias_cm 1.0]
+    dict for {name value} $nodes {
+        if {[dict exists $start $name]} {
+            dict set nodes $name [dict get $start $name]
+        }
+    }
+    return $nodes
+}
+
+# The bias network: vbpc from the diode xpb3 fed by xnb3, the reference leg
+# xpb0 under xpb0c with ibias as its diode node, the vbn leg into the
+# cascoded diode xnb1 and xnb1c, and vbnc from the diode xnb2 fed by xpb2
+proc menkar::predict::bias_network {spec sizes corner nodes} {
+    dict with nodes {}
+    set vdd [dict get $spec corner_set $corner vdd]
+    set iref [dict get $spec ota ibias]
+
+    set nb3 [copy $spec $sizes $corner xnb3 $vbn [bounded $vbpc "vbpc"] 0]
+    set vsg_pb3 [dict get [carrying xpb3 $spec pfet $corner [length $sizes xpb3] [width $sizes xpb3] \
+                     [dict get $nb3 id] [expr {$vdd - $vbpc}] 0] vgs]
+    set vbpc [expr {$vdd - $vsg_pb3}]
+    set pb3 [device $spec pfet $corner [length $sizes xpb3] [width $sizes xpb3] $vsg_pb3 $vsg_pb3 0]
+
+    set vsg0 [dict get [carrying xpb0 $spec pfet $corner [length $sizes xpb0] [width $sizes xpb0] $iref $vsd0 0] vgs]
+    set ref_casc [carrying xpb0c $spec pfet $corner [length $sizes xpb0c] [width $sizes xpb0c] $iref \
+                      [bounded [expr {$vsg0 - $vsd0}] "Vsd of xpb0c"] $vsd0]
+    set vsd0 [bounded [expr {$vdd - ($vbpc + [dict get $ref_casc vgs])}] "Vsd of xpb0"]
+
+    set pb1 [copy $spec $sizes $corner xpb1 $vsg0 $vsd0 0]
+    set inb1 [dict get $pb1 id]
+    set nb1 [carrying xnb1 $spec nfet $corner [length $sizes xnb1] [width $sizes xnb1] $inb1 $vds_nb1 0]
+    set vbn [dict get $nb1 vgs]
+    set nb1c [carrying xnb1c $spec nfet $corner [length $sizes xnb1c] [width $sizes xnb1c] $inb1 \
+                  [bounded [expr {$vbn - $vds_nb1}] "Vds of xnb1c"] $vds_nb1]
+    set vds_nb1 [bounded [expr {$vbnc - [dict get $nb1c vgs]}] "Vds of xnb1"]
+
+    set pb2 [copy $spec $sizes $corner xpb2 $vsg0 [bounded [expr {$vdd - $vbnc}] "Vsd of xpb2"] 0]
+    set nb2 [carrying xnb2 $spec nfet $corner [length $sizes xnb2] [width $sizes xnb2] [dict get $pb2 id] $vbnc 0]
+    set vbnc [dict get $nb2 vgs]
+    return [dict create nodes [dict create vsd0 $vsd0 vds_nb1 $vds_nb1 vbn $vbn vbnc $vbnc vbpc $vbpc] \
+                devices [dict create vsg0 $vsg0 nb3 $nb3 pb3 $pb3 pb1 $pb1 pb2 $pb2]]
+}
+
+# Tail, input pair, PMOS source, PMOS and NMOS cascodes and the sink at the
+# quiescent output
+proc menkar::predict::main_branch {spec sizes corner nodes vsg0} {
+    dict with nodes {}
+    set vdd [dict get $spec corner_set $corner vdd]
+    set vcm [dict get $spec ota common_mode]
+
+    set n0 [copy $spec $sizes $corner xn0 $vbn [bounded $tail "tail"] 0]
+    set half [expr {[dict get $n0 id] / 2.0}]
+    set n1 [carrying xn1 $spec nfet $corner [length $sizes xn1] [width $sizes xn1] $half \
+                [bounded [expr {$fold - $tail}] "Vds of xn1"] $tail]
+    set tail [bounded [expr {$vcm - [dict get $n1 vgs]}] "tail"]
+    set p1 [copy $spec $sizes $corner xp1 $vsg0 [bounded [expr {$vdd - $fold}] "Vsd of xp1"] 0]
+    set branch [expr {[dict get $p1 id] - $half}]
+    if {$branch <= 0} {
+        error [format "%s: xp1 carries %.1f uA, no more than half the tail (%.1f uA)" $corner \
+                   [expr {[dict get $p1 id] * 1e6}] [expr {$half * 1e6}]]
+    }
+
+    set p3 [carrying xp3 $spec pfet $corner [length $sizes xp3] [width $sizes xp3] $branch \
+                [bounded [expr {$fold - $vcm}] "Vsd of xp3"] [expr {$vdd - $fold}]]
+    set fold [expr {$vbpc + [dict get $p3 vgs]}]
+    set n3 [carrying xn3 $spec nfet $corner [length $sizes xn3] [width $sizes xn3] $branch \
+                [bounded [expr {$vcm - $sink}] "Vds of xn3"] $sink]
+    set sink [bounded [expr {$vbnc - [dict get $n3 vgs]}] "sink node"]
+    lassign [sink $spec $sizes $corner $branch $sink $vbias_cm] n5 n5v
+    return [dict create nodes [dict create tail $tail fold $fold sink $sink] \
+                devices [dict create n0 $n0 n1 $n1 p1 $p1 p3 $p3 n3 $n3 n5 $n5 n5v $n5v branch $branch]]
+}
+
+# The replica: xpr and xprc, its inputs at vcm on the tail xnrt, then xnrc
+# on the diode xnr, whose gate is vbias_cm
+proc menkar::predict::replica {spec sizes corner nodes vsg0} {
+    dict with nodes {}
+    set vdd [dict get $spec corner_set $corner vdd]
+    set vcm [dict get $spec ota common_mode]
+
+    set pr [copy $spec $sizes $corner xpr $vsg0 [bounded [expr {$vdd - $rfold}] "Vsd of xpr"] 0]
+    set nrt [copy $spec $sizes $corner xnrt $vbn [bounded $rtail "replica tail"] 0]
+    set rhalf [expr {[dict get $nrt id] / 2.0}]
+    set nria [carrying xnria $spec nfet $corner [length $sizes xnria] [width $sizes xnria] $rhalf \
+                  [bounded [expr {$rfold - $rtail}] "Vds of xnria"] $rtail]
+    set rtail [bounded [expr {$vcm - [dict get $nria vgs]}] "replica tail"]
+    set rbranch [expr {[dict get $pr id] - [dict get $nrt id]}]
+    if {$rbranch <= 0} {
+        error [format "%s: the replica source carries no more than its tail" $corner]
+    }
+    set prc [carrying xprc $spec pfet $corner [length $sizes xprc] [width $sizes xprc] $rbranch \
+                 [bounded [expr {$rfold - $vbias_cm}] "Vsd of xprc"] [expr {$vdd - $rfold}]]
+    set rfold [expr {$vbpc + [dict get $prc vgs]}]
+    set nr [carrying xnr $spec nfet $corner [length $sizes xnr] [width $sizes xnr] $rbranch $rsink 0]
+    set vbias_cm [dict get $nr vgs]
+    set nrc [carrying xnrc $spec nfet $corner [length $sizes xnrc] [width $sizes xnrc] $rbranch \
+                 [bounded [expr {$vbias_cm - $rsink}] "Vds of xnrc"] $rsink]
+    set rsink [bounded [expr {$vbnc - [dict get $nrc vgs]}] "replica sink node"]
+    return [dict create nodes [dict create rfold $rfold rtail $rtail rsink $rsink vbias_cm $vbias_cm] \
+                devices [dict create pr $pr]]
+}
+
+# The solved point: nodes, devices, supply current and the output branch
+# at the levels asked
+proc menkar::predict::point {spec sizes corner outputs nodes devices} {
+    set vdd [dict get $spec corner_set $corner vdd]
+    set iref [dict get $spec ota ibias]
 
     # start-up: xsp is taken with the node kick at the table's lowest Vds
     set lowest [lindex [dict get [table $spec nfet $corner] vds] 0]
     assume "the start-up source xsp is taken with its drain (kick) at $lowest V, the table's lowest Vds"
-    set sp [copy $spec $sizes $corner xsp $vsg0 [expr {$vdd - $lowest}] 0]
+    set sp [copy $spec $sizes $corner xsp [dict get $devices vsg0] [expr {$vdd - $lowest}] 0]
 
-    set point [dict create vdd $vdd vsg0 $vsg0 vsd0 $vsd0 vbn $vbn vbnc $vbnc vbpc $vbpc \
-                   tail $tail fold $fold sink $sink vcmfb $vcmfb vbias_cm $vbias_cm \
-                   vds_nb1 $vds_nb1 rfold $rfold rtail $rtail rsink $rsink \
-                   n0 $n0 n1 $n1 p1 $p1 p3 $p3 n3 $n3 n5 $n5 n5v $n5v pb3 $pb3 branch $branch]
-    set idd [expr {$iref + [dict get $pb1 id] + [dict get $pb2 id] + 2 * [dict get $p1 id]
-                   + [dict get $nb3 id] + [dict get $pr id] + [dict get $sp id]}]
+    set point [dict merge [dict create vdd $vdd vcmfb [dict get $devices n5v vgs]] $nodes \
+                   [dict filter $devices key vsg0 n0 n1 p1 p3 n3 n5 n5v pb3 branch]]
+    set idd [expr {$iref + [dict get $devices pb1 id] + [dict get $devices pb2 id] + 2 * [dict get $devices p1 id]
+                   + [dict get $devices nb3 id] + [dict get $devices pr id] + [dict get $sp id]}]
     dict set point idd $idd
-
     dict set point sides [dict get [operating_point_sides $spec $sizes $corner $point $outputs] sides]
     return $point
 }
