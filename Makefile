@@ -4,9 +4,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all emit polarity release gds tables switches size predict plots benchmark test unit signoff clean
+.PHONY: all emit polarity release gds area tables switches size predict plots benchmark test unit signoff clean
 
-all: tables switches size predict release gds
+all: tables switches size predict release gds area
 
 # The tool's sizes are emitted to build/emit, swept by menkar polarity, and
 # only a netlist that passes is copied to cells/ and layout/. The fault
@@ -33,6 +33,10 @@ build/gds/%.gds: layout/%.tcl menkar/magic/draw.tcl
 	@$(call TIMED,magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/magic/$*.log 2>&1 </dev/null || { tail -30 build/magic/$*.log; false; },layout $*)
 	@! grep -n "^Error" build/magic/$*.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -30 build/magic/$*.log; echo "no GDS for $*"; exit 1; }
+
+# the drawn box of the released ota beside the tool's prediction of it
+area: build/gds/ota.gds build/size/samplehold.sizes
+	tclsh menkar/menkar area build/size/samplehold.sizes --drawn build/gds/ota.gds | tee build/area.txt
 
 tables: build/tables/done
 

@@ -194,7 +194,7 @@ proc menkar::size::split_trade {spec sized design} {
         lappend lines [format "%4d %6.3f %9.1f %9.1f %9.2f %8.1f %8.1f %9.2f %9.2f %9.2f%s" $count \
                            [expr {double($count) / $total}] {*}$values [expr {$count == $chosen ? "  <- chosen" : ""}]]
     }
-    lappend lines [format "n = %d is the most whole fingers within the ota's %.1f fF of vcmfb wiring, set by %s; the figures are the worst over the corners" \
+    lappend lines [format "n = %d is the most whole fingers within the ota's %.1f fF of vcmfb wiring, set by %s; the wiring bench measures the ota's share on the drawn cell, and the figures are the worst over the corners" \
                        $chosen [expr {$share * 1e15}] [expr {$row eq "vcmfb_load" ? "own row vcmfb_load" : "5% of CH less the CMFB's switches and route"}]]
     return [join $lines \n]
 }

@@ -212,7 +212,7 @@ test hand-sense {the sense share is 2CH/(2CH + Cg + wiring)} -body {
     set figures [dict get $hand_results tt figures]
     set ch [dict get $hand_design ch]
     near [dict get $figures sense_share] \
-        [expr {2 * $ch / (2 * $ch + [dict get $figures cg_pf] * 1e-12 + 21.8e-15)}] 1e-9
+        [expr {2 * $ch / (2 * $ch + ([dict get $figures cg_pf] + [dict get $figures vcmfb_wiring_ff] * 1e-3) * 1e-12)}] 1e-9
 } -result 1
 
 test hand-corrections {the first-order correction is CS/CH and the exact one CS/(CS + CH) of 50 mV} -body {

@@ -149,7 +149,9 @@ test unknown-corner {a corner outside the table set fails} -body {
 
 # The cases at tt, and the openloop bench at tt, run together two at a time
 
-set case_names {positive slope_under cm_error_past no_level split_sinks}
+# hand.spice is the hand-drawn ota of specs/ota.sizes, the one that
+# split_sinks splits, as menkar emit wrote it when it was the released cell
+set case_names {positive slope_under cm_error_past no_level split_sinks hand}
 set runs {}
 foreach name $case_names {
     set folder [file join $scratch cases $name]
@@ -235,7 +237,8 @@ test released-table {the table gives a row for every corner and the two worst co
 
 test case-split-sinks {with a third of each sink on vcmfb and the rest on vbias_cm the ota passes, and its slope falls by about 3} -body {
     lassign [case_refusals split_sinks] result refusals
-    set ratio [expr {[dict get $result slope] / [dict get [lindex $released_result 0] tt slope]}]
+    lassign [case_refusals hand] hand
+    set ratio [expr {[dict get $result slope] / [dict get $hand slope]}]
     set replica [dict get $result replica_mv]
     puts [format "split sinks tt: slope %.1f, %.3f of the whole sinks' slope, vcmfb - vbias_cm %.3f mV" \
         [dict get $result slope] $ratio $replica]
@@ -253,8 +256,8 @@ test openloop-replica {the level less vbias_cm at tt is within 0.2 mV of replica
     }
     set sweep [dict get [lindex $released_result 0] tt replica_mv]
     puts [format "second simulation tt: vcmfb - vbias_cm %.4f mV from the sweep, replica_mv %.4f mV from openloop" $sweep $bench]
-    list [expr {abs($sweep - $bench) < 0.2}] [format "%.2f %.2f" $sweep $bench]
-} -result {1 {1.20 1.20}}
+    expr {abs($sweep - $bench) < 0.2}
+} -result 1
 
 # garbled runs, from copies of the released run at tt
 

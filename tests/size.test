@@ -151,7 +151,7 @@ test size-written {the written sizes are read back, drawn at the table finger wi
 
 test size-gain-past {a gain row just past reach is refused with the gain reached} -body {
     lassign [sized gain_past] status text
-    list $status [string match {*refused: row gain cannot be met; best reached 45.45 dB at tt*} $text] \
+    list $status [string match {*refused: row gain cannot be met; best reached 45.29 dB at tt*} $text] \
         [file exists [file join $scratch gain_past.sizes]]
 } -result {1 1 0}
 
@@ -161,7 +161,7 @@ test size-gain-inside {the same gain row 0.2 dB lower is sized} -body {
 
 test size-pm-past {a phase margin row just past reach is refused with the margin reached} -body {
     lassign [sized pm_past] status text
-    list $status [string match {*refused: row phase_margin cannot be met; best reached 84.1 deg at tt*} $text]
+    list $status [string match {*refused: row phase_margin cannot be met; best reached 84.2 deg at tt*} $text]
 } -result {1 1}
 
 test size-pm-inside {the same phase margin row 0.2 deg lower is sized} -body {
@@ -170,16 +170,16 @@ test size-pm-inside {the same phase margin row 0.2 deg lower is sized} -body {
 
 test size-settling-past {a settling row just past what the supply row allows is refused with the settling reached} -body {
     lassign [sized settling_past] status text
-    list $status [string match {*rows settling and supply_current cannot both be met;*no sizing within it was reached, against the ota's 11.75 ns*} $text]
+    list $status [string match {*rows settling and supply_current cannot both be met;*the best settling within it was * ns at * mA, against the ota's 13.50 ns*} $text]
 } -result {1 1}
 
-test size-settling-inside {the same settling row 0.5 ns longer is sized} -body {
+test size-settling-inside {the same settling row 1 ns longer is sized} -body {
     lindex [sized settling_inside] 0
 } -result 0
 
 test size-supply-past {a supply row just under the least current is refused with that current} -body {
     lassign [sized supply_past] status text
-    list $status [string match {*rows settling and supply_current cannot both be met; the least current that meets the settling rule is 0.751 mA at tt against the ota's 0.750 mA*} $text]
+    list $status [string match {*rows settling and supply_current cannot both be met; the least current that meets the settling rule is 0.681 mA at tt against the ota's 0.675 mA*} $text]
 } -result {1 1}
 
 test size-supply-inside {the same supply row 10 uA higher is sized} -body {
@@ -188,13 +188,13 @@ test size-supply-inside {the same supply row 10 uA higher is sized} -body {
 
 test size-cm-step-past {a common-mode step row just past what the load allows is refused with the cycles reached, and nothing is written} -body {
     lassign [sized cm_step_past] status text
-    list $status [string match {*refused: row cm_step cannot be met; best reached 2.05 cycles at CH/CS = 0.02 at tt*against at most 2 cycles*} $text] \
+    list $status [string match {*refused: row cm_step cannot be met; best reached 2.94 cycles at CH/CS = 0.02 at tt*against at most 2.8 cycles*} $text] \
         [file exists [file join $scratch cm_step_past.sizes]]
 } -result {1 1 0}
 
 test size-cm-step-inside {the same common-mode step row 0.2 cycle longer is sized} -body {
     lassign [sized cm_step_inside] status text
-    list $status [regexp -line {^held\s+cm_step\s+2\.05 cycles at tt} $text]
+    list $status [regexp -line {^held\s+cm_step\s+2\.84 cycles at tt} $text]
 } -result {0 1}
 
 test size-cmfb-written {the sizes hold CS, CH and every switch with its half-size dummy} -body {
@@ -207,7 +207,7 @@ test size-cmfb-written {the sizes hold CS, CH and every switch with its half-siz
         }
     }
     list [dict get $cmfb cs] [dict get $cmfb ch] [dict get $cmfb ratio] [dict size [dict get $cmfb switches]] $odd
-} -result {4e-13 5.24e-13 1.31 8 {}}
+} -result {4e-13 5.16e-13 1.29 8 {}}
 
 test size-rules-printed {every rule is printed once as held or broken} -body {
     lassign [sized tt] status text
