@@ -10,7 +10,8 @@ samplehold, its benches and clockgen are not built. The drawn ota was then
 simulated on its extracted netlist at the three corners and both crossings
 (R9 to R11), and a reading of the changed plan simulated the schematic and
 extracted ota at the five corners (R12 to R15). One more fault, in the bias
-start-up of ota, was found while building the cell.
+start-up of ota, was found while building the cell. The tool's first sizing
+was then drawn and run through ``signoff run`` as it stood (R16 to R19).
 
 Severity is high where the failing case lets a broken block pass sign-off or
 makes a binding row fail, medium where a figure is wrong but another row or
@@ -44,9 +45,13 @@ not built yet, the row names that part and its key in signoff/pending.
      - Medium
      - emit writes to build/emit/, polarity sweeps that netlist, and only a
        passing netlist reaches cells/ and layout/.
-     - The rebuilt check of ``signoff run`` holds cells/ and layout/ equal to
-       build/emit/. The polarity sweep is not written yet and the copy is made
-       by hand (menkar:review:R2, menkar:tool:polarity).
+     - ``make`` emits the tool's sizes to build/emit/, runs ``menkar
+       polarity`` on that netlist at the five corners of the table set, and
+       copies it to cells/ and layout/ only when it passes (Makefile targets
+       emit, polarity and release). The rebuilt check of ``signoff run``
+       holds cells/ and layout/ equal to build/emit/. The fault builds run
+       ``make gds`` alone and draw the patched scripts. tests/polarity.test
+       shows the refusals, the swapped netlist among them.
    * - R3
      - With metal3 bottom plates on vcmfb, two CH arrays carry about 14 fF to
        the substrate before routing, against a 15 fF budget. Bottom plates on
@@ -111,9 +116,12 @@ not built yet, the row names that part and its key in signoff/pending.
        at every corner (gain_cut_db), within 0.25 dB of the fault's
        extracted runs at the three corners, and ``menkar size`` takes the
        shortest lengths that hold the gain row with 3 dB to spare
-       (docs/prediction.md, hand-ota-tt in tests/predict.test). The
-       prediction check (extracted gain within 3 dB of the prediction) is
-       not written yet (menkar:check:prediction).
+       (docs/prediction.md, hand-ota-tt in tests/predict.test). The own
+       row gain_prediction holds the extracted gain within 3 dB of the
+       prediction at each corner (bench prediction, ``menkar gainerror``,
+       tests/prediction.test). On the released ota it reads −0.05 to
+       −0.004 dB, and the cut gains are 61.21, 57.79 and 63.50 dB against
+       61.21, 57.78 and 63.49 dB predicted (docs/ota.md).
    * - R7
      - About 51 bench runs at 2 minutes each take 51 minutes on 2 cores before
        the build, and a hold bench that starts with vcmfb near 0 V reads its
@@ -196,8 +204,11 @@ not built yet, the row names that part and its key in signoff/pending.
      - vcmfb_swapped moves vcmfb to the PMOS source pair (the sinks take
        vbias_cm). The polarity check also finds the vcmfb level that centres
        the outputs and refuses one out of the CMFB's reach.
-     - vcmfb_swapped fault and the polarity check. Not built yet
-       (menkar:fault:vcmfb_swapped, menkar:tool:polarity,
+     - ``menkar polarity`` refuses a level further from vbias_cm than the
+       cm_error row allows, and refuses tests/faults/vcmfb_swapped.patch at
+       1056 mV (tt) and 881 mV (ss_hot) in tests/polarity.test. Which rows
+       the fault entry must fail follows R12. The entry itself waits for the
+       samplehold cell and the cmstep bench (menkar:fault:vcmfb_swapped,
        samplehold:faults:vcmfb_swapped).
    * - R12
      - With the cmstep band around the new vcm_ref, the good ota never
@@ -228,11 +239,10 @@ not built yet, the row names that part and its key in signoff/pending.
        replica sink is one 4 um finger.
      - Own bench wiring (``menkar wiring``, which sums the extracted
        capacitors on vcmfb) and own row vcmfb_load (at most 10 fF for the ota
-       alone) in ``signoff run signoff/samplehold.toml``. It reads 21.8 fF,
-       so the row stays open (samplehold:spec:vcmfb_load). ``menkar size``
-       prints 5% of the chosen CH, 26.2 fF at 0.524 pF, beside that 21.8 fF
-       (docs/cmfb.md). The limit of 5% of CH for the whole block waits for
-       the samplehold layout (menkar:check:vcmfb_load).
+       alone) in ``signoff run signoff/samplehold.toml``. The hand ota read
+       21.8 fF. The released ota, with its sinks split (R16), reads 8.81 fF
+       and meets the row. The limit of 5% of CH for the whole block waits
+       for the samplehold layout (menkar:check:vcmfb_load).
    * - R14
      - 70 cycles of the bare ota took 53 s on one core at a 0.1 ns step, and
        the block has about three times the devices, so cmstep is likely to
@@ -251,6 +261,61 @@ not built yet, the row names that part and its key in signoff/pending.
        cases 1 and 2.
      - Rows written, benches not built yet (samplehold:spec:held_error,
        samplehold:spec:cm_start).
+   * - R16
+     - The sized sinks alone would fill the vcmfb budget. Each gate finger
+       on vcmfb carries about 1 fF of wiring in the drawn cell (its own
+       contact columns, the poly and contact heads over the substrate, the
+       library's metal), so 29 fingers of 4 um on each sink gave 67.1 fF.
+     - High
+     - vcmfb drives n fingers of each sink (xn5, xn6) and the rest (xn7,
+       xn8) sit on vbias_cm. ``menkar size`` puts on vcmfb the most fingers
+       that the ota's share of the wiring allows (the lesser of the own row
+       and 5% of CH less the CMFB's switches and route), lowers the sink's
+       gm/ID so that each finger carries more gm, and prints the trade over
+       n with the row that bounds it.
+     - tests/trade.test (the wiring model at its limits, the split, and the
+       common-mode loop of the released ota at tt against an ngspice run,
+       22.3 MHz against 20.4 MHz predicted). The released ota has 4 of 17
+       fingers on vcmfb and reads 8.81 fF against 8.6 fF predicted
+       (docs/ota.md).
+   * - R17
+     - The replica was drawn from fingers that the tables do not hold (1.52
+       to 17.1 um), and its offset came out −2.2 to −4.9 mV extracted against
+       −0.0 to −0.2 mV predicted. With vcmfb on part of each sink the error
+       is multiplied by 1/f.
+     - High
+     - The replica is drawn from whole 4 um and 16 um fingers. Its counts
+       are searched so that its branch matches the half circuit's per sink
+       finger also with the NMOS mirrors 5% off, at the half circuit's
+       densities, and the cascode and input counts are then trimmed on the
+       predicted offset. The tables step Vds by 50 mV up to 0.5 V, where a
+       100 mV step had left 0.25% of ID/W at the sources' Vds.
+     - The predicted offset of the released ota lands within 0.21 mV of
+       replica_mv of openloop on the extracted netlist at tt, ss_hot and
+       ff_cold, and within 0.3 mV at the crossings (docs/ota.md).
+       tests/trade.test holds the count search on round numbers.
+   * - R18
+     - The drawing of the sized ota failed LVS in the bias start-up (17 of
+       18 nfets, kick and vbpc unmatched), and bias_start missed. The
+       library saved each new device cell under a path to measure it, Magic
+       renamed it, and the last new cell (xsk) was never placed.
+     - High
+     - Each device cell keeps its own name when saved, and placing a cell
+       that Magic no longer holds stops the build.
+     - draw-last-cell and draw-cell-gone in tests/layout.test. LVS of the
+       released ota matches 33 devices and 9 ports, and bias_start reads 1.000
+       at the three corners and both crossings (docs/ota.md).
+   * - R19
+     - The first sizing drew 34,650 um² for the ota alone, against 40,000 um²
+       for the whole block in the stretch area row.
+     - Medium
+     - ``menkar area`` predicts the drawn box from the sizes without Magic,
+       and ``menkar size`` lowers the gm/ID of the NMOS cascodes, the sinks
+       and the PMOS cascodes one step at a time while every binding row
+       holds and the area falls.
+     - tests/area.test (the model against three drawn cells to 5 nm). The
+       released ota draws 24,728 um², as predicted (``make area``). The
+       lengths are not part of the search.
    * - Case 1
      - The hold bench judged settling against the output's own final value.
        A block that loses part of the sampled charge, or holds +1 V as −1 V

@@ -178,6 +178,7 @@ proc menkar::size::split_trade {spec sized design} {
     lassign [menkar::cmfb::ota_share $spec [dict get $design ch] [dict get $design switches]] share row
     set counts [lsort -integer -unique [list 1 [expr {max(1, $chosen - 2)}] [expr {max(1, $chosen - 1)}] $chosen \
                     [expr {min($total, $chosen + 1)}] [expr {min($total, $chosen + 2)}] $total]]
+    set fewest {}
     set lines [list "sink split: vcmfb drives n of the $total fingers of each sink (f = n/$total), the rest sit on vbias_cm" \
                    [format "%4s %6s %9s %9s %9s %8s %8s %9s %9s %9s" n f ota_fF vcmfb_fF cm_err_mV cm_MHz cm_deg cm_cycles replica_mV settle_ns]]
     foreach count $counts {
@@ -193,9 +194,19 @@ proc menkar::size::split_trade {spec sized design} {
         }
         lappend lines [format "%4d %6.3f %9.1f %9.1f %9.2f %8.1f %8.1f %9.2f %9.2f %9.2f%s" $count \
                            [expr {double($count) / $total}] {*}$values [expr {$count == $chosen ? "  <- chosen" : ""}]]
+        lassign $values - - error - - cycles
+        if {$fewest eq {} && $cycles <= [dict get $spec figures cm_step max]
+            && $error >= [dict get $spec figures cm_error min] && $error <= [dict get $spec figures cm_error max]} {
+            set fewest $count
+        }
     }
     lappend lines [format "n = %d is the most whole fingers within the ota's %.1f fF of vcmfb wiring, set by %s; the wiring bench measures the ota's share on the drawn cell, and the figures are the worst over the corners" \
                        $chosen [expr {$share * 1e15}] [expr {$row eq "vcmfb_load" ? "own row vcmfb_load" : "5% of CH less the CMFB's switches and route"}]]
+    if {$fewest eq {}} {
+        lappend lines "no count in the table holds cm_step and cm_error"
+    } else {
+        lappend lines "n = $fewest is the fewest in the table at which cm_step and cm_error hold"
+    }
     return [join $lines \n]
 }
 

@@ -1,14 +1,15 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, and two measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench) and `menkar wiring` (the extracted wiring capacitance of one net). `menkar area` predicts the drawn box of a cell from its sizes without Magic, so that sizings can be compared by area, and with `--drawn` it sets the box of a drawn GDS or Magic cell beside the prediction.
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The first cell built is the OTA, `ota` (docs/ota.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes, `menkar polarity`, which sweeps vcmfb on an emitted ota and refuses a wrong sign, a weak slope or a level out of the CMFB's reach before the ota is released, `menkar area`, which predicts the drawn box of a cell from its sizes without Magic (with `--drawn` it sets the box of a drawn GDS or Magic cell beside the prediction), and three measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench), `menkar wiring` (the extracted wiring capacitance of one net) and `menkar gainerror` (the extracted gain less the predicted one). The released ota is the tool's own sizing.
 
 ## Running it
 
 On a fresh machine of the project's kind, from a clone:
 
-    make          # emits the netlists and layout scripts, builds every layout from source, writes the gm/ID and switch
-                  # tables, sizes the ota and the CMFB from specs/samplehold.spec and predicts their figures and those
-                  # of the drawn ota
+    make          # writes the gm/ID and switch tables, sizes the ota and the CMFB from specs/samplehold.spec, predicts
+                  # their figures and those of the hand-drawn ota, emits the ota to build/emit, sweeps it with
+                  # menkar polarity and only then copies it to cells/ and layout/, builds every layout from source
+                  # and prints the drawn area beside the predicted one
     make test     # unit tests, then signoff run signoff/samplehold.toml
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.

@@ -54,38 +54,36 @@ The sizing works at the worst corner of the table set. Every width is drawn from
 1. The settling budget (the ota's share of the row, 20 ns of 40 ns) is split into a slew part and a linear part. The slew rate that ends slewing within its part and the time constant of the linear part give the input gm, from C_out/(β τ), and the tail current, the larger of the two that gm at the input gm/ID and the slew rate take.
 2. Each mirror reference is one or more fingers at the gm/ID of its group, and a copy is a whole number of them. The PMOS sources carry the folding ratio (1.2) times the tail current, so the cascodes keep current while the pair slews.
 3. The bias diodes xpb3 and xnb2 are drawn at the width that puts xp1 and xn5 the saturation margin (0.1 V, with 5 mV to spare) above their edge at the corner that needs the narrowest diode.
-4. The replica is 1/k of a half circuit, k being the sink fingers, so that its sink is one 4 um finger like theirs.
+4. The replica is drawn from whole fingers of the tables' widths. Its source, tail and diode counts are searched (up to 12, 4 added sink fingers and 16) for the least mismatch of its branch per diode finger against the half circuit's per sink finger, taken as the worse of the mismatch at the drawn mirror currents and with the NMOS mirrors 5% off, plus a fiftieth of the worst density error of its cascodes and inputs and a small charge for current.
 5. Lengths start at the shortest. While the gain row with its 3 dB tolerance or the fullscale_gain row is short, one role of source, PMOS cascode, NMOS cascode and sink is made one step longer: the one that costs least phase margin (against the row with its 5° tolerance) and least NMOS cascode pole ratio, and of those the one that gains most. The input pair stays at the shortest length, because a longer pair loads the input, lowers β and asks for more current, which in a first version of the sizing ran away.
 6. The tail current is scaled until a current that meets the settling budget and one that misses it lie within 3%, and the sizing keeps the least current that met it.
+
+After the main loop the sizing goes on in named steps (menkar/trade.tcl):
+
+- The CMFB is sized on the ota's predictions (docs/cmfb.md).
+- The gm/ID of the NMOS cascodes, the sinks and the PMOS cascodes is lowered one step at a time, from the spec's targets down to 4, while every binding row holds and the area that `menkar area` predicts falls (R19). The sizing is built again from the settled lengths, tail current and bias, with one more pass for the bias diodes.
+- The sink's gm/ID is lowered further while the rows hold, because denser sink fingers give more gm from each finger on vcmfb.
+- Each sink is split. vcmfb drives the most fingers that the ota's share of the vcmfb wiring allows, the lesser of the own row vcmfb_load and 5% of CH less the CMFB's switches and route, with the wiring taken as 0.25 fF per um of gate on vcmfb plus 0.6 fF of strap. The other fingers sit on vbias_cm.
+- The replica's cascode and input counts are trimmed one finger at a time on the predicted offset (vcmfb less vbias_cm), which the split multiplies by 1/f.
+- The CMFB is sized again on the split ota, and the trade of the split is printed over the count of fingers on vcmfb, with the row that bounds the choice from above and the fewest fingers at which cm_step and cm_error hold.
+
+The operating point takes the split as it is drawn. The fingers on vbias_cm carry what their Vgs gives them, xn5 carries the rest of the branch, and vcmfb is its Vgs. The differential path sees both parts as one sink, and the common-mode loop and Cg see only xn5.
 
 It prints every rule once as held or broken, with the corner and the row behind it, and a broken row (gain, fullscale_gain, phase_margin, settling, supply_current) refuses the sizing with the row and the best figure reached, and writes no sizes. The usual rules (folding and NMOS cascode poles at 3 times the crossover), the saturation margins, the gm/ID reached and the folding ratio are printed but left to the rows. Where the least current that meets the settling row is over the supply row, both rows are named with that current and the best settling reached within the supply.
 
 ### The sized ota
 
-`make size predict` sized specs/samplehold.spec in 80 s, the CMFB included, with CH = 0.524 pF in the hold load. Every rule of the ota held. Sizes per side, from build/size/samplehold.sizes:
-
-| Devices | Role | Fingers × W (um) | L (um) |
-|---|---|---|---|
-| xn1, xn2 | Input pair | 24 × 4 | 0.5 |
-| xn0 | Tail | 41 × 4 | 1 |
-| xp1, xp2 | PMOS sources | 33 × 16 | 1.5 |
-| xp3, xp4 | PMOS cascodes | 13 × 16 | 1 |
-| xn3, xn4 | NMOS cascodes | 75 × 4 | 1.5 |
-| xn5, xn6 | Sinks | 30 × 4 | 1 |
-| xpb3, xnb2 | Bias diodes | 6.73, 3.32 | 2 |
-
-The tail is 273 uA and each source 330 uA. From build/size/samplehold.predict.txt, at the worst corner of each row:
+The released ota is the tool's sizing of specs/samplehold.spec. Its sizes, split, operating point and the predictions against the extracted runs are in docs/ota.md. From build/size/samplehold.predict.txt, at the worst corner of each row:
 
 | Figure | Predicted | Worst corner | Row |
 |---|---|---|---|
-| gain_db | 63.61 dB | ff_hot | 60 dB, held with the 3 dB tolerance |
-| gain_fs_db | 60.45 dB | ff_hot | 60 dB |
-| pm_deg | 70.9° | ff_cold | 60°, held with the 5° tolerance |
-| settle_ns | 19.69 ns | ss_hot | the ota's 20 ns of 40 ns |
-| idd_ma | 0.761 mA | tt | the ota's 1.1 mA of 1.2 mA |
-| gain_cut_db | 56.30 dB | ff_hot | |
-
-This ota is not drawn. The layout and the signoff run use the hand-drawn ota of specs/ota.sizes until emit takes the tool's sizes.
+| gain_db | 63.28 dB | ff_hot | 60 dB, held with the 3 dB tolerance |
+| gain_fs_db | 60.12 dB | ff_hot | 60 dB |
+| pm_deg | 70.5° | ff_cold | 60°, held with the 5° tolerance |
+| settle_ns | 19.39 ns | ss_hot | the ota's 20 ns of 40 ns |
+| idd_ma | 0.873 mA | ff_cold | the ota's 1.1 mA of 1.2 mA |
+| replica_mv | −1.5 mV | ff_cold | cm_error, ±10 mV with the injection |
+| gain_cut_db | 56.14 dB | ff_hot | |
 
 ## The hand-drawn ota against its simulations
 
@@ -139,10 +137,12 @@ The operating point was compared device by device with an ngspice op of the open
 
 tests/predict.test compares each kind of predicted figure once with a hand calculation on a half circuit of round numbers, tightly enough to catch a factor of 2: the DC gain with the passed share (1504.95), the held gain with one side near triode (70.448), the unity-gain frequency (75.818 MHz), the crossover at β = 0.5, the margin with one pole near 3 times the unity gain (73.21°), the three pole and zero frequencies, the feedback factor, series capacitance and output load of the hold phase, and both settling cases. The gain, full-scale gain, cut gain, swing, supply current and replica are compared with the simulations of the hand-drawn ota at tt, and gm with gm/ID times ID of a table lookup at the predicted point.
 
-tests/size.test reads spec files and sizes the cases of tests/cases/size, nine of them side by side. Each of the rows gain, phase_margin, settling and supply_current has a case just past what the sizing reaches, which must be refused with the row and the best figure reached, and a case just inside, which must be sized. The gain and phase margin cases use one length (0.5 um), so that the figure reached does not depend on the row. The other error cases are a missing spec, a garbled value, an unknown device, the kit nokit, a missing table and a missing limits file.
+tests/size.test reads spec files and sizes the cases of tests/cases/size, eleven of them side by side. Each of the rows gain, phase_margin, settling and supply_current has a case just past what the sizing reaches, which must be refused with the row and the best figure reached, and a case just inside, which must be sized. The gain and phase margin cases use one length (0.5 um), so that the figure reached does not depend on the row. The cases were set again when the sinks were split and the replica grew, because the reach moved: the gain at 0.5 um fell from 45.45 to 45.29 dB, the least current of the ota that meets the settling rule in the tt case from 0.751 to 0.681 mA, and the settling row that the supply allows from 24 to 28 ns. The cm_step reach depends on the first CH/CS that the row gives, so it is 2.94 cycles under the row 2.8 and 2.84 cycles under the row 3.0.
+
+tests/trade.test holds the wiring model at its limits (a share of exactly two fingers each side, and one just under it), the choice between the own row and the budget in both orders, the split and its rows, the replica search on round numbers, and the released ota against a second simulation: its vcmfb wiring against the wiring bench, and its common-mode loop at tt against an ngspice run with CH and the predicted Cg on a sense node (22.3 MHz simulated, 20.4 MHz predicted). The other error cases are a missing spec, a garbled value, an unknown device, the kit nokit, a missing table and a missing limits file.
 
 tests/corners.tcl checks the corner selection with unequal values in both orders, with a tie (the first corner is kept) and with bad input. The fault best_corner (tests/faults/best_corner.patch) makes the selection keep the best corner. `signoff run` applies it to a copy of the project and runs tests/corners.tcl, which must fail and print "not the worst corner", and tests/predict.test does the same on a copy of menkar/.
 
 ## Weak points
 
-The sizing is a greedy search, so the lengths it reaches depend on the order of its steps, and a spec between two cases is not always sized the shortest way. The settling figure is single-pole and about 25% long against the holdstep bench, so the sizing spends more current than it needs. The margin prediction is about 1° high against the loop bench and 2.5° to 2.8° high at unity feedback. The parasitics are those of the hand-drawn layout and will differ for a new one.
+The sizing is a greedy search, so the lengths it reaches depend on the order of its steps, and a spec between two cases is not always sized the shortest way. The settling figure is single-pole and about 25% long against the holdstep bench, so the sizing spends more current than it needs. The margin prediction is about 1° high against the loop bench and 2.5° to 2.8° high at unity feedback. The parasitics are those of the hand-drawn layout and will differ for a new one. The gm/ID search takes the lengths as the main loop left them and does not shorten them for area. A candidate is judged with the CMFB of the first sizing, and the split, the trim and the second CMFB sizing come after the choice, so a candidate that those steps would refuse is not seen until the end.
