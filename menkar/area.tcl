@@ -1,20 +1,22 @@
 # menkar area: drawn area of a cell predicted from its sizes, without Magic
 
+# The layout library defines only procs and constants, so its placement
+# constants and channel depth are read from it rather than copied
+source [file join [file dirname [file normalize [info script]]] magic draw.tcl]
+
 namespace eval menkar::area {
     # Lengths are in Magic internal units of 5 nm, as in menkar/magic/draw.tcl
-    variable per_um 200
+    variable per_um $::menkar::draw::per_um
+    variable device_gap $::menkar::draw::device_gap
+    variable stub_pitch $::menkar::draw::stub_pitch
+    variable stub_width $::menkar::draw::stub_width
+    variable trunk_space $::menkar::draw::trunk_space
+    variable channel_margin $::menkar::draw::channel_margin
+    variable power_height $::menkar::draw::power_height
 
-    # Placement constants copied from menkar/magic/draw.tcl, to be changed with it.
-    # slot_spare and strip_inset are the bare numbers in its slot and place procs,
-    # and track_overhang the one in channels that carries a track past a trunk.
-    variable device_gap 500
-    variable channel_margin 200
-    variable stub_pitch 140
-    variable stub_width 70
-    variable track_height 100
-    variable power_height 300
-    variable track_space 80
-    variable trunk_space 100
+    # slot_spare and strip_inset are the bare numbers in the library's slot and
+    # place procs, and track_overhang the one in channels that carries a track
+    # past a trunk, to be changed with them
     variable slot_spare 160
     variable strip_inset 40
     variable track_overhang 20
@@ -84,19 +86,6 @@ proc menkar::area::slot {width nets} {
     variable stub_pitch
     variable slot_spare
     return [expr {max($width, [llength [lsort -unique $nets]] * $stub_pitch + $slot_spare)}]
-}
-
-# Height of a channel with its margins
-proc menkar::area::depth {nets power} {
-    variable channel_margin
-    variable track_height
-    variable power_height
-    variable track_space
-    set depth [expr {2 * $channel_margin - $track_space}]
-    foreach net $nets {
-        incr depth [expr {($net in $power ? $power_height : $track_height) + $track_space}]
-    }
-    return $depth
 }
 
 # Predicted bounding box in um, with rows from the top and each device's slot
@@ -172,7 +161,7 @@ proc menkar::area::predict {sizes} {
             dict set footprint_of $name [list [um $device_width] [um $device_height] [um $slot]]
             set x [expr {$x + $slot + $device_gap}]
         }
-        set channel [depth $nets $power]
+        set channel [menkar::draw::depth $nets $power]
         set right [expr {max($right, $row_right)}]
         incr height [expr {$row_height + $channel}]
         lappend breakdown [dict create devices $row width [um [expr {$row_right - $left}]] \
