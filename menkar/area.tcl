@@ -9,10 +9,8 @@ namespace eval menkar::area {
     variable per_um $::menkar::draw::per_um
     variable device_gap $::menkar::draw::device_gap
     variable stub_pitch $::menkar::draw::stub_pitch
-    variable stub_width $::menkar::draw::stub_width
     variable trunk_space $::menkar::draw::trunk_space
     variable channel_margin $::menkar::draw::channel_margin
-    variable power_height $::menkar::draw::power_height
 
     # slot_spare and strip_inset are the bare numbers in the library's slot and
     # place procs, and track_overhang the one in channels that carries a track
@@ -92,8 +90,6 @@ proc menkar::area::slot {width nets} {
 proc menkar::area::predict {sizes} {
     variable device_gap
     variable channel_margin
-    variable stub_width
-    variable power_height
     variable trunk_space
     variable strip_inset
     variable track_overhang
@@ -111,32 +107,15 @@ proc menkar::area::predict {sizes} {
         }
     }
 
-    # Channel nets of each row, and trunks for nets in more than one channel
-    set row_nets {}
-    set count {}
-    foreach row [dict get $sizes rows] {
-        set nets {}
-        foreach name $row {
-            foreach net [dict get $devices $name nets] {
-                if {$net ni $nets && $net ni $straps} {
-                    lappend nets $net
-                }
-            }
-        }
-        lappend row_nets $nets
-        foreach net $nets {
-            dict incr count $net
-        }
-    }
+    # Channel nets of each row, and trunks for nets in more than one channel,
+    # as the library finds them
+    set placed [menkar::draw::nets [dict get $sizes rows] $devices $power $straps]
+    set row_nets [dict get $placed rows]
+    set left [dict get $placed left]
     set trunks {}
-    set left $trunk_space
-    dict for {net rows} $count {
-        if {$rows < 2} continue
-        set width [expr {$net in $power ? $power_height : $stub_width}]
-        dict set trunks $net [um $width]
-        incr left [expr {$width + $trunk_space}]
+    dict for {net trunk} [dict get $placed trunks] {
+        dict set trunks $net [um [lindex $trunk 1]]
     }
-    incr left $device_gap
 
     # Rows from the top
     set breakdown {}
