@@ -872,15 +872,24 @@ proc menkar::size::command {path options} {
     }
     file delete $out
 
+    # The CMFB sized on the ota sized alone, then the trades of the ota, and
+    # the CMFB again on the split ota. Where that CMFB sizing had to size the
+    # ota again, the trades are made once more.
     set sized [run $spec]
     lassign [size_cmfb $spec $sized] spec sized found
-    lassign [least_area $spec $sized [lindex $found 0]] chosen area_lines
-    if {$chosen ne {}} {
-        set sized $chosen
+    for {set round 1} {1} {incr round} {
+        lassign [least_area $spec $sized] chosen area_lines
+        if {$chosen ne {}} {
+            set sized $chosen
+        }
+        lassign [choose_sink $spec $sized [lindex $found 0]] sized sink_lines
+        lassign [trim_replica $spec $sized] sized replica_line
+        lassign [size_cmfb $spec $sized] spec sized found resized
+        if {!$resized} break
+        if {$round == 2} {
+            error "refused: the CMFB sizing sized the ota again after its trades twice"
+        }
     }
-    lassign [choose_sink $spec $sized [lindex $found 0]] sized sink_lines
-    lassign [trim_replica $spec $sized] sized replica_line
-    lassign [size_cmfb $spec $sized] spec sized found
     lassign $found design results lines
     set sizes [dict get $sized sizes]
     set trade [split_trade $spec $sized $design]
@@ -894,6 +903,7 @@ proc menkar::size::command {path options} {
 # load. Where the CMFB needs a lower CH/CS for cm_step, the ota is predicted
 # again with that CH, and sized again only where one of its rows then breaks.
 proc menkar::size::size_cmfb {spec sized} {
+    set resized 0
     for {set round 1} {1} {incr round} {
         set found [menkar::cmfb::run $spec [dict get $sized results]]
         if {[lindex $found 0] ne "lower"} break
@@ -910,13 +920,14 @@ proc menkar::size::size_cmfb {spec sized} {
         set lines [rules $spec [dict get $sized sizes] $results $budget $supply]
         if {[broken_rows $lines] ne {}} {
             set sized [run $spec]
+            set resized 1
         } else {
             dict set sized results $results
             dict set sized text [join $lines \n]
         }
     }
     dict set spec cmfb_switches [dict get [lindex $found 0] switches]
-    return [list $spec $sized $found]
+    return [list $spec $sized $found $resized]
 }
 
 # The CMFB part of the sizes file: capacitors and switches

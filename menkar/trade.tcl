@@ -21,27 +21,17 @@ proc menkar::size::candidate {spec sized gm_id {split 0}} {
     return [list $sizes [predict $spec $sizes] $bias]
 }
 
-# The binding rows that a candidate breaks: the ota's, and cm_error and
-# cm_step with the CMFB as sized
-proc menkar::size::candidate_breaks {spec sizes results design {common {cm_error cm_step}}} {
+# The ota's binding rows that a candidate breaks. cm_step and cm_error are
+# judged once the sinks are split and the replica trimmed.
+proc menkar::size::candidate_breaks {spec sizes results} {
     lassign [budgets $spec] budget supply
-    set broken [broken_rows [rules $spec $sizes $results $budget $supply]]
-    set found [menkar::cmfb::figures $spec $results $design]
-    lassign [menkar::cmfb::worst $found cm_error_mv far] error
-    if {"cm_error" in $common && ($error < [dict get $spec figures cm_error min] || $error > [dict get $spec figures cm_error max])} {
-        lappend broken cm_error
-    }
-    lassign [menkar::cmfb::worst $found cm_exact_cycles high] cycles
-    if {"cm_step" in $common && $cycles > [dict get $spec figures cm_step max]} {
-        lappend broken cm_step
-    }
-    return $broken
+    return [broken_rows [rules $spec $sizes $results $budget $supply]]
 }
 
 # Lower the gm/ID of each role in turn, one step at a time, while every
 # binding row holds and the predicted area shrinks. Returns the sizing
 # chosen, or nothing where the first one stays, and the lines that say so.
-proc menkar::size::least_area {spec sized design} {
+proc menkar::size::least_area {spec sized} {
     variable area_roles
     variable lowest_gm_id
     set gm_id [dict get $spec ota gm_id]
@@ -59,7 +49,7 @@ proc menkar::size::least_area {spec sized design} {
             }
             lassign $found sizes results bias
             set trial_area [dict get [menkar::area::predict $sizes] area]
-            set broken [candidate_breaks $spec $sizes $results $design {}]
+            set broken [candidate_breaks $spec $sizes $results]
             set text [format "%s gm/ID %g: %.0f um2" $role [dict get $trial $role] $trial_area]
             if {$broken ne {}} {
                 lappend lines "  $text, breaks [join $broken {, }]"
@@ -90,16 +80,15 @@ proc menkar::size::least_area {spec sized design} {
 
 # The sink's gm/ID. A lower gm/ID puts more current in each finger, so the
 # fingers that the vcmfb wiring allows give more gm from vcmfb, and the
-# replica's offset is multiplied less. The lowest gm/ID at which every
-# binding row but cm_error still holds is taken; cm_error is judged once the
-# replica is trimmed.
+# replica's offset is multiplied less. The lowest gm/ID at which the ota's
+# binding rows still hold is taken, and the common-mode loop of each split
+# is printed beside it.
 proc menkar::size::choose_sink {spec sized design} {
     variable lowest_gm_id
     set gm_id [dict get $sized gm_id]
     set lines [list "sink gm/ID: the lowest at which the rows hold puts the most gm on the vcmfb fingers" \
                    [format "%10s %8s %8s %7s %8s  %s" gm/ID fingers vcmfb f cm_MHz rows]]
     set chosen {}
-    set last $sized
     for {set value [dict get $gm_id sink]} {$value >= $lowest_gm_id} {set value [expr {$value - 1}]} {
         set trial $gm_id
         dict set trial sink $value
@@ -110,7 +99,7 @@ proc menkar::size::choose_sink {spec sized design} {
             break
         }
         lassign $found sizes results bias
-        set broken [candidate_breaks $spec $sizes $results $design {}]
+        set broken [candidate_breaks $spec $sizes $results]
         set total [dict get $sizes devices xn5 nf]
         set fingers [vcmfb_fingers $spec $total [dict get $sizes devices xn5 w]]
         lassign [resplit $sizes $fingers] split
@@ -246,7 +235,7 @@ proc menkar::size::trim_replica {spec sized} {
     }
     lassign $best offset corner trial
     set names {xpr xprc xnria xnrib xnrt xnrc xnr}
-    set line [format "replica: %s, worst offset %.2f mV at %s, against %.2f mV at %s for the counts of least mismatch" \
+    set line [format "replica: %s, worst offset %.2f mV at %s, against %.2f mV at %s before the trim" \
                   [join [lmap name $names {format "%s %d" $name [dict get $trial $name]}] ", "] \
                   $offset $corner {*}$first]
     set sizes [with_replica $sizes $trial]

@@ -145,4 +145,4 @@ tests/corners.tcl checks the corner selection with unequal values in both orders
 
 ## Weak points
 
-The sizing is a greedy search, so the lengths it reaches depend on the order of its steps, and a spec between two cases is not always sized the shortest way. The settling figure is single-pole and about 25% long against the holdstep bench, so the sizing spends more current than it needs. The margin prediction is about 1° high against the loop bench and 2.5° to 2.8° high at unity feedback. The parasitics are those of the hand-drawn layout and will differ for a new one. The gm/ID search takes the lengths as the main loop left them and does not shorten them for area. A candidate is judged with the CMFB of the first sizing, and the split, the trim and the second CMFB sizing come after the choice, so a candidate that those steps would refuse is not seen until the end.
+The sizing is a greedy search, so the lengths it reaches depend on the order of its steps, and a spec between two cases is not always sized the shortest way. The settling figure is single-pole and about 25% long against the holdstep bench, so the sizing spends more current than it needs. The margin prediction is about 1° high against the loop bench and 2.5° to 2.8° high at unity feedback. The parasitics are those of the hand-drawn layout and will differ for a new one. The gm/ID search takes the lengths as the main loop left them and does not shorten them for area. A candidate is judged on the ota's binding rows only. The split, the trim and the second CMFB sizing come after the choice, so cm_step and cm_error do not steer it, and a candidate that those steps would refuse is refused at the end.
