@@ -407,8 +407,8 @@ proc menkar::cmfb::corner {spec corner result design} {
 # vcmfb wiring
 
 # The ota's share: each sink finger on vcmfb couples to its own contact
-# columns and to the strap over it, whatever the routing, so the share grows
-# with the gate width on vcmfb (both sinks, um)
+# columns and, through its poly and contact heads, to the substrate, whatever
+# the routing, so the share grows with the gate width on vcmfb (both sinks, um)
 proc menkar::cmfb::ota_wiring {spec width} {
     set model [dict get $spec parasitics vcmfb]
     return [expr {[dict get $model gate] * $width + [dict get $model strap]}]

@@ -118,7 +118,7 @@ proc menkar::spec::read {path} {
     if {[dict get $spec cmfb band] >= [dict get $spec cmfb step]} {
         error "$path: cmfb.band must be less than cmfb.step"
     }
-    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input vcmfb} vcmfb {gate strap route}} {
+    foreach {group keys} {junction {nfet pfet} wiring {fold output sink input} vcmfb {gate strap route}} {
         foreach key $keys {
             if {![dict exists $spec parasitics $group $key]} {
                 error "$path: parasitics.$group has no $key"

@@ -16,7 +16,7 @@ A spec file is a Tcl dict. specs/samplehold.spec holds the design inputs of the 
 | ota | ibias, the common mode, the full-scale differential step, the settling band, the ota's share of the settling row and the slew part of it, the current of the rest of the block, the folding-to-tail current ratio, the saturation margin of sources and sinks, the gain and phase prediction tolerances (3 dB, 5°), the length of the bias diodes, a gm/ID per role and the lengths to choose from |
 | hold | Sampling capacitor and the on-resistance that the hold phase takes for the switches of the block |
 | cmfb | The common-mode step of the cm_step row (50 mV to 1 mV, held for 24 cycles) and the non-overlap gap of the clocks |
-| parasitics | Junction capacitance per um of device width on each node a device touches, and wiring capacitance of the folding, output, NMOS cascode source and input nodes and of vcmfb |
+| parasitics | Junction capacitance per um of device width on each node a device touches, wiring capacitance of the folding, output, NMOS cascode source and input nodes, and the vcmfb wiring model (per um of sink gate on vcmfb, the strap, and the CMFB's route) |
 
 A missing or garbled value, an unknown device, a kit other than that of the tables (the tests use the made-up kit nokit), a corner without tables and a corner outside the supply or temperature range each stop the tool with an error that names the key. CH is not an input. It comes from the CMFB sizing (docs/cmfb.md) and joins the hold load of the ota. The parasitics are taken from the extracted hand-drawn ota: 137 fF of wiring on foldn, 86 fF on voutn, 33 fF on sinkn and 25 fF on vinp, and 0.15 um² of junction area per um of width on each of these nodes. A lone device with that area at 1 V of reverse bias gave 0.12 fF/um (nfet) and 0.20 fF/um (pfet) in an ngspice op at tt, which the spec takes.
 
