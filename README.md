@@ -14,6 +14,22 @@ On a fresh machine of the project's kind, from a clone:
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
 
+The time of each part in a run of `.ci/run` on a clean clone of commit 08b74b7, held to two cores with taskset, with the Debian packages already installed:
+
+| Part | Time (s) |
+|---|---|
+| install | 0 |
+| tables | 47 |
+| switches | 11 |
+| size | 117 |
+| predict (sized ota, hand-drawn ota) | 16, 13 |
+| emit | 0 |
+| polarity | 27 |
+| layout ota | 1 |
+| unit tests (439 passed, 0 failed) | 343 |
+| signoff | 51 |
+| total | 627 |
+
 Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and of the common-mode step in docs/cmfb/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
 
 ## Tools it needs
