@@ -358,6 +358,18 @@ not built yet, the row names that part and its key in signoff/pending.
      - A start-up circuit (xsp, xsn and xsk, described in docs/ota.md).
      - biasramp bench, own row bias_start and the startup_cut fault, in
        ``signoff run signoff/samplehold.toml``.
+   * - Split check
+     - Found by reading menkar/predict.tcl before the stop of issue 14. The
+       check of a sizes file added xn7 and xn8 to the namespace's device
+       list when the sinks were split, and kept them, so a whole-sink ota
+       checked after a split one in the same interpreter was refused for
+       want of xn7. ``menkar predict`` checks one sizes file per process, so
+       no emitted file was affected.
+     - Low
+     - The check works on local copies of the device and pair lists.
+     - tests/predict.test: sizes-split-then-whole,
+       sizes-whole-then-split-unequal and sizes-split-half, failing before
+       the fix and passing after it.
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
 (1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.

@@ -221,14 +221,15 @@ proc menkar::predict::carrying {name spec type corner length width current vds v
 # Sizes
 
 proc menkar::predict::check_sizes {sizes source} {
-    variable topology
-    variable pairs
     variable split
+    set topology $menkar::predict::topology
+    set pairs $menkar::predict::pairs
     set devices [dict get $sizes devices]
     set present [expr {[dict exists $devices xn7] + [dict exists $devices xn8]}]
     if {$present == 1} {
         error "$source has one of xn7 and xn8, and a split sink needs both"
     }
+    # local copies, so that a split ota checked before leaves no trace
     if {$present == 2} {
         set topology [concat $topology $split]
         lappend pairs xn7 xn8

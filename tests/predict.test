@@ -193,6 +193,24 @@ test sizes-unequal-pair {a pair whose members differ is refused} -body {
     menkar::predict::check_sizes $sizes demo
 } -returnCodes error -result {demo: xn1 and xn2 differ in nf}
 
+test sizes-split-half {a split sink with xn7 and no xn8 is refused} -body {
+    set sizes [menkar::sizes::read [file join $root tests fixtures area split.sizes]]
+    dict unset sizes devices xn8
+    menkar::predict::check_sizes $sizes demo
+} -returnCodes error -result {demo has one of xn7 and xn8, and a split sink needs both}
+
+test sizes-split-then-whole {checking a split ota leaves no trace: a whole-sink ota checked after it in the same interpreter passes} -body {
+    menkar::predict::check_sizes [menkar::sizes::read [file join $root tests fixtures area split.sizes]] split
+    menkar::predict::check_sizes [menkar::sizes::read $hand] hand
+} -result {}
+
+test sizes-whole-then-split-unequal {a split ota whose xn7 and xn8 differ is refused after a whole-sink ota was checked} -body {
+    menkar::predict::check_sizes [menkar::sizes::read $hand] hand
+    set sizes [menkar::sizes::read [file join $root tests fixtures area split.sizes]]
+    dict set sizes devices xn8 nf [expr {[dict get $sizes devices xn7 nf] + 1}]
+    menkar::predict::check_sizes $sizes split
+} -returnCodes error -result {split: xn7 and xn8 differ in nf}
+
 # corner selection, the fault best_corner and its test
 
 test corners-script {the corner-selection test passes on the tool} -body {
