@@ -8,16 +8,10 @@ namespace eval menkar::area {
     # Lengths are in Magic internal units of 5 nm, as in menkar/magic/draw.tcl
     variable per_um $::menkar::draw::per_um
     variable device_gap $::menkar::draw::device_gap
-    variable stub_pitch $::menkar::draw::stub_pitch
     variable trunk_space $::menkar::draw::trunk_space
     variable channel_margin $::menkar::draw::channel_margin
-
-    # slot_spare and strip_inset are the bare numbers in the library's slot and
-    # place procs, and track_overhang the one in channels that carries a track
-    # past a trunk, to be changed with them
-    variable slot_spare 160
-    variable strip_inset 40
-    variable track_overhang 20
+    variable strip_inset $::menkar::draw::strip_inset
+    variable track_overhang $::menkar::draw::track_overhang
 
     # Extent of a generated device with guard 1, viagb 100 and topc 1, fitted to
     # 98 cells that Magic wrote (tests/cases/area/footprints.txt, w 0.42 to 100,
@@ -79,13 +73,6 @@ proc menkar::area::footprint {device} {
     return [list $width $height]
 }
 
-# A narrow device gets a wider slot, so that each of its nets has a stub
-proc menkar::area::slot {width nets} {
-    variable stub_pitch
-    variable slot_spare
-    return [expr {max($width, [llength [lsort -unique $nets]] * $stub_pitch + $slot_spare)}]
-}
-
 # Predicted bounding box in um, with rows from the top and each device's slot
 proc menkar::area::predict {sizes} {
     variable device_gap
@@ -98,14 +85,7 @@ proc menkar::area::predict {sizes} {
     set devices [dict get $sizes devices]
     set straps [dict get $sizes straps]
 
-    # Power nets are the bulk nets
-    set power {}
-    dict for {name device} $devices {
-        set bulk [lindex [dict get $device nets] 3]
-        if {$bulk ni $power} {
-            lappend power $bulk
-        }
-    }
+    set power [menkar::draw::power $devices]
 
     # Channel nets of each row, and trunks for nets in more than one channel,
     # as the library finds them
@@ -130,7 +110,7 @@ proc menkar::area::predict {sizes} {
         foreach name $row {
             set device [dict get $devices $name]
             lassign [footprint $device] device_width device_height
-            set slot [slot $device_width [dict get $device nets]]
+            set slot [menkar::draw::slot_width $device_width [dict get $device nets]]
             set device_left [expr {$x + ($slot - $device_width) / 2}]
             set row_right [expr {max($device_left + $device_width, $x + $slot - $strip_inset)}]
             if {$first eq {} || $device_left < $first} {

@@ -20,6 +20,12 @@ namespace eval menkar::draw {
     variable track_space 80
     variable trunk_space 100
 
+    # Spare width of a slot past its stubs, inset of the terminal strips in
+    # a slot, and how far a track runs past its last stub or trunk
+    variable slot_spare 160
+    variable strip_inset 40
+    variable track_overhang 20
+
     # Geometry of each generated device cell, by cell name
     variable shapes {}
 
@@ -218,6 +224,7 @@ proc menkar::draw::via1 {x y direction} {
 # still has room for one stub per net. Returns the terminals in cell coordinates.
 proc menkar::draw::place {instance cell x y width {strapped 0}} {
     variable shapes
+    variable strip_inset
     set shape [dict get $shapes $cell]
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
     set ox [expr {$x + ($width - ($ex2 - $ex1)) / 2 - $ex1}]
@@ -230,7 +237,7 @@ proc menkar::draw::place {instance cell x y width {strapped 0}} {
     identify $instance
 
     lassign [menkar::draw::shift [dict get $shape extent] $ox $oy] - by1 - by2
-    set strip [list [expr {$x + 40}] [expr {$x + $width - 40}]]
+    set strip [list [expr {$x + $strip_inset}] [expr {$x + $width - $strip_inset}]]
     lassign [menkar::draw::bars $instance $shape $ox $oy $strip] drain_y source_y
     set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped]
 
@@ -300,10 +307,15 @@ proc menkar::draw::gate {gate strip strapped} {
 # Slot width of a device: its own width, or more where its nets need stubs
 proc menkar::draw::slot {cell nets} {
     variable shapes
-    variable stub_pitch
     lassign [dict get $shapes $cell extent] x1 - x2 -
+    return [menkar::draw::slot_width [expr {$x2 - $x1}] $nets]
+}
+
+proc menkar::draw::slot_width {width nets} {
+    variable stub_pitch
+    variable slot_spare
     set distinct [llength [lsort -unique $nets]]
-    return [expr {max($x2 - $x1, $distinct * $stub_pitch + 160)}]
+    return [expr {max($width, $distinct * $stub_pitch + $slot_spare)}]
 }
 
 # Stub positions for the nets of one device, narrowest choice first
@@ -356,13 +368,17 @@ proc menkar::draw::stubs {terminals nets} {
     return $chosen
 }
 
-# Device cells, and the power nets, which are the bulk nets
+# Device cells, and the power nets
 proc menkar::draw::devices {devices} {
     set cells {}
     dict for {instance device} $devices {
         dict set cells $instance [menkar::draw::generate $device]
     }
+    return [dict create cells $cells power [menkar::draw::power $devices]]
+}
 
+# The power nets are the bulk nets
+proc menkar::draw::power {devices} {
     set power {}
     dict for {instance device} $devices {
         set bulk [lindex [dict get $device nets] 3]
@@ -370,7 +386,7 @@ proc menkar::draw::devices {devices} {
             lappend power $bulk
         }
     }
-    return [dict create cells $cells power $power]
+    return $power
 }
 
 # Nets of each channel, and trunks at the left for nets in more than one
@@ -462,6 +478,7 @@ proc menkar::draw::placement {rows devices generated nets} {
 # Tracks of each channel, stubs down to them, then the metal2 tracks
 proc menkar::draw::channels {rows devices generated nets placement} {
     variable channel_margin
+    variable track_overhang
     variable stub_width
     variable track_height
     variable power_height
@@ -517,8 +534,8 @@ proc menkar::draw::channels {rows devices generated nets placement} {
                 lappend xs $trunk_x
                 set half [expr {max($half, $width / 2)}]
             }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half - 20}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + 20}]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half - $track_overhang}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + $track_overhang}]
             menkar::draw::rect metal2 $x1 [expr {$track_y - $h / 2}] $x2 [expr {$track_y + $h / 2}]
             foreach stub_x [dict get $row_stubs $net] {
                 menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$track_y - $h / 2 + 20}] \
@@ -593,7 +610,9 @@ proc menkar::draw::straps {straps rows devices placement} {
 
         set last [expr {[llength $found] - 1}]
         set xs {}
-        foreach gate $found index [lsearch -all $found *] {
+        set index -1
+        foreach gate $found {
+            incr index
             lassign $gate x1 x2
             set x [expr {($x1 + $x2) / 2}]
             if {$last > 0 && $index == 0} {
