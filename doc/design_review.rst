@@ -12,6 +12,10 @@ simulated on its extracted netlist at the three corners and both crossings
 extracted ota at the five corners (R12 to R15). One more fault, in the bias
 start-up of ota, was found while building the cell. The tool's first sizing
 was then drawn and run through ``signoff run`` as it stood (R16 to R19).
+A seeded mutation draw on the tool (seed 20261225, 24 of 838 sites, run on
+main at 4e059d7) left six changes to what the tool does that no case saw
+(M1 to M6), and the case written for M1 found one more fault (Lag below
+1e3).
 
 Severity is high where the failing case lets a broken block pass sign-off or
 makes a binding row fail, medium where a figure is wrong but another row or
@@ -370,6 +374,65 @@ not built yet, the row names that part and its key in signoff/pending.
      - tests/predict.test: sizes-split-then-whole,
        sizes-whole-then-split-unequal and sizes-split-half, failing before
        the fix and passing after it.
+   * - M1
+     - The upward turn of the crossing scan's phase step made downward: the
+       scan never ends once the lag passes 360° before the gain falls to
+       one. Only an unstable network reaches it.
+     - Low
+     - The step is turned by one proc that takes at most one turn and
+       refuses a step still outside ±180°, so the scan ends in at most 400
+       points.
+     - tests/predict.test: crossing-past-turn (five poles, 377.26° by hand),
+       crossing-never, wrap-limits, wrap-two-turns and wrap-garbled.
+   * - Lag below 1e3
+     - Found by crossing-past-turn: the scan took the lag from the angle at
+       1e3 rad/s, not at DC, so it left out 0.29° for the five poles and
+       0.1° to 0.3° of the sized ota's margins, which were predicted high.
+     - Low
+     - The scan starts from the angle at DC. The sizes of
+       specs/samplehold.spec came out the same in ``make``, and the
+       predicted margin at ff_cold fell from 70.5° to 70.3°.
+     - tests/predict.test: crossing-past-turn, which failed by 0.29° before
+       the fix.
+   * - M2
+     - The 1 of the xpb3 bias test doubled: the bias never counts as
+       settled, and the sizing of specs/samplehold.spec stops only where
+       sizes repeat (41 passes instead of 28).
+     - Low
+     - None in the product; cases added.
+     - tests/size.test: refine-settled, refine-bias-limits,
+       refine-network-limits and refine-seen.
+   * - M3
+     - The Vds of the replica's xnrc taken as vbias_cm plus rsink:
+       replica_mv moves by 0.1 to 0.2 mV, inside the 3 mV that
+       hand-ota-tt allows.
+     - Low
+     - None in the product; case added.
+     - tests/predict.test: replica-stack-tt (xnr and xnrc carry one current
+       within 0.1% by table lookups at the solved nodes).
+   * - M4
+     - The error for a missing key of a sizes file removed: a file without
+       cell, ports or rows is read without a word.
+     - Low
+     - None in the product; cases added.
+     - tests/sizes.test: missing-cell, missing-ports, missing-devices and
+       missing-rows.
+   * - M5
+     - The sign of the NMOS cascode pole penalty flipped: the sizing of
+       specs/samplehold.spec lengthens the NMOS cascodes to 4 um, draws
+       0.781 mA instead of 0.720, puts the NMOS cascode pole at 0.68 times
+       the crossover, and still exits 0.
+     - Medium
+     - None in the product; the usual pole rules stay printed, not refused.
+     - tests/size.test: size-reference-poles (the sizing of
+       specs/samplehold.spec holds both usual pole rules).
+   * - M6
+     - The error for a table of another device or corner removed: a pfet
+       table saved under the nfet's name is read as the nfet's.
+     - Medium
+     - None in the product; cases added.
+     - tests/tables.test: header-other-both, header-other-device and
+       header-other-corner.
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
 (1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.

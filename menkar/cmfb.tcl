@@ -72,8 +72,13 @@ proc menkar::cmfb::largest_ratio {step band limit} {
     variable ratio_step
     set allowed [expr {max(1, int(floor($limit + 1e-9)) - 1)}]
     set z [expr {pow(double($band) / $step, 1.0 / $allowed)}]
+    # z / (1 - z) gives the allowed shares exactly, so the grid needs a
+    # step or two below it; 1000 steps bound the walk
     set ratio [expr {floor($z / (1.0 - $z) / $ratio_step + 1e-9) * $ratio_step}]
-    while {$ratio > $ratio_step / 2 && [lindex [shares $step $band $ratio] 0] > $allowed} {
+    for {set count 0} {$ratio > $ratio_step / 2 && [lindex [shares $step $band $ratio] 0] > $allowed} {incr count} {
+        if {$count == 1000} {
+            error "no CH/CS within 1000 grid steps below [expr {$z / (1.0 - $z)}] brings the step to the band in $allowed shares"
+        }
         set ratio [expr {$ratio - $ratio_step}]
     }
     if {$ratio < $ratio_step / 2} {

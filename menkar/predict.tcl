@@ -736,25 +736,42 @@ proc menkar::predict::angle {a} {
     return [expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}]
 }
 
+# The change of phase between two angles of -180 to 180 deg, taken into
+# -180 to 180 deg by one turn at most
+proc menkar::predict::wrap {change} {
+    set step $change
+    if {$step > 180} {
+        set step [expr {$step - 360}]
+    } elseif {$step < -180} {
+        set step [expr {$step + 360}]
+    }
+    if {$step > 180 || $step < -180} {
+        error "a phase step of $change deg is more than one turn from -180 to 180 deg"
+    }
+    return $step
+}
+
 # Frequency where the magnitude of a response falls through one, and the
 # phase lag from DC there, unwrapped along a scan of 40 points per decade
+# from 1e3 rad/s
 proc menkar::predict::crossing {point network kind} {
+    set dc [$kind $point $network 0.0]
+    if {[magnitude $dc] <= 1} {
+        error "the $kind gain is below one at DC"
+    }
     set w 1e3
     set value [$kind $point $network $w]
     if {[magnitude $value] <= 1} {
-        error "the $kind gain is below one at DC"
+        error "the $kind gain falls to one below $w rad/s"
     }
-    set start [angle $value]
-    set lag 0
-    set last $start
+    set last [angle $value]
+    set lag [wrap [expr {[angle $dc] - $last}]]
     set ratio [expr {pow(10, 1.0 / 40)}]
     while {$w < 1e13} {
         set next [expr {$w * $ratio}]
         set value [$kind $point $network $next]
         set phase [angle $value]
-        set step [expr {$last - $phase}]
-        while {$step > 180} {set step [expr {$step - 360}]}
-        while {$step < -180} {set step [expr {$step + 360}]}
+        set step [wrap [expr {$last - $phase}]]
         set lag_next [expr {$lag + $step}]
         if {[magnitude $value] <= 1} {
             # bisect in log frequency between w and next
@@ -770,9 +787,7 @@ proc menkar::predict::crossing {point network kind} {
             }
             set middle [expr {sqrt($low * $high)}]
             set phase [angle [$kind $point $network $middle]]
-            set step [expr {$last - $phase}]
-            while {$step > 180} {set step [expr {$step - 360}]}
-            while {$step < -180} {set step [expr {$step + 360}]}
+            set step [wrap [expr {$last - $phase}]]
             return [list $middle [expr {$lag + $step}]]
         }
         set lag $lag_next

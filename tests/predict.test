@@ -83,6 +83,42 @@ test margin-hand {one pole at about 3 times the unity gain leaves 73.21 deg} -bo
     list [near $w 4.5608e8 0.02e8] [near [expr {180 - $lag}] 73.21 0.5]
 } -result {1 1}
 
+# Five equal poles at 1e6 rad/s under an inverted DC gain of 1000. By hand
+# the gain falls to one at (w/p)^2 = 1000^0.4 - 1 = 14.8489, w = 3.85343e6
+# rad/s, where the lag is 5 atan(3.85343) = 377.26 deg. The phase passes
+# -180 deg at a lag of 360 deg, so the scan turns one step upward there.
+proc five_poles {point network w} {
+    set x [expr {$w / 1e6}]
+    set magnitude [expr {1000.0 / pow(1 + $x * $x, 2.5)}]
+    set phase [expr {acos(-1) - 5 * atan($x)}]
+    return [list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]]
+}
+
+test crossing-past-turn {a lag that passes 360 deg before the gain falls to one is followed through the turn: 377.26 deg at 3.8534e6 rad/s by hand} -body {
+    lassign [menkar::predict::crossing {} {} ::five_poles] w lag
+    list [near $w 3.85343e6 0.002e6] [near $lag 377.26 0.05]
+} -result {1 1}
+
+proc flat_gain {point network w} {
+    return {-10.0 0.0}
+}
+
+test crossing-never {a gain that never falls to one is refused at the end of the scan} -body {
+    menkar::predict::crossing {} {} ::flat_gain
+} -returnCodes error -result {the ::flat_gain gain does not fall to one below 1e13 rad/s}
+
+test wrap-limits {a phase step just past 180 deg either way turns once, 180 deg itself stays} -body {
+    lmap step {180.001 -180.001 180 -180 359.9 -359.9 0} {format %.3f [menkar::predict::wrap $step]}
+} -result {-179.999 179.999 180.000 -180.000 -0.100 0.100 0.000}
+
+test wrap-two-turns {a phase step more than one turn out is refused, in both senses} -body {
+    list [catch {menkar::predict::wrap 540.5} up] $up [catch {menkar::predict::wrap -540.5} down] $down
+} -result {1 {a phase step of 540.5 deg is more than one turn from -180 to 180 deg} 1 {a phase step of -540.5 deg is more than one turn from -180 to 180 deg}}
+
+test wrap-garbled {a phase step that is no number fails} -body {
+    menkar::predict::wrap abc
+} -returnCodes error -match glob -result {*}
+
 test poles-hand {folding pole, NMOS cascode pole and Cgd zero from their nodes} -body {
     set network [dict create fold 1e-12 sink 0.5e-12 cgd1 10e-15]
     lassign [menkar::predict::poles [synthetic] $network] fold sink zero
@@ -161,6 +197,29 @@ test hand-ota-gm {the predicted gm is gm/ID times ID of the table at the predict
     set gm_id [menkar::tables::lookup nfet_g5v0d10v5 tt gm_id -l 0.75 -vds [dict get $n1 vds] \
                    -vsb [dict get $n1 vsb] -vgs [dict get $n1 vgs]]
     near [dict get $n1 gm] [expr {$gm_id * [dict get $n1 id]}] [expr {1e-3 * [dict get $n1 gm]}]
+} -result 1
+
+# The replica's lower pair carries one current: xnr with its gate on
+# vbias_cm and its drain on rsink, and above it xnrc with its gate on vbnc,
+# its source on rsink and its drain on vbias_cm. Each is read from the
+# tables at its own Vgs, Vds and Vsb at the solved nodes; 0.1% of current
+# is about 0.1 mV of Vgs at a gm/ID of 10.
+test replica-stack-tt {xnr and xnrc of the hand-drawn ota carry one current at the solved nodes at tt, within 0.1%} -body {
+    set spec [menkar::spec::read $spec_path]
+    set sizes [menkar::sizes::read $hand]
+    set point [menkar::predict::operating_point $spec $sizes tt {1.65}]
+    set device [dict get $spec devices nfet]
+    set rsink [dict get $point rsink]
+    set vbias_cm [dict get $point vbias_cm]
+    set vbnc [dict get $point vbnc]
+    set currents {}
+    foreach {name vgs vds vsb} [list xnr $vbias_cm $rsink 0 \
+                                    xnrc [expr {$vbnc - $rsink}] [expr {$vbias_cm - $rsink}] $rsink] {
+        set sized [dict get $sizes devices $name]
+        set id_w [menkar::tables::lookup $device tt id_w -l [dict get $sized l] -vds $vds -vsb $vsb -vgs $vgs]
+        dict set currents $name [expr {$id_w * [dict get $sized w] * [dict get $sized nf]}]
+    }
+    near [expr {[dict get $currents xnrc] / [dict get $currents xnr]}] 1.0 0.001
 } -result 1
 
 test hand-ota-openloop {with beta 1 and 2 pF the unity-gain frequency is within 3% of the extracted openloop at tt} -body {

@@ -32,6 +32,9 @@ foreach name $sizing {
     file delete [file join $scratch $name.sizes]
     dict set pipes $name [open "|tclsh menkar/menkar size [file join $cases $name.spec] --out [file join $scratch $name.sizes] 2>@1"]
 }
+# the reference sizing: the project's spec, at all its corners
+file delete [file join $scratch samplehold.sizes]
+dict set pipes samplehold [open "|tclsh menkar/menkar size specs/samplehold.spec --out [file join $scratch samplehold.sizes] 2>@1"]
 set outputs {}
 dict for {name pipe} $pipes {
     set text [read $pipe]
@@ -161,7 +164,7 @@ test size-gain-inside {the same gain row 0.2 dB lower is sized} -body {
 
 test size-pm-past {a phase margin row just past reach is refused with the margin reached} -body {
     lassign [sized pm_past] status text
-    list $status [string match {*refused: row phase_margin cannot be met; best reached 84.2 deg at tt*} $text]
+    list $status [string match {*refused: row phase_margin cannot be met; best reached 84.1 deg at tt*} $text]
 } -result {1 1}
 
 test size-pm-inside {the same phase margin row 0.2 deg lower is sized} -body {
@@ -235,3 +238,64 @@ test settling-split {the split of the budget settles a step exactly in its time}
     lassign [menkar::predict::settling 1.0 1e-3 $slew [expr {1.0 / $tau}]] slewing linear
     list [format %.3f [expr {$slewing * 1e9}]] [format %.3f [expr {$linear * 1e9}]]
 } -result {6.000 14.000}
+
+# the reference sizing
+
+test size-reference-poles {the sizing of the project's spec is written and holds the usual rules of the folding and NMOS cascode poles} -body {
+    lassign [sized samplehold] status text
+    list $status [regexp -line {^held\s+fold_pole\s} $text] [regexp -line {^held\s+sink_pole\s} $text] \
+        [file exists [file join $scratch samplehold.sizes]]
+} -result {0 1 1 1}
+
+# Whether a pass moved: the worst network (output load and beta) by more
+# than 1%, or the bias widths of xpb3 and xnb2 by more than 0.5%. The state
+# is the tt case after one pass, whose bias and network are those of its
+# own sizes, so that a second look finds nothing moved.
+proc refined {} {
+    if {![info exists ::refined]} {
+        set spec [menkar::spec::read [file join $::cases tt.spec]]
+        set state [menkar::size::step $spec [menkar::size::start $spec]]
+        dict set state seen {}
+        set ::refined [list $spec $state]
+    }
+    return $::refined
+}
+
+# moved or not, with one figure of the state set to the next pass's figure
+# divided by a ratio
+proc moved_at {path ratio} {
+    lassign [refined] spec state
+    dict set state {*}$path [expr {[dict get $state {*}$path] / $ratio}]
+    return [lindex [menkar::size::refine $spec $state] 1]
+}
+
+test refine-settled {a pass whose network and bias did not move counts as settled} -body {
+    moved_at {bias xpb3} 1.0
+} -result 0
+
+test refine-bias-limits {the xpb3 and xnb2 bias widths count as moved just past 0.5%, either way, and not just inside it} -body {
+    set moved {}
+    foreach name {xpb3 xnb2} {
+        foreach ratio {1.0051 0.9949 1.0049 0.9951} {
+            lappend moved [moved_at [list bias $name] $ratio]
+        }
+    }
+    set moved
+} -result {1 1 0 0 1 1 0 0}
+
+test refine-network-limits {the output load and beta count as moved just past 1%, either way, and not just inside it} -body {
+    set moved {}
+    foreach name {output beta} {
+        foreach ratio {1.0101 0.9899 1.0099 0.9901} {
+            lappend moved [moved_at $name $ratio]
+        }
+    }
+    set moved
+} -result {1 1 0 0 1 1 0 0}
+
+test refine-seen {sizes seen before count as settled where the bias moved} -body {
+    lassign [refined] spec state
+    dict set state seen [list [dict get $state sizes devices]]
+    dict set state bias xpb3 [expr {[dict get $state bias xpb3] / 1.1}]
+    lindex [menkar::size::refine $spec $state] 1
+} -result 0

@@ -68,6 +68,20 @@ test garbled-file {a sizes file that is no dict fails} -body {
     menkar::sizes::read $path
 } -returnCodes error -match glob -result {*not a Tcl dict}
 
+# A good sizes file with one of its four keys left out fails and names
+# the key, each key on its own
+foreach key {cell ports devices rows} {
+    test missing-$key "a sizes file without $key fails and names it" -body {
+        set body [dict create cell demo ports {a b vss} devices $good rows {{xa xb}}]
+        dict unset body $key
+        set path [file join $scratch no_$key.sizes]
+        set channel [open $path w]
+        puts $channel $body
+        close $channel
+        menkar::sizes::read $path
+    } -returnCodes error -result "sizes file [file join $scratch no_$key.sizes] has no $key"
+}
+
 test garbled-width {a width that is no number fails} -body {
     menkar::sizes::read [sizes_file letters [string map {{w 10} {w 1O}} $good]]
 } -returnCodes error -match glob -result {*has w '1O', not a number}

@@ -241,6 +241,38 @@ test missing-table {a corner folder without the device's table is refused} -body
     menkar::tables::lookup pfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
 } -returnCodes error -match glob -result {table */missing/tt/pfet_g5v0d10v5.table does not exist}
 
+# A copy of the fixture's nfet table whose header names another device,
+# another corner or both
+proc header_copy {name device corner} {
+    set folder [garbled_copy $name nfet_g5v0d10v5 {^device } [list "device $device"]]
+    set path [file join $folder tt nfet_g5v0d10v5.table]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^corner .*$} $text "corner $corner"]
+    close $channel
+    return $folder
+}
+
+test header-other-both {a table whose header names another device and another corner is refused} -body {
+    set folder [header_copy other_both pfet_g5v0d10v5 ss_hot]
+    menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
+} -returnCodes error -match glob -result {*nfet_g5v0d10v5.table: holds pfet_g5v0d10v5 at ss_hot}
+
+test header-other-device {a pfet table saved under the nfet's name is refused} -body {
+    set folder [file join $scratch other_device]
+    file delete -force $folder
+    file mkdir [file join $folder tt]
+    file copy [file join $fixture tt pfet_g5v0d10v5.table] [file join $folder tt nfet_g5v0d10v5.table]
+    menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
+} -returnCodes error -match glob -result {*nfet_g5v0d10v5.table: holds pfet_g5v0d10v5 at tt}
+
+test header-other-corner {a table whose header names another corner is refused} -body {
+    set folder [header_copy other_corner nfet_g5v0d10v5 ff_cold]
+    menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2
+} -returnCodes error -match glob -result {*nfet_g5v0d10v5.table: holds nfet_g5v0d10v5 at ff_cold}
+
 test garbled-number {a row with a word for a number is refused} -body {
     set folder [garbled_copy word nfet_g5v0d10v5 {^1 0.8 0 1.2000 } [list "1 0.8 0 1.2000 abc 1 1 1 1 1 1 1 1 1"]]
     menkar::tables::lookup nfet_g5v0d10v5 tt id_w -folder $folder -l 1 -vds 0.8 -vsb 0 -vgs 1.2

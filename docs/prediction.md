@@ -38,7 +38,7 @@ The small-signal half circuit has three nodes: the folding node, the output and 
 | gain_cut_db | gain_db with the PMOS cascode pair at 0.5 um (the fault cascode_short), from its own operating point |
 | swing_vpp | Differential output range over which the held gain stays at the gain row, by 100 mV steps and halving. Where the tables end first, the value is a lower bound and the tool says so |
 | ugf_mhz | Where the open-loop response with the hold load falls through one |
-| crossover_mhz, pm_deg | Where the hold-phase loop gain falls through one, and 180° less its phase lag from DC there, from the solved three-node network, so the folding pole, the NMOS cascode pole, the Cgd zero of the input pair and the switch pole all count |
+| crossover_mhz, pm_deg | Where the hold-phase loop gain falls through one, and 180° less its phase lag from DC there, from the solved three-node network, so the folding pole, the NMOS cascode pole, the Cgd zero of the input pair and the switch pole all count. The scan starts at 1e3 rad/s with the lag that the network has there against DC, and takes at most one turn of 360° between two of its points |
 | fold_pole_mhz, sink_pole_mhz, cgd_zero_mhz | (gm + gmb)/C of each cascode's source node, and gm1/Cgd1 |
 | slew_v_us | Tail current over the output capacitance, differential |
 | slew_ns, linear_ns, settle_ns | Slewing until the error is slew/crossover, then single-pole settling at the crossover to 0.1% of the 1 V step |
@@ -79,7 +79,7 @@ The released ota is the tool's sizing of specs/samplehold.spec. Its sizes, split
 |---|---|---|---|
 | gain_db | 63.28 dB | ff_hot | 60 dB, held with the 3 dB tolerance |
 | gain_fs_db | 60.12 dB | ff_hot | 60 dB |
-| pm_deg | 70.5° | ff_cold | 60°, held with the 5° tolerance |
+| pm_deg | 70.3° | ff_cold | 60°, held with the 5° tolerance |
 | settle_ns | 19.39 ns | ss_hot | the ota's 20 ns of 40 ns |
 | idd_ma | 0.873 mA | ff_cold | the ota's 1.1 mA of 1.2 mA |
 | replica_mv | −1.5 mV | ff_cold | cm_error, ±10 mV with the injection |
@@ -137,7 +137,11 @@ The operating point was compared device by device with an ngspice op of the open
 
 tests/predict.test compares each kind of predicted figure once with a hand calculation on a half circuit of round numbers, tightly enough to catch a factor of 2: the DC gain with the passed share (1504.95), the held gain with one side near triode (70.448), the unity-gain frequency (75.818 MHz), the crossover at β = 0.5, the margin with one pole near 3 times the unity gain (73.21°), the three pole and zero frequencies, the feedback factor, series capacitance and output load of the hold phase, and both settling cases. The gain, full-scale gain, cut gain, swing, supply current and replica are compared with the simulations of the hand-drawn ota at tt, and gm with gm/ID times ID of a table lookup at the predicted point.
 
+The cases of a seeded mutation draw on the tool (issue 17) hold the parts that no case saw before. In tests/predict.test, a network of five equal poles under an inverted gain of 1000 crosses one at 3.8534e6 rad/s with a lag of 377.26° by hand, past the turn at 360°, and a gain that never falls to one is refused at the end of the scan; the phase step is turned once just past ±180° and refused more than one turn out. That case found that the scan took its lag from 1e3 rad/s and left out the lag below it (0.29° for the five poles), so the predicted margins were 0.1° to 0.3° high; the scan now starts from the network's angle at DC, and `make predict` gives the sized ota 70.3° at ff_cold where it gave 70.5°, with the same sizes. The phase margin case just past reach now prints 84.1° where it printed 84.2°, and the cases still lie either side of the reach. replica-stack-tt reads xnr and xnrc of the hand-drawn ota from the tables at the solved nodes at tt, each at its own Vgs, Vds and Vsb, and holds their currents equal within 0.1%, about 0.1 mV of Vgs. tests/sizes.test reads a sizes file without each of cell, ports, devices and rows, and tests/tables.test a table whose header names another device, another corner or both.
+
 tests/size.test reads spec files and sizes the cases of tests/cases/size, eleven of them side by side. Each of the rows gain, phase_margin, settling and supply_current has a case just past what the sizing reaches, which must be refused with the row and the best figure reached, and a case just inside, which must be sized. The gain and phase margin cases use one length (0.5 um), so that the figure reached does not depend on the row. The cases were set again when the sinks were split and the replica grew, because the reach moved: the gain at 0.5 um fell from 45.45 to 45.29 dB, the least current of the ota that meets the settling rule in the tt case from 0.751 to 0.681 mA, and the settling row that the supply allows from 24 to 28 ns. The cm_step reach depends on the first CH/CS that the row gives, so it is 2.94 cycles under the row 2.8 and 2.84 cycles under the row 3.0.
+
+tests/size.test also sizes specs/samplehold.spec beside the cases, and holds the usual rules of the folding and NMOS cascode poles on it (size-reference-poles). The refine cases take the tt case after one pass, whose bias and network are those of its own sizes, and move one figure at a time: the bias widths of xpb3 and xnb2 count as moved just past 0.5% either way and not just inside it, the output load and β just past 1%, a pass that moved nothing counts as settled, and sizes seen before count as settled where the bias moved.
 
 tests/trade.test holds the wiring model at its limits (a share of exactly two fingers each side, and one just under it), the choice between the own row and the budget in both orders, the split and its rows, the replica search on round numbers, and the released ota against a second simulation: its vcmfb wiring against the wiring bench, and its common-mode loop at tt against an ngspice run with CH and the predicted Cg on a sense node (22.3 MHz simulated, 20.4 MHz predicted). The other error cases are a missing spec, a garbled value, an unknown device, the kit nokit, a missing table and a missing limits file.
 
