@@ -383,7 +383,8 @@ not built yet, the row names that part and its key in signoff/pending.
        refuses a step still outside ±180°, so the scan ends in at most 400
        points.
      - tests/predict.test: crossing-past-turn (five poles, 377.26° by hand),
-       crossing-never, wrap-limits, wrap-two-turns and wrap-garbled.
+       crossing-never, crossing-below-start, crossing-below-one,
+       wrap-limits, wrap-two-turns and wrap-garbled.
    * - Lag below 1e3
      - Found by crossing-past-turn: the scan took the lag from the angle at
        1e3 rad/s, not at DC, so it left out 0.29° for the five poles and

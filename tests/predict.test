@@ -107,6 +107,29 @@ test crossing-never {a gain that never falls to one is refused at the end of the
     menkar::predict::crossing {} {} ::flat_gain
 } -returnCodes error -result {the ::flat_gain gain does not fall to one below 1e13 rad/s}
 
+# One pole at 99 rad/s under a gain of 10 falls through one at 99 sqrt(99)
+# = 985.04 rad/s, and one at 101 rad/s at 1004.94 rad/s, either side of
+# where the scan starts, with a lag of atan(sqrt(99)) = 84.26 deg
+proc pole_99 {point network w} {
+    return [menkar::predict::cdiv {10.0 0.0} [list 1.0 [expr {$w / 99.0}]]]
+}
+proc pole_101 {point network w} {
+    return [menkar::predict::cdiv {10.0 0.0} [list 1.0 [expr {$w / 101.0}]]]
+}
+proc half_gain {point network w} {
+    return {0.5 0.0}
+}
+
+test crossing-below-start {a gain that falls to one just below 1e3 rad/s is refused, and one just above is found} -body {
+    set below [catch {menkar::predict::crossing {} {} ::pole_99} message]
+    lassign [menkar::predict::crossing {} {} ::pole_101] w lag
+    list $below $message [near $w 1004.94 0.01] [near $lag 84.26 0.01]
+} -result {1 {the ::pole_99 gain falls to one below 1e3 rad/s} 1 1}
+
+test crossing-below-one {a gain below one at DC is refused} -body {
+    menkar::predict::crossing {} {} ::half_gain
+} -returnCodes error -result {the ::half_gain gain is below one at DC}
+
 test wrap-limits {a phase step just past 180 deg either way turns once, 180 deg itself stays} -body {
     lmap step {180.001 -180.001 180 -180 359.9 -359.9 0} {format %.3f [menkar::predict::wrap $step]}
 } -result {-179.999 179.999 180.000 -180.000 -0.100 0.100 0.000}
