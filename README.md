@@ -14,21 +14,23 @@ On a fresh machine of the project's kind, from a clone:
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
 
-The time of each part in a run of `.ci/run` on a clean clone of commit 08b74b7, held to two cores with taskset, with the Debian packages already installed:
+The time of each part in a run of `.ci/run` on a clean clone of commit 84f4a2d, held to two cores with taskset, with the Debian packages already installed:
 
 | Part | Time (s) |
 |---|---|
 | install | 0 |
-| tables | 47 |
-| switches | 11 |
-| size | 117 |
-| predict (sized ota, hand-drawn ota) | 16, 13 |
+| tables | 46 |
+| switches | 10 |
+| size | 103 |
+| predict (sized ota, hand-drawn ota) | 15, 15 |
 | emit | 0 |
-| polarity | 27 |
-| layout ota | 1 |
-| unit tests (439 passed, 0 failed) | 343 |
-| signoff | 51 |
-| total | 627 |
+| polarity | 29 |
+| layout ota | 2 |
+| unit tests (462 passed, 0 failed) | 486 |
+| signoff | 61 |
+| total | 767 |
+
+The unit tests size specs/samplehold.spec once more beside the eleven cases of tests/cases/size (tests/size.test), and that process is the longest of the file. While the tests ran in the work on issue 17, `ps` showed about 2.6 GB held by the tclsh of tests/all.tcl and 0.53 to 0.83 GB by each of the twelve sizing processes of tests/size.test, so two runs side by side need about 20 GB.
 
 Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and of the common-mode step in docs/cmfb/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
 
