@@ -383,7 +383,7 @@ not built yet, the row names that part and its key in signoff/pending.
        refuses a step still outside ±180°, so the scan ends in at most 400
        points.
      - tests/predict.test: crossing-past-turn (five poles, 377.26° by hand),
-       crossing-never, crossing-below-start, crossing-below-one,
+       crossing-never, crossing-below-start, crossing-below-one, crossing-one-at-dc,
        wrap-limits, wrap-two-turns and wrap-garbled.
    * - Lag below 1e3
      - Found by crossing-past-turn: the scan took the lag from the angle at

@@ -130,6 +130,18 @@ test crossing-below-one {a gain below one at DC is refused} -body {
     menkar::predict::crossing {} {} ::half_gain
 } -returnCodes error -result {the ::half_gain gain is below one at DC}
 
+proc unity_gain {point network w} {
+    return {1.0 0.0}
+}
+proc above_unity {point network w} {
+    return {1.001 0.0}
+}
+
+test crossing-one-at-dc {a gain of exactly one at DC is refused, and one just above it passes the DC check} -body {
+    list [catch {menkar::predict::crossing {} {} ::unity_gain} at] $at \
+        [catch {menkar::predict::crossing {} {} ::above_unity} above] $above
+} -result {1 {the ::unity_gain gain is below one at DC} 1 {the ::above_unity gain does not fall to one below 1e13 rad/s}}
+
 test wrap-limits {a phase step just past 180 deg either way turns once, 180 deg itself stays} -body {
     lmap step {180.001 -180.001 180 -180 359.9 -359.9 0} {format %.3f [menkar::predict::wrap $step]}
 } -result {-179.999 179.999 180.000 -180.000 -0.100 0.100 0.000}

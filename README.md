@@ -30,7 +30,7 @@ The time of each part in a run of `.ci/run` on a clean clone of commit 84f4a2d, 
 | signoff | 61 |
 | total | 767 |
 
-The unit tests size specs/samplehold.spec once more beside the eleven cases of tests/cases/size (tests/size.test), and that process is the longest of the file. While the tests ran in the work on issue 17, `ps` showed about 2.6 GB held by the tclsh of tests/all.tcl and 0.53 to 0.83 GB by each of the twelve sizing processes of tests/size.test, so two runs side by side need about 20 GB.
+The unit tests size specs/samplehold.spec once more beside the eleven cases of tests/cases/size (tests/size.test); the time of that one process was not taken apart. While the tests ran in the work on issue 17, `ps` showed about 2.6 GB held by the tclsh of tests/all.tcl and 0.53 to 0.83 GB by each of the twelve sizing processes of tests/size.test, so two runs side by side need about 20 GB.
 
 Two targets are not part of CI. `make plots` remakes the committed plots of the tables in docs/tables/ and of the common-mode step in docs/cmfb/ and needs gnuplot, and `make benchmark` times the tables against one ngspice process per length (docs/tables.md).
 

@@ -102,7 +102,7 @@ Every row is met at the corners and the crossings. fullscale_gain is met with 0.
 | Margin at the hold-phase feedback factor (°) | 73.2 / 70.83 | 75.8 / 73.53 | 70.3 / 67.65 | 71.0 / 68.15 | 75.5 / 73.58 |
 | Supply current, predicted / schematic op (mA) | 0.871 / 0.872 | 0.871 / 0.871 | 0.873 / 0.874 | | |
 
-The replica offset is predicted within 0.21 mV at the three corners and 0.29 mV at the crossings (the predicted figures to three decimals come from the operating point of `menkar::predict`). `menkar polarity` gives the same offsets on the schematic to 0.01 mV, so the layout adds nothing to it. The margin is predicted 1.9° to 2.9° high, inside the 5° that the sizing keeps as tolerance. The predicted margins are those of `make predict` after the crossing scan began to count the lag below 1e3 rad/s (docs/prediction.md), which lowered them by 0.1° to 0.3°; the sizes did not change. Before the tables stepped Vds by 50 mV up to 0.5 V, the prediction of the offset of an earlier sizing was 1.5 to 1.7 mV off at tt and ff_cold, because a 100 mV step left 0.25% of ID/W at the 0.29 V of the replica's PMOS source (a lone 16/1.5 pfet at tt, table against ngspice).
+The replica offset is predicted within 0.21 mV at the three corners and 0.29 mV at the crossings (the predicted figures to three decimals come from the operating point of `menkar::predict`). `menkar polarity` gives the same offsets on the schematic to 0.01 mV, so the layout adds nothing to it. The margin is predicted 1.9° to 2.9° high, inside the 5° that the sizing keeps as tolerance. The predicted margins are those of `make predict` on the code of commit 7bb0fc7, after the crossing scan began to count the lag below 1e3 rad/s (docs/prediction.md), which lowered them by 0.1° to 0.3°; the sizes did not change. Before the tables stepped Vds by 50 mV up to 0.5 V, the prediction of the offset of an earlier sizing was 1.5 to 1.7 mV off at tt and ff_cold, because a 100 mV step left 0.25% of ID/W at the 0.29 V of the replica's PMOS source (a lone 16/1.5 pfet at tt, table against ngspice).
 
 ## Hold phase
 

@@ -137,7 +137,7 @@ The operating point was compared device by device with an ngspice op of the open
 
 tests/predict.test compares each kind of predicted figure once with a hand calculation on a half circuit of round numbers, tightly enough to catch a factor of 2: the DC gain with the passed share (1504.95), the held gain with one side near triode (70.448), the unity-gain frequency (75.818 MHz), the crossover at β = 0.5, the margin with one pole near 3 times the unity gain (73.21°), the three pole and zero frequencies, the feedback factor, series capacitance and output load of the hold phase, and both settling cases. The gain, full-scale gain, cut gain, swing, supply current and replica are compared with the simulations of the hand-drawn ota at tt, and gm with gm/ID times ID of a table lookup at the predicted point.
 
-The cases of a seeded mutation draw on the tool (issue 17) hold the parts that no case saw before. In tests/predict.test, a network of five equal poles under an inverted gain of 1000 crosses one at 3.8534e6 rad/s with a lag of 377.26° by hand, past the turn at 360°, a gain that never falls to one is refused at the end of the scan, and so are a gain below one at DC and one that falls through one just below 1e3 rad/s (985 rad/s), while one just above it (1004.94 rad/s) is found; the phase step is turned once just past ±180° and refused more than one turn out. That case found that the scan took its lag from 1e3 rad/s and left out the lag below it (0.29° for the five poles), so the predicted margins were 0.1° to 0.3° high; the scan now starts from the network's angle at DC, and `make predict` gives the sized ota 70.3° at ff_cold where it gave 70.5°, with the same sizes. The phase margin case just past reach now prints 84.1° where it printed 84.2°, and the cases still lie either side of the reach. replica-stack-tt reads xnr and xnrc of the hand-drawn ota from the tables at the solved nodes at tt, each at its own Vgs, Vds and Vsb, and holds their currents equal within 0.1%, about 0.1 mV of Vgs. tests/sizes.test reads a sizes file without each of cell, ports, devices and rows, and tests/tables.test a table whose header names another device, another corner or both.
+The cases of a seeded mutation draw on the tool (issue 17) hold the parts that no case saw before. In tests/predict.test, a network of five equal poles under an inverted gain of 1000 crosses one at 3.8534e6 rad/s with a lag of 377.26° by hand, past the turn at 360°, a gain that never falls to one is refused at the end of the scan, and so are a gain below one at DC and one that falls through one just below 1e3 rad/s (985 rad/s), while one just above it (1004.94 rad/s) is found; the phase step is turned once just past ±180° and refused more than one turn out. That case found that the scan took its lag from 1e3 rad/s and left out the lag below it (0.29° for the five poles), so the predicted margins were 0.1° to 0.3° high; the scan now starts from the network's angle at DC, and `make predict` on the code of commit 7bb0fc7 gives the sized ota 70.3° at ff_cold where the same run on 7a225e8 gave 70.5°, with the same sizes. The first turn, from DC to 1e3 rad/s, is taken the short way, so a network that lags more than 180° below 1e3 rad/s would be read one turn short; no case holds that. The phase margin case just past reach now prints 84.1° where it printed 84.2°, and the cases still lie either side of the reach. replica-stack-tt reads xnr and xnrc of the hand-drawn ota from the tables at the solved nodes at tt, each at its own Vgs, Vds and Vsb, and holds their currents equal within 0.1%, about 0.1 mV of Vgs. tests/sizes.test reads a sizes file without each of cell, ports, devices and rows, and tests/tables.test a table whose header names another device, another corner or both.
 
 tests/size.test reads spec files and sizes the cases of tests/cases/size, eleven of them side by side. Each of the rows gain, phase_margin, settling and supply_current has a case just past what the sizing reaches, which must be refused with the row and the best figure reached, and a case just inside, which must be sized. The gain and phase margin cases use one length (0.5 um), so that the figure reached does not depend on the row. The cases were set again when the sinks were split and the replica grew, because the reach moved: the gain at 0.5 um fell from 45.45 to 45.29 dB, the least current of the ota that meets the settling rule in the tt case from 0.751 to 0.681 mA, and the settling row that the supply allows from 24 to 28 ns. The cm_step reach depends on the first CH/CS that the row gives, so it is 2.94 cycles under the row 2.8 and 2.84 cycles under the row 3.0.
 
