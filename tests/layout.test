@@ -75,7 +75,7 @@ test draw-cell-gone {placing a device cell that Magic no longer holds stops the 
 test draw-narrow {a device too narrow for its bars stops the build} -body {
     set folder [layout_copy narrow {
         menkar::draw::cell demo {vss a b} {{xa}} {
-            xa {type nfet nets {a b vss vss} w 1 l 0.5 nf 1}
+            xa {type nfet nets {a b vss vss} w 0.6 l 0.5 nf 1}
         }
     }]
     lassign [make_gds $folder] status made output
@@ -85,16 +85,29 @@ test draw-narrow {a device too narrow for its bars stops the build} -body {
 test draw-narrow-edge {a width just under the narrowest drawable one stops the build} -body {
     set folder [layout_copy edge {
         menkar::draw::cell demo {vss a b} {{xa}} {
-            xa {type nfet nets {a b vss vss} w 1.3 l 0.5 nf 1}
+            xa {type nfet nets {a b vss vss} w 0.95 l 0.5 nf 1}
         }
     }]
     lrange [make_gds $folder] 0 1
 } -result {1 0}
 
-test draw-narrowest {the narrowest drawable width gives a GDS} -body {
+test draw-narrowest {the narrowest drawable width gives a GDS, on the narrow bars} -body {
     set folder [layout_copy narrowest {
         menkar::draw::cell demo {vss a b} {{xa}} {
-            xa {type nfet nets {a b vss vss} w 1.4 l 0.5 nf 1}
+            xa {type nfet nets {a b vss vss} w 0.96 l 0.5 nf 1}
+        }
+    }]
+    lrange [make_gds $folder] 0 1
+} -result {0 1}
+
+# The switches are drawn from 1 um fingers, under the full bars' reach of 1.4 um
+test draw-switch-fingers {a transmission gate of 1 um fingers with its dummies gives a GDS} -body {
+    set folder [layout_copy switch {
+        menkar::draw::cell demo {vss vdd a b g gb} {{xa xb} {xc xd}} {
+            xa {type nfet nets {a g b vss} w 1 l 0.5 nf 6}
+            xb {type nfet nets {a gb a vss} w 1 l 0.5 nf 3}
+            xc {type pfet nets {a gb b vdd} w 1 l 0.5 nf 6}
+            xd {type pfet nets {a g a vdd} w 1 l 0.5 nf 3}
         }
     }]
     lrange [make_gds $folder] 0 1

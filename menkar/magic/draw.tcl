@@ -13,6 +13,7 @@ namespace eval menkar::draw {
     variable device_gap 500
     variable channel_margin 200
     variable bar_height 100
+    variable narrow_bar_height 56
     variable stub_width 70
     variable stub_pitch 140
     variable track_height 100
@@ -258,6 +259,7 @@ proc menkar::draw::place {instance cell x y width {strapped 0}} {
 # on odd ones. Returns the heights of the two bars.
 proc menkar::draw::bars {instance shape ox oy strip} {
     variable bar_height
+    variable narrow_bar_height
     lassign $strip strip_x1 strip_x2
     set top {}
     set bottom {}
@@ -266,14 +268,19 @@ proc menkar::draw::bars {instance shape ox oy strip} {
         lappend top [expr {$sy2 + $oy}]
         lappend bottom [expr {$sy1 + $oy}]
     }
-    set drain_y [expr {[tcl::mathfunc::min {*}$top] - 20 - $bar_height / 2}]
-    set source_y [expr {[tcl::mathfunc::max {*}$bottom] + 20 + $bar_height / 2}]
-    if {$drain_y - $source_y < $bar_height + 40} {
+    # A device too short for two full bars, such as a 1 um switch finger,
+    # gets bars just tall enough for their vias
+    foreach height [list $bar_height $narrow_bar_height] {
+        set drain_y [expr {[tcl::mathfunc::min {*}$top] - 20 - $height / 2}]
+        set source_y [expr {[tcl::mathfunc::max {*}$bottom] + 20 + $height / 2}]
+        if {$drain_y - $source_y >= $height + 40} break
+    }
+    if {$drain_y - $source_y < $height + 40} {
         error "device $instance is too narrow for its drain and source bars"
     }
     foreach bar_y [list $drain_y $source_y] {
-        menkar::draw::rect metal2 $strip_x1 [expr {$bar_y - $bar_height / 2}] \
-            $strip_x2 [expr {$bar_y + $bar_height / 2}]
+        menkar::draw::rect metal2 $strip_x1 [expr {$bar_y - $height / 2}] \
+            $strip_x2 [expr {$bar_y + $height / 2}]
     }
 
     set index 0
