@@ -7,6 +7,13 @@ namespace eval menkar::cmfb {
     variable ron_share 0.1
     variable ratio_step 0.01
 
+    # Square cap_mim_m3_1 units: the kit model's area and perimeter
+    # capacitance at nominal (camimc, cpmimc), the edge that it adds to each
+    # drawn side (m3_dw), the kit's least and most side, and the drawing grid,
+    # all in F and um. CS is drawn from 4 to 8 units.
+    variable mim {area 2e-15 perimeter 0.19e-15 edge -0.025 least 2.0 most 30.0 grid 0.01}
+    variable cs_units {4 5 6 7 8}
+
     # Every switch is a transmission gate. The CMFB switches must meet the
     # Ron.CS rule, the switches of the block the resistance that the
     # hold-phase prediction takes (hold.switch).
@@ -209,13 +216,79 @@ proc menkar::cmfb::output_at {piece y share loop t} {
 # Capacitors
 
 # CS at the largest that the load rule allows, because CH must dominate Cg
-# and the vcmfb wiring, and CH at the largest CH/CS that the cm_step row allows
-proc menkar::cmfb::capacitors {spec} {
+# and the vcmfb wiring, and CH at the largest CH/CS that the cm_step row
+# allows, or at a lower ceiling, both in whole MIM units
+proc menkar::cmfb::capacitors {spec {ceiling {}}} {
     variable load_share
-    set cs [expr {$load_share * [dict get $spec load]}]
-    set ratio [largest_ratio [dict get $spec cmfb step] [dict get $spec cmfb band] \
-                   [dict get $spec figures cm_step max]]
-    return [dict create cs $cs ch [format %.4g [expr {$ratio * $cs}]] ratio $ratio]
+    if {$ceiling eq {}} {
+        set ceiling [largest_ratio [dict get $spec cmfb step] [dict get $spec cmfb band] \
+                         [dict get $spec figures cm_step max]]
+    }
+    return [whole_units [expr {$load_share * [dict get $spec load]}] $ceiling]
+}
+
+# Capacitance of a square cap_mim_m3_1 unit of the side given (um), as the
+# kit's model takes it at its nominal parameters
+proc menkar::cmfb::unit_capacitance {side} {
+    variable mim
+    set drawn [expr {$side + [dict get $mim edge]}]
+    return [expr {[dict get $mim area] * $drawn * $drawn + 4 * [dict get $mim perimeter] * $drawn}]
+}
+
+# The largest side on the drawing grid whose unit holds at most c
+proc menkar::cmfb::unit_side {c} {
+    variable mim
+    set area [dict get $mim area]
+    set perimeter [dict get $mim perimeter]
+    set grid [dict get $mim grid]
+    set drawn [expr {(-4 * $perimeter + sqrt(16 * $perimeter * $perimeter + 4 * $area * $c)) / (2 * $area)}]
+    set side [expr {floor(($drawn - [dict get $mim edge]) / $grid + 1e-6) * $grid}]
+    set side [format %.2f $side]
+    if {$side < [dict get $mim least] || $side > [dict get $mim most]} {
+        error [format "a MIM unit of %.2f fF needs a side of %s um, outside the kit's %g to %g um" \
+                   [expr {$c * 1e15}] $side [dict get $mim least] [dict get $mim most]]
+    }
+    return $side
+}
+
+# CS and CH in whole units of one square unit: of the CS counts allowed, the
+# one whose whole CH count comes nearest under the ceiling of CH/CS, and of
+# equal ratios the fewest units. The unit is the largest on the grid that
+# keeps CS at most the given CS.
+proc menkar::cmfb::whole_units {most ceiling} {
+    variable cs_units
+    if {![string is double -strict $ceiling] || $ceiling <= 0} {
+        error "the ceiling of CH/CS must be a positive number, not '$ceiling'"
+    }
+    set best {}
+    foreach count $cs_units {
+        set hold [expr {int(floor($ceiling * $count + 1e-9))}]
+        if {$hold < 1} continue
+        if {$best eq {} || $hold * [lindex $best 0] > [lindex $best 1] * $count} {
+            set best [list $count $hold]
+        }
+    }
+    if {$best eq {}} {
+        error "no whole count of CH units gives a CH/CS of $ceiling or less with CS in [join $cs_units {, }] units"
+    }
+    lassign $best count hold
+    set side [unit_side [expr {double($most) / $count}]]
+    set c [unit_capacitance $side]
+    return [dict create cs [format %.4g [expr {$count * $c}]] ch [format %.4g [expr {$hold * $c}]] \
+                ratio [format %.4g [expr {double($hold) / $count}]] \
+                unit [dict create side $side c [format %.4g $c]] units [dict create cs $count ch $hold]]
+}
+
+# Every whole-unit CH/CS under a ratio, highest first
+proc menkar::cmfb::whole_ratios {below} {
+    variable cs_units
+    set ratios {}
+    foreach count $cs_units {
+        for {set hold 1} {$hold < $below * $count - 1e-9} {incr hold} {
+            lappend ratios [format %.4g [expr {double($hold) / $count}]]
+        }
+    }
+    return [lsort -real -decreasing -unique $ratios]
 }
 
 # Switches
@@ -515,9 +588,7 @@ proc menkar::cmfb::run {spec results} {
     lassign [worst $results cm_exact_cycles high] cycles cycles_corner
     if {$cycles > $limit} {
         set best [list $cycles $ratio]
-        set trial $ratio
-        for {set i 0} {$i < 400 && $trial > 1.5 * $ratio_step} {incr i} {
-            set trial [format %.2f [expr {$trial - $ratio_step}]]
+        foreach trial [lrange [whole_ratios $ratio] 0 399] {
             set values {}
             dict for {corner result} $results {
                 dict set values $corner [cycles_at $spec $corner $result $design $trial]
@@ -540,7 +611,9 @@ proc menkar::cmfb::run {spec results} {
                    {*}$best [expr {$step * 1e3}] [expr {$band * 1e3}] $limit [expr {$cs * 1e12}]]
     }
 
-    lappend lines "CMFB: CS [format %.3f [expr {$cs * 1e12}]] pF, CH [format %.3f [expr {$ch * 1e12}]] pF (CH/CS = $ratio) on each side"
+    lappend lines [format "CMFB: CS %.3f pF (%d units), CH %.3f pF (%d units), CH/CS = %s on each side, in square MIM units of %s um and %.2f fF" \
+        [expr {$cs * 1e12}] [dict get $design units cs] [expr {$ch * 1e12}] [dict get $design units ch] $ratio \
+        [dict get $design unit side] [expr {[dict get $design unit c] * 1e15}]]
     lassign [worst $results cg_pf high] cg cg_corner
     lassign [worst $results vcmfb_wiring_ff high] wiring
     lappend lines [format "  Cg %.3f pF of the sink gates on vcmfb at %s, the most of any corner, and %.1f fF of vcmfb wiring" \
@@ -569,6 +642,8 @@ proc menkar::cmfb::run {spec results} {
     set held [expr {[lindex $rule_cycles 0] <= $limit && $ratio >= [lindex $ratio_rule 0]}]
     if {$ratio == $whole} {
         set chosen "CH/CS = $ratio, the largest whose whole shares meet the row"
+    } elseif {$ratio == [dict get [whole_units $cs $whole] ratio]} {
+        set chosen "CH/CS = $ratio, the nearest in whole MIM units under the $whole that whole shares allow"
     } else {
         set chosen [format "CH/CS = %s, lowered from the %s that whole shares allow, because the output stops %.0f uV short of the level at %s" \
                         $ratio $whole $static $cycles_corner]

@@ -1053,9 +1053,7 @@ proc menkar::predict::command {path options} {
                 lassign $found design results
                 break
             }
-            set capacitors [dict get $spec cmfb_capacitors]
-            dict set capacitors ratio [lindex $found 1]
-            dict set capacitors ch [format %.4g [expr {[lindex $found 1] * [dict get $capacitors cs]}]]
+            set capacitors [menkar::cmfb::capacitors $spec [lindex $found 1]]
             dict set spec cmfb_capacitors $capacitors
             dict set spec hold cmfb_hold [dict get $capacitors ch]
             set results [run $spec $sizes $source]

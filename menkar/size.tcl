@@ -847,8 +847,8 @@ proc menkar::size::write {sizes spec path} {
     puts $channel "design [list [dict get $sizes design]]"
     if {[dict exists $sizes cmfb]} {
         puts $channel "cmfb \{"
-        foreach key {cs ch ratio} {
-            puts $channel "    $key [dict get $sizes cmfb $key]"
+        foreach key {cs ch ratio unit units} {
+            puts $channel "    $key [list [dict get $sizes cmfb $key]]"
         }
         puts $channel "    switches \{"
         dict for {name switch} [dict get $sizes cmfb switches] {
@@ -910,9 +910,7 @@ proc menkar::size::size_cmfb {spec sized} {
         if {$round == 3} {
             error "refused: the CMFB sizing did not settle in 3 rounds of the ota"
         }
-        set capacitors [dict get $spec cmfb_capacitors]
-        dict set capacitors ratio [lindex $found 1]
-        dict set capacitors ch [format %.4g [expr {[lindex $found 1] * [dict get $capacitors cs]}]]
+        set capacitors [menkar::cmfb::capacitors $spec [lindex $found 1]]
         dict set spec cmfb_capacitors $capacitors
         dict set spec hold cmfb_hold [dict get $capacitors ch]
         set results [predict $spec [dict get $sized sizes] 1]
@@ -937,5 +935,6 @@ proc menkar::size::cmfb_sizes {design} {
         dict set switches $name [dict filter $switch key clock passes w l nf dummy_nf]
     }
     return [dict create cs [format %.4g [dict get $design cs]] ch [format %.4g [dict get $design ch]] \
-                ratio [dict get $design ratio] switches $switches]
+                ratio [dict get $design ratio] unit [dict get $design unit] units [dict get $design units] \
+                switches $switches]
 }
