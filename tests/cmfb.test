@@ -185,10 +185,114 @@ test spec-no-step {a spec without the common-mode step fails} -body {
     menkar::spec::read [case_spec nostep {{step 0.05} {}}]
 } -returnCodes error -match glob -result {*: cmfb has no step}
 
-test spec-capacitors {the project's spec starts from CS a fifth of the load and CH 1.33 times CS} -body {
+test spec-capacitors {the project's spec starts from CS a fifth of the load and the whole units nearest under CH/CS = 1.33} -body {
     set spec [menkar::spec::read specs/samplehold.spec]
     list [dict get $spec cmfb_capacitors] [dict get $spec hold cmfb_hold]
-} -result {{cs 4e-13 ch 5.32e-13 ratio 1.33} 5.32e-13}
+} -result {{cs 3.995e-13 ch 5.136e-13 ratio 1.286 unit {side 5.18 c 5.707e-14} units {cs 7 ch 9}} 5.136e-13}
+
+# whole MIM units
+
+test unit-capacitance-ngspice {a square unit against an ngspice AC run of the kit's cap_mim_m3_1 at tt, within 0.2%} -body {
+    set folder [file join $scratch mim]
+    file mkdir $folder
+    set deck [file join $folder mim.sp]
+    set channel [open $deck w]
+    puts $channel "* one MIM unit of each side"
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice tt"
+    set sides {2 6.16 10 30}
+    foreach side $sides index {1 2 3 4} {
+        puts $channel "xc$index n$index 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+        puts $channel "v$index n$index 0 dc 0 ac 1"
+    }
+    puts $channel ".control\nset num_threads=1\nac lin 1 1e6 1e6"
+    foreach index {1 2 3 4} {
+        puts $channel "print -imag(i(v$index))/(2*pi*1e6)"
+    }
+    puts $channel ".endc\n.end"
+    close $channel
+    set output [exec ngspice -b $deck 2>@1]
+    set off {}
+    set values [lmap {- value} [regexp -all -inline -line {^-imag\S*\s*=\s*([-+0-9.eE]+)\s*$} $output] {set value}]
+    if {[llength $values] != 4} {
+        error "ngspice printed [llength $values] capacitances, not 4:\n$output"
+    }
+    foreach side $sides value $values {
+        set tool [menkar::cmfb::unit_capacitance $side]
+        if {abs($tool - $value) > 2e-3 * $value} {
+            lappend off "$side um: tool $tool, ngspice $value"
+        }
+    }
+    set off
+} -result {}
+
+test unit-side-least {a unit just over the kit's least side of 2 um is drawn at 2 um} -body {
+    menkar::cmfb::unit_side [expr {[menkar::cmfb::unit_capacitance 2.0] * 1.0001}]
+} -result 2.00
+
+test unit-side-under {a unit just under the kit's least side is refused} -body {
+    menkar::cmfb::unit_side [expr {[menkar::cmfb::unit_capacitance 2.0] * 0.999}]
+} -returnCodes error -match glob -result {*needs a side of 1.99 um, outside the kit's 2 to 30 um}
+
+test unit-side-most {the kit's largest unit is drawn, one just past it is refused} -body {
+    list [menkar::cmfb::unit_side [expr {[menkar::cmfb::unit_capacitance 30.0] * 1.0001}]] \
+        [catch {menkar::cmfb::unit_side [expr {[menkar::cmfb::unit_capacitance 30.01] * 1.0001}]}]
+} -result {30.00 1}
+
+test unit-side-floor {the side is floored to the grid, so a unit never holds more than asked} -body {
+    set side [menkar::cmfb::unit_side 80e-15]
+    list $side [expr {[menkar::cmfb::unit_capacitance $side] <= 80e-15}] \
+        [expr {[menkar::cmfb::unit_capacitance [expr {$side + 0.01}]] > 80e-15}]
+} -result {6.16 1 1}
+
+test whole-units-samplehold {under CH/CS = 1.24, 6 units over 5 (1.2) come nearest} -body {
+    set found [menkar::cmfb::whole_units 0.4e-12 1.24]
+    list [dict get $found units] [dict get $found ratio] [dict get $found unit side]
+} -result {{cs 5 ch 6} 1.2 6.16}
+
+test whole-units-at-ceiling {a ceiling equal to a whole ratio keeps it, one just under goes lower} -body {
+    list [dict get [menkar::cmfb::whole_units 0.4e-12 1.2] ratio] \
+        [dict get [menkar::cmfb::whole_units 0.4e-12 1.1999] ratio]
+} -result {1.2 1.167}
+
+test whole-units-tie {of equal ratios the fewest units are taken} -body {
+    dict get [menkar::cmfb::whole_units 0.4e-12 1.0] units
+} -result {cs 4 ch 4}
+
+test whole-units-order {the nearest ratio is found whatever the order of the counts} -body {
+    set kept $menkar::cmfb::cs_units
+    set found {}
+    foreach order [list {4 5 6 7 8} {8 7 6 5 4}] {
+        set menkar::cmfb::cs_units $order
+        lappend found [dict get [menkar::cmfb::whole_units 0.4e-12 1.33] units]
+    }
+    set menkar::cmfb::cs_units $kept
+    set found
+} -result {{cs 7 ch 9} {cs 7 ch 9}}
+
+test whole-units-under-one {a ceiling under one CH unit over eight CS units is refused} -body {
+    menkar::cmfb::whole_units 0.4e-12 0.12
+} -returnCodes error -match glob -result {no whole count of CH units*}
+
+test whole-units-garbled {a ceiling that is not a number is refused} -body {
+    menkar::cmfb::whole_units 0.4e-12 1.2x
+} -returnCodes error -match glob -result {*not '1.2x'}
+
+test whole-units-cs-within {CS in whole units is never over the load rule's CS} -body {
+    set off {}
+    foreach most {0.1e-12 0.4e-12 0.8e-12} {
+        foreach ceiling {0.5 1.2 1.33 3} {
+            set found [menkar::cmfb::whole_units $most $ceiling]
+            if {[dict get $found cs] > $most || abs([dict get $found cs] - [dict get $found units cs] * [dict get $found unit c]) > 1e-3 * [dict get $found cs]} {
+                lappend off "$most $ceiling"
+            }
+        }
+    }
+    set off
+} -result {}
+
+test whole-ratios {the whole ratios under 0.3 come highest first, without repeats} -body {
+    menkar::cmfb::whole_ratios 0.3
+} -result {0.2857 0.25 0.2 0.1667 0.1429 0.125}
 
 # the hand-drawn ota with the CMFB sized from the spec
 
