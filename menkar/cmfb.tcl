@@ -217,13 +217,17 @@ proc menkar::cmfb::output_at {piece y share loop t} {
 
 # CS at the largest that the load rule allows, because CH must dominate Cg
 # and the vcmfb wiring, and CH at the largest CH/CS that the cm_step row
-# allows, or at a lower ceiling, both in whole MIM units
+# allows, or at a lower ceiling, both in whole MIM units. Under one CH unit
+# to the most CS units the least whole ratio is taken, and the cm_step row
+# judges it.
 proc menkar::cmfb::capacitors {spec {ceiling {}}} {
     variable load_share
+    variable cs_units
     if {$ceiling eq {}} {
         set ceiling [largest_ratio [dict get $spec cmfb step] [dict get $spec cmfb band] \
                          [dict get $spec figures cm_step max]]
     }
+    set ceiling [expr {max($ceiling, 1.0 / [tcl::mathfunc::max {*}$cs_units])}]
     return [whole_units [expr {$load_share * [dict get $spec load]}] $ceiling]
 }
 
@@ -642,7 +646,9 @@ proc menkar::cmfb::run {spec results} {
     set held [expr {[lindex $rule_cycles 0] <= $limit && $ratio >= [lindex $ratio_rule 0]}]
     if {$ratio == $whole} {
         set chosen "CH/CS = $ratio, the largest whose whole shares meet the row"
-    } elseif {$ratio == [dict get [whole_units $cs $whole] ratio]} {
+    } elseif {$ratio > $whole} {
+        set chosen "CH/CS = $ratio, the least in whole MIM units, over the $whole that whole shares allow"
+    } elseif {$ratio == [dict get [capacitors $spec $whole] ratio]} {
         set chosen "CH/CS = $ratio, the nearest in whole MIM units under the $whole that whole shares allow"
     } else {
         set chosen [format "CH/CS = %s, lowered from the %s that whole shares allow, because the output stops %.0f uV short of the level at %s" \

@@ -191,16 +191,16 @@ test size-supply-inside {the same supply row 10 uA higher is sized} -body {
 
 test size-cm-step-past {a common-mode step row just past what the load allows is refused with the cycles reached, and nothing is written} -body {
     lassign [sized cm_step_past] status text
-    list $status [string match {*refused: row cm_step cannot be met; best reached 2.94 cycles at CH/CS = 0.02 at tt*against at most 2.8 cycles*} $text] \
+    list $status [string match {*refused: row cm_step cannot be met; best reached 2.80 cycles at CH/CS = 0.125 at tt*against at most 2.75 cycles*} $text] \
         [file exists [file join $scratch cm_step_past.sizes]]
 } -result {1 1 0}
 
-test size-cm-step-inside {the same common-mode step row 0.2 cycle longer is sized} -body {
+test size-cm-step-inside {the same common-mode step row 0.05 cycle longer is sized} -body {
     lassign [sized cm_step_inside] status text
-    list $status [regexp -line {^held\s+cm_step\s+2\.84 cycles at tt} $text]
+    list $status [regexp -line {^held\s+cm_step\s+2\.78 cycles at tt} $text]
 } -result {0 1}
 
-test size-cmfb-written {the sizes hold CS, CH and every switch with its half-size dummy} -body {
+test size-cmfb-written {the sizes hold CS and CH in whole MIM units and every switch with its half-size dummy} -body {
     set sizes [menkar::sizes::read [file join $scratch tt.sizes]]
     set cmfb [dict get $sizes cmfb]
     set odd {}
@@ -209,8 +209,9 @@ test size-cmfb-written {the sizes hold CS, CH and every switch with its half-siz
             lappend odd $name
         }
     }
-    list [dict get $cmfb cs] [dict get $cmfb ch] [dict get $cmfb ratio] [dict size [dict get $cmfb switches]] $odd
-} -result {4e-13 5.16e-13 1.29 8 {}}
+    list [dict get $cmfb cs] [dict get $cmfb ch] [dict get $cmfb ratio] [dict get $cmfb unit] [dict get $cmfb units] \
+        [dict size [dict get $cmfb switches]] $odd
+} -result {3.995e-13 5.136e-13 1.286 {side 5.18 c 5.707e-14} {cs 7 ch 9} 8 {}}
 
 test size-rules-printed {every rule is printed once as held or broken} -body {
     lassign [sized tt] status text
