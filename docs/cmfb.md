@@ -6,13 +6,16 @@ samplehold holds its output common mode with a four-capacitor switched-capacitor
 
 ## Sizes
 
-The sizes below are from `make size` (build/size/samplehold.size.txt and build/size/samplehold.sizes) on the commit that added this page.
+The sizes below are from `make size` (build/size/samplehold.size.txt and build/size/samplehold.sizes) on commit d42d621.
 
 | Part | Size | Set by |
 |---|---|---|
-| CS1, CS2 | 0.400 pF each | a fifth of the 2 pF load, the most that the rule allows |
-| CH1, CH2 | 0.524 pF each | CH/CS = 1.31, from the exact recursion and the cm_step row |
-| Cg (both sinks, not drawn by the CMFB) | 0.684 to 0.783 pF | the ota's sizes, most at ff_cold |
+| CS1, CS2 | 0.400 pF each, 5 units | a fifth of the 2 pF load, the most that the rule allows |
+| CH1, CH2 | 0.480 pF each, 6 units | CH/CS = 1.2, the exact recursion and the cm_step row, in whole units |
+| MIM unit | 6.16 x 6.16 um, 79.94 fF | the largest square unit on the 0.01 um grid that keeps CS at most a fifth of the load |
+| Cg (sink fingers on vcmfb, not drawn by the CMFB) | 0.086 to 0.094 pF | the ota's sizes, most at ff_cold |
+
+CS and CH are drawn from one square cap_mim_m3_1 unit, so their ratio does not depend on the MIM's absolute value or its fringe. The tool takes CS in 4 to 8 units and, of those counts, the one whose whole CH count comes nearest under the CH/CS that the cm_step row allows, so the ratio can only fall on rounding. Here seven shares allow 1.33, and 9 over 7 units (1.286) comes nearest, but at 1.286 and at 1.25 the output stops short of the band by its static error, so the tool steps down the whole-unit ratios to 6 over 5 (1.2). The unit's capacitance is the kit model's area and perimeter terms at nominal (2 fF/um² and 0.19 fF/um on the drawn side less 0.025 um). tests/cmfb.test (unit-capacitance-ngspice) holds it within 0.2% of an ngspice AC run of the kit's cap_mim_m3_1 at tt for sides of 2, 6.16, 10 and 30 um.
 
 CS is taken at the most the load rule allows, because CH follows it at a fixed ratio and CH must stay large against Cg and the wiring on vcmfb. The hold load of ota becomes 2 pF plus CH, and the ota is sized with that load.
 
@@ -21,9 +24,9 @@ Every switch is a transmission gate of equal nfet and pfet width at L = 0.5 um, 
 | Switch | Clock | Passes | Fingers | Dummy | Highest on-resistance | Target |
 |---|---|---|---|---|---|---|
 | cmfb_out (CS to the output) | phase 1 | 1.15 to 2.15 V | 6 | 3 | 4.21 kΩ at ss_cold, 1.75 V | 5.88 kΩ |
-| cmfb_top (CS top plate to vcmfb) | phase 1 | vcmfb | 2 | 1 | 2.97 kΩ at ss_hot, 0.91 V | 5.88 kΩ |
+| cmfb_top (CS top plate to vcmfb) | phase 1 | vcmfb | 2 | 1 | 3.20 kΩ at ss_hot, 0.99 V | 5.88 kΩ |
 | cmfb_ref (CS to vcm_ref) | phase 2 | 1.60 to 1.70 V | 6 | 3 | 4.04 kΩ at ss_cold, 1.70 V | 5.88 kΩ |
-| cmfb_bias (CS top plate to vbias_cm) | phase 2 | vbias_cm | 2 | 1 | 2.97 kΩ at ss_hot, 0.91 V | 5.88 kΩ |
+| cmfb_bias (CS top plate to vbias_cm) | phase 2 | vbias_cm | 2 | 1 | 3.19 kΩ at ss_hot, 0.99 V | 5.88 kΩ |
 | sample_in (input to Cs) | phase 1 | 1.15 to 2.15 V | 26 | 13 | 0.97 kΩ at ss_cold, 1.75 V | 1 kΩ |
 | sample_cm (ota input to vcm_ref) | phase 1e | 1.60 to 1.70 V | 26 | 13 | 0.93 kΩ at ss_cold, 1.70 V | 1 kΩ |
 | feedback (Cs to the output) | phase 2 | 1.15 to 2.15 V | 26 | 13 | 0.97 kΩ at ss_cold, 1.75 V | 1 kΩ |
@@ -40,17 +43,19 @@ Every rule is printed once by `make size` as held or broken. Where a rule and a 
 | Rule | Verdict | Figure | Row that decides |
 |---|---|---|---|
 | CS at most a fifth of the load | held | 0.400 pF of 2 pF | |
-| CH three to five times CS | broken | 3 times takes 14.03 and 5 times 22.03 cycles | cm_step, at most 8 cycles |
+| CH three to five times CS | broken | 3 times takes 15.03 and 5 times 23.03 cycles | cm_step, at most 8 cycles |
 | Ron·CS below a tenth of the phase | held | 1.68 ns (cmfb_out at ss_cold) against 4.70 ns | |
 | Switches of the block at the hold-phase resistance | held | 0.97 kΩ against 1 kΩ | |
 | Transmission gates with half-size dummies on the opposite clock | held | as sized | |
 | Cs tracks within the phase | held | 13.15 ns against 47 ns | |
-| Common-mode loop at 0.5 to 1 times the differential crossover | held | 0.61 (ff_cold) to 0.72 (ss_hot) | |
-| Common-mode loop margin at least 55° | held | 81.3° at ff_cold | |
-| cm_step | held | 7.16 cycles at ss_hot | cm_step |
-| cm_error | held | 6.04 mV at ff_cold | cm_error |
-| vcmfb_ripple | held | 12.42 mV at ff_cold | vcmfb_ripple (stretch) |
-| vcmfb wiring under 5% of CH | held | 21.8 fF of the ota against 26.2 fF | vcmfb_load (own, the ota's share) |
+| Common-mode loop at 0.5 to 1 times the differential crossover | broken | 0.19 (ff_cold) to 0.22 (ff_hot) | vcmfb_load, through the sink split |
+| Common-mode loop margin at least 55° | held | 88.1° at ff_cold | |
+| cm_step | held | 7.23 cycles at ff_hot | cm_step |
+| cm_error | held | 5.59 mV at ss_hot | cm_error |
+| vcmfb_ripple | held | 21.04 mV at ff_cold, a bound without dummies | vcmfb_ripple (stretch) |
+| vcmfb wiring under 5% of CH | held | 16.2 fF predicted against 24.0 fF, the ota's share 8.6 fF | vcmfb_load (own, the ota's share) |
+
+These verdicts are from the same `make size` run on commit d42d621.
 
 A broken binding row refuses the sizing with the row and the best figure reached, and nothing is written. A cm_step row of 2 cycles, for example, is refused with 2.05 cycles at CH/CS = 0.02 (tests/cases/size/cm_step_past.spec), because one share at that ratio leaves only 8 fF of CH against Cg and the common-mode loop inside ota becomes slow.
 
