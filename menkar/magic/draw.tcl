@@ -210,6 +210,21 @@ proc menkar::draw::shift {r dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
+# Geometry of a device cell turned upside down about its origin
+proc menkar::draw::flip {shape} {
+    lassign [dict get $shape extent] x1 y1 x2 y2
+    dict set shape extent [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+    dict set shape stripes [lmap stripe [dict get $shape stripes] {
+        lassign $stripe x y1 y2
+        list $x [expr {-$y2}] [expr {-$y1}]
+    }]
+    foreach key {gate ring} {
+        lassign [dict get $shape $key] x1 y1 x2 y2
+        dict set shape $key [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+    }
+    return $shape
+}
+
 # Via1 on a metal1 run, with a metal1 patch that gives the directional overlap
 proc menkar::draw::via1 {x y direction} {
     if {$direction eq "vertical"} {
@@ -223,10 +238,13 @@ proc menkar::draw::via1 {x y direction} {
 # Place one device centred in a slot from x to x + width, and tie its fingers.
 # Each terminal becomes a metal2 strip across the slot, so that a narrow device
 # still has room for one stub per net. Returns the terminals in cell coordinates.
-proc menkar::draw::place {instance cell x y width {strapped 0}} {
+proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0}} {
     variable shapes
     variable strip_inset
     set shape [dict get $shapes $cell]
+    if {$flipped} {
+        set shape [menkar::draw::flip $shape]
+    }
     lassign [dict get $shape extent] ex1 ey1 ex2 ey2
     set ox [expr {$x + ($width - ($ex2 - $ex1)) / 2 - $ex1}]
     set oy [expr {$y - $ey1}]
@@ -234,17 +252,22 @@ proc menkar::draw::place {instance cell x y width {strapped 0}} {
         error "device cell $cell of $instance is not in memory"
     }
     box values 0i 0i 0i 0i
-    getcell $cell child 0 0 parent ${ox}i ${oy}i
+    if {$flipped} {
+        getcell $cell v child 0 0 parent ${ox}i ${oy}i
+    } else {
+        getcell $cell child 0 0 parent ${ox}i ${oy}i
+    }
     identify $instance
 
     lassign [menkar::draw::shift [dict get $shape extent] $ox $oy] - by1 - by2
     set strip [list [expr {$x + $strip_inset}] [expr {$x + $width - $strip_inset}]]
     lassign [menkar::draw::bars $instance $shape $ox $oy $strip] drain_y source_y
-    set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped]
+    set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped $flipped]
 
-    # Tap ring via sits inside its metal1 top edge
+    # Tap ring via sits inside its metal1 top edge, or its bottom edge on a
+    # device drawn upside down, so that the bulk stays with the gate
     lassign [menkar::draw::shift [dict get $shape ring] $ox $oy] rx1 ry1 rx2 ry2
-    set bulk_y [expr {$ry2 - 26}]
+    set bulk_y [expr {$flipped ? $ry1 + 26 : $ry2 - 26}]
     menkar::draw::via1 [expr {($rx1 + $rx2) / 2}] $bulk_y horizontal
     menkar::draw::rect metal2 [lindex $strip 0] [expr {$bulk_y - 28}] [lindex $strip 1] [expr {$bulk_y + 28}]
 
@@ -297,8 +320,13 @@ proc menkar::draw::bars {instance shape ox oy strip} {
 # the whole slot, and its bar is the narrowest metal1 along the top of the
 # contacts, as far from the drain and source columns as it can be. The strap
 # brings its own vias.
-proc menkar::draw::gate {gate strip strapped} {
+proc menkar::draw::gate {gate strip strapped {flipped 0}} {
     lassign $gate gx1 gy1 gx2 gy2
+    # The bar keeps to the side of the contacts that faces the device, which
+    # is the top one on a device drawn upside down
+    if {$flipped} {
+        set gy1 [expr {$gy2 - 80}]
+    }
     set gate_y [expr {$gy1 + 40}]
     if {$strapped} {
         menkar::draw::rect metal1 $gx1 [expr {$gy2 - 28}] $gx2 $gy2
@@ -397,7 +425,7 @@ proc menkar::draw::power {devices} {
 }
 
 # Nets of each channel, and trunks at the left for nets in more than one
-proc menkar::draw::nets {rows devices power straps} {
+proc menkar::draw::nets {rows devices power straps {forced {}}} {
     variable device_gap
     variable stub_width
     variable power_height
@@ -428,7 +456,7 @@ proc menkar::draw::nets {rows devices power straps} {
     set trunks {}
     set x $trunk_space
     dict for {net count} $channels {
-        if {$count < 2} continue
+        if {$count < 2 && $net ni $forced} continue
         set width [expr {$net in $power ? $power_height : $stub_width}]
         dict set trunks $net [list [expr {$x + $width / 2}] $width]
         incr x [expr {$width + $trunk_space}]
@@ -450,14 +478,17 @@ proc menkar::draw::depth {nets power} {
 }
 
 # Rows from the top, each device in its slot and each row above its channel
-proc menkar::draw::placement {rows devices generated nets} {
+proc menkar::draw::placement {rows devices generated nets {flipped {}}} {
     variable shapes
     variable device_gap
     set cells [dict get $generated cells]
     set power [dict get $generated power]
     set y 0
     set placement {}
+    set index -1
     foreach row $rows row_nets [dict get $nets rows] {
+        incr index
+        set upside_down [expr {$index in $flipped}]
         set height 0
         foreach instance $row {
             lassign [dict get $shapes [dict get $cells $instance] extent] x1 y1 x2 y2
@@ -472,7 +503,7 @@ proc menkar::draw::placement {rows devices generated nets} {
             set device_nets [dict get $devices $instance nets]
             set width [menkar::draw::slot $cell $device_nets]
             set strapped [expr {[lindex $device_nets 1] in [dict get $nets straps]}]
-            set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped]
+            set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down]
             set x [expr {[lindex [dict get $terminals extent] 2] + $device_gap}]
             dict set placed $instance $terminals
         }
@@ -689,4 +720,845 @@ proc menkar::draw::cell {name ports rows devices {straps {}}} {
     file mkdir [file join build gds]
     gds write [file join build gds $name.gds]
     save [file join build magic $name]
+}
+
+# MIM arrays
+
+namespace eval menkar::draw {
+    variable mim_model sky130::sky130_fd_pr__cap_mim_m3_1
+
+    # The kit's least side of a cap_mim_m3_1 plate in um, and how near a whole
+    # count of units a value must come, in units
+    variable mim_least 2.0
+    variable mim_whole 0.01
+
+    # Gap between the metal3 plates of neighbouring units, as in the kit's own
+    # arrays, and the least distance from a MIM plate to metal3 of another net
+    # (capm.11 in Magic's rules is 1.34 um), with a little to spare
+    variable mim_gap 240
+    variable mim_clearance 280
+
+    # Metal3 tracks below each row of units, metal4 stubs down to them
+    variable mim_track_height 80
+    variable mim_track_space 60
+    variable mim_stub_width 80
+
+    # Height of the metal4 bridge between facing top plates and of the short
+    # from a dummy's top plate to its own bottom-plate contact
+    variable mim_bridge_height 400
+    variable mim_short_height 200
+}
+
+# Unit counts of the capacitors, refused unless every value is a whole number
+# of units of the unit capacitance, and the unit is one that the kit draws
+proc menkar::draw::mim_counts {capacitors unit} {
+    variable mim_least
+    variable mim_whole
+    foreach key {side c} {
+        if {![dict exists $unit $key]} {
+            error "the MIM unit has no $key"
+        }
+        if {![string is double -strict [dict get $unit $key]] || [dict get $unit $key] <= 0} {
+            error "the MIM unit has $key '[dict get $unit $key]', not a positive number"
+        }
+    }
+    set side [dict get $unit side]
+    if {$side < $mim_least} {
+        error "a MIM unit of $side um is under the kit's least side of $mim_least um"
+    }
+    set count [dict size $capacitors]
+    if {$count != 2 && $count != 4} {
+        error "a MIM array is drawn for two or four capacitors, not $count"
+    }
+    set counts {}
+    dict for {name capacitor} $capacitors {
+        foreach key {value top bottom} {
+            if {![dict exists $capacitor $key]} {
+                error "capacitor $name has no $key"
+            }
+        }
+        set value [dict get $capacitor value]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "capacitor $name has value '$value', not a positive number"
+        }
+        set units [expr {$value / [dict get $unit c]}]
+        set whole [expr {round($units)}]
+        if {$whole < 1 || abs($units - $whole) > $mim_whole} {
+            error [format "capacitor %s of %.4g F is %.4f units of %.4g F, not a whole number" \
+                $name $value $units [dict get $unit c]]
+        }
+        dict set counts $name $whole
+    }
+    return $counts
+}
+
+# Common-centroid placement of whole units on a grid of rows and columns.
+# Each cell and its mirror through the array's centre form an orbit, taken
+# nearest the centre first. Capacitors whose top plate is a joined net take
+# the two middle columns, where their top plates face each other. Two odd
+# counts share an orbit, one unit each; an odd count left alone takes the
+# centre cell where there is one, or an orbit whose other cell stays a dummy.
+# Returns rows, columns and the capacitor of each cell ({} for a dummy).
+proc menkar::draw::mim_placement {counts capacitors joined} {
+    set total 0
+    set held 0
+    dict for {name count} $counts {
+        incr total $count
+        if {[dict get $capacitors $name top] in $joined} {
+            incr held $count
+        }
+    }
+    if {$held > 0} {
+        set rows [expr {($held + 1) / 2}]
+        set columns [expr {2 + 2 * int(ceil(double($total - $held) / (2 * $rows)))}]
+    } else {
+        # An even number of columns, so that the mirrored half matches the
+        # other, with the fewest spare cells and then the squarest grid
+        set best {}
+        for {set r 1} {$r <= $total} {incr r} {
+            set c [expr {2 * int(ceil(double($total) / (2 * $r)))}]
+            set score [expr {$r * $c - $total + abs($r - $c) / 2.0}]
+            if {$best eq {} || $score < [lindex $best 0]} {
+                set best [list $score $r $c]
+            }
+        }
+        lassign $best - rows columns
+    }
+
+    # Orbits, nearest the centre first
+    set orbits {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set mirror [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+            if {[list $r $c] in [lmap orbit $orbits {lindex $orbit 1}]} continue
+            set distance [expr {($r - ($rows - 1) / 2.0) ** 2 + ($c - ($columns - 1) / 2.0) ** 2}]
+            lappend orbits [list $distance $mirror [list $r $c]]
+        }
+    }
+    set orbits [lsort -real -index 0 $orbits]
+
+    set cells {}
+    set middle [list [expr {$columns / 2 - 1}] [expr {$columns / 2}]]
+    foreach group {joined other} {
+        set names {}
+        dict for {name count} $counts {
+            set inside [expr {[dict get $capacitors $name top] in $joined}]
+            if {$inside == ($group eq "joined")} {
+                lappend names $name
+            }
+        }
+        if {$names eq {}} continue
+        set free {}
+        foreach orbit $orbits {
+            lassign $orbit - a b
+            if {[dict exists $cells $a]} continue
+            if {$group eq "joined" && ([lindex $a 1] ni $middle || [lindex $b 1] ni $middle)} continue
+            lappend free [list $a $b]
+        }
+        set left {}
+        set odd {}
+        foreach name $names {
+            set count [dict get $counts $name]
+            dict set left $name [expr {$count / 2}]
+            if {$count % 2} {
+                lappend odd $name
+            }
+        }
+
+        # Odd counts first, nearest the centre
+        while {$odd ne {}} {
+            if {$free eq {}} {
+                error "the MIM array has no room for the units of [join $names {, }]"
+            }
+            set free [lassign $free orbit]
+            lassign $orbit a b
+            if {$a eq $b} {
+                dict set cells $a [lindex $odd 0]
+                set odd [lrange $odd 1 end]
+            } elseif {[llength $odd] >= 2} {
+                dict set cells $a [lindex $odd 0]
+                dict set cells $b [lindex $odd 1]
+                set odd [lrange $odd 2 end]
+            } else {
+                dict set cells $a [lindex $odd 0]
+                dict set cells $b {}
+                set odd {}
+            }
+        }
+
+        # In the middle columns the two orbits of a pair of rows go to one
+        # capacitor where it can take both, so that facing units share their
+        # bottom plate
+        if {$group eq "joined"} {
+            set paired {}
+            while {$free ne {}} {
+                set free [lassign $free orbit]
+                set rows_of [lsort -integer [list [lindex $orbit 0 0] [lindex $orbit 1 0]]]
+                set partner [lsearch -index 0 -exact $free [list [lindex $orbit 1 0] [lindex $orbit 0 1]]]
+                lappend paired $orbit
+                if {$partner >= 0} {
+                    lappend paired [lindex $free $partner]
+                    set free [lreplace $free $partner $partner]
+                }
+            }
+            set free $paired
+            # The capacitor with the most pairs left takes two at a time
+            set wanting $left
+            set queue {}
+            while {1} {
+                set best {}
+                foreach name $names {
+                    if {[dict get $wanting $name] > 0
+                            && ($best eq {} || [dict get $wanting $name] > [dict get $wanting $best])} {
+                        set best $name
+                    }
+                }
+                if {$best eq {}} break
+                set taken [expr {min(2, [dict get $wanting $best])}]
+                lappend queue {*}[lrepeat $taken $best]
+                dict incr wanting $best -$taken
+            }
+            foreach name $queue {
+                if {$free eq {}} {
+                    error "the MIM array has no room for the units of [join $names {, }]"
+                }
+                set free [lassign $free orbit]
+                lassign $orbit a b
+                dict set cells $a $name
+                dict set cells $b $name
+                dict incr left $name -1
+            }
+        }
+
+        # Whole pairs in turn
+        while {1} {
+            set wanted [lmap name $names {expr {[dict get $left $name] > 0 ? $name : [continue]}}]
+            if {$wanted eq {}} break
+            foreach name $wanted {
+                while {$free ne {} && [lindex $free 0 0] eq [lindex $free 0 1]} {
+                    set free [lrange $free 1 end]
+                }
+                if {$free eq {}} {
+                    error "the MIM array has no room for the units of [join $names {, }]"
+                }
+                set free [lassign $free orbit]
+                lassign $orbit a b
+                dict set cells $a $name
+                dict set cells $b $name
+                dict incr left $name -1
+            }
+        }
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {![dict exists $cells [list $r $c]]} {
+                dict set cells [list $r $c] {}
+            }
+        }
+    }
+    return [dict create rows $rows columns $columns cells $cells]
+}
+
+# Geometry of a generated MIM unit: the metal3 plate, the MIM plate (capm),
+# the metal4 top plate and the metal4 column of the bottom-plate contact
+# Generating and measuring a unit loads it for editing, so the first call
+# for a side comes before the cell that places it is loaded
+proc menkar::draw::mim_unit {side} {
+    variable mim_model
+    variable mim_cells
+    variable shapes
+    if {[info exists mim_cells] && [dict exists $mim_cells $side]} {
+        return [dict get $mim_cells $side]
+    }
+    set cell [magic::gencell_makecell $mim_model w $side l $side nx 1 ny 1]
+    dict set mim_cells $side $cell
+    if {![dict exists $shapes $cell]} {
+        set layers [menkar::draw::layers $cell]
+        set shape {}
+        foreach {key names} {plate {metal3} capm {mimcap mimcapcontact}} {
+            set box {}
+            foreach name $names {
+                if {[dict exists $layers $name]} {
+                    foreach r [dict get $layers $name] {
+                        set box [menkar::draw::union $box $r]
+                    }
+                }
+            }
+            dict set shape $key $box
+        }
+        set top {}
+        set contact {}
+        lassign [dict get $shape capm] - - capm_x2 -
+        foreach r [dict get $layers metal4] {
+            if {[lindex $r 0] < $capm_x2} {
+                set top [menkar::draw::union $top $r]
+            } else {
+                set contact [menkar::draw::union $contact $r]
+            }
+        }
+        if {$top eq {} || $contact eq {} || [dict get $shape capm] eq {}} {
+            error "MIM unit $cell has no plates where expected"
+        }
+        dict set shape top $top
+        dict set shape contact $contact
+        dict set shapes $cell $shape
+    }
+    return $cell
+}
+
+# A box of a unit placed at x y, mirrored left to right when asked
+proc menkar::draw::mim_box {box x y mirrored} {
+    lassign $box x1 y1 x2 y2
+    if {$mirrored} {
+        return [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
+    }
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# Via3 as Magic draws it: the 0.2 um cut with its 0.06 um surround
+proc menkar::draw::via3 {x y} {
+    menkar::draw::rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# The trunks of an array drawn alone: one metal4 column a net, left to right
+proc menkar::draw::mim_trunks {nets dummy} {
+    variable trunk_space
+    variable stub_width
+    variable power_height
+    set trunks {}
+    set x $trunk_space
+    foreach net $nets {
+        set width [expr {$net eq $dummy ? $power_height : $stub_width}]
+        dict set trunks $net [list [expr {$x + $width / 2}] $width]
+        incr x [expr {$width + $trunk_space}]
+    }
+    return [list $trunks $x]
+}
+
+# A MIM array in common centroid with a ring of dummy units, drawn with its
+# left edge at x and its top edge at y. Each unit is its own instance of the
+# kit's cell. Columns left of the middle are mirrored, so that the two middle
+# columns face each other with their top plates and every bottom-plate contact
+# faces outwards. Below each row of units a channel holds metal3 tracks, and
+# every unit takes its top plate and its bottom-plate contact down to them on
+# metal4 stubs. The tracks run left, past the ring, to the metal4 trunks that
+# the caller places (a dict of net {x width}); these are the terminals of the
+# array. The top plates of a joined net never go to a track: they are bridged
+# across the middle and joined by one metal4 line down the middle, which runs
+# from the top edge to the bottom edge between dummy top plates. The dummies
+# are shorted, each top plate to its own bottom-plate contact, and tied to
+# the dummy net: the top and bottom ring rows by their metal3 plates, the
+# side columns by metal4 lines down their contacts, and the ring by one via
+# on the dummy net's track in the first channel.
+# Returns the extent, the trunks with their ends, the joined lines and the
+# units by name with their centres.
+proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor top}} {
+    variable shapes
+    variable mim_gap
+    variable mim_clearance
+    variable mim_track_height
+    variable mim_track_space
+    variable mim_stub_width
+    variable mim_bridge_height
+    variable mim_short_height
+    variable track_overhang
+
+    set counts [menkar::draw::mim_counts $capacitors $unit]
+    set placed [menkar::draw::mim_placement $counts $capacitors $joined]
+    set rows [dict get $placed rows]
+    set columns [dict get $placed columns]
+    set cells [dict get $placed cells]
+
+    set cell [menkar::draw::mim_unit [dict get $unit side]]
+    set shape [dict get $shapes $cell]
+    lassign [dict get $shape plate] px1 py1 px2 py2
+    lassign [dict get $shape capm] cx1 cy1 cx2 cy2
+    set width [expr {$px2 - $px1}]
+    set height [expr {$py2 - $py1}]
+    set pitch [expr {$width + $mim_gap}]
+
+    # Nets of each unit, and the stubs that each core row takes down
+    set nets_of {}
+    dict for {position name} $cells {
+        if {$name eq {}} {
+            dict set nets_of $position [list $dummy $dummy]
+        } else {
+            dict set nets_of $position [list [dict get $capacitors $name top] [dict get $capacitors $name bottom]]
+        }
+    }
+
+    # Column centres, ring columns -1 and columns, with the mirrored half
+    set half [expr {$columns / 2}]
+    set centre_x {}
+    set mirrored {}
+    for {set c -1} {$c <= $columns} {incr c} {
+        dict set centre_x $c [expr {$x0 - $px1 + ($c + 1) * $pitch}]
+        dict set mirrored $c [expr {$c < $half}]
+    }
+    foreach c [dict keys $mirrored] {
+        if {[dict get $mirrored $c]} {
+            dict set centre_x $c [expr {[dict get $centre_x $c] - $px1 - $px2}]
+        }
+    }
+    set middle_x [expr {([dict get $centre_x [expr {$half - 1}]] + [dict get $centre_x $half]) / 2}]
+    if {$columns % 2} {
+        set middle_x [dict get $centre_x $half]
+    }
+
+    # Stubs of each core row: net and x, in the order met from the left
+    set row_stubs {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set stubs {}
+        for {set c 0} {$c < $columns} {incr c} {
+            lassign [dict get $nets_of [list $r $c]] top bottom
+            set x [dict get $centre_x $c]
+            set m [dict get $mirrored $c]
+            lassign [menkar::draw::mim_box [dict get $shape top] $x 0 $m] tx1 - tx2 -
+            lassign [menkar::draw::mim_box [dict get $shape contact] $x 0 $m] kx1 - kx2 -
+            if {$top ni $joined} {
+                lappend stubs [list $top [expr {($tx1 + $tx2) / 2}] top $c]
+            }
+            lappend stubs [list $bottom [expr {($kx1 + $kx2) / 2}] contact $c]
+        }
+        lappend row_stubs $stubs
+    }
+
+    # Row centres from the top, each core row above its channel of tracks.
+    # Every channel is as deep as the deepest, so that the rows keep one pitch
+    # and the placement stays symmetric.
+    set track_pitch [expr {$mim_track_height + $mim_track_space}]
+    set deepest 1
+    for {set r 0} {$r < $rows} {incr r} {
+        set nets [lsort -unique [lmap stub [lindex $row_stubs $r] {lindex $stub 0}]]
+        if {$r == 0 && $dummy ni $nets} {
+            lappend nets $dummy
+        }
+        set deepest [expr {max($deepest, [llength $nets])}]
+    }
+    set y [expr {$y0 - $py2}]
+    set centre_y [dict create -1 $y]
+    set channels {}
+    for {set r 0} {$r <= $rows} {incr r} {
+        # An empty channel above the first row, so that every row of the
+        # core has a channel above and below it, and the ring is symmetric
+        if {$r == 0} {
+            set y [expr {$y + $cy1 - 2 * $mim_clearance - $mim_track_height - ($deepest - 1) * $track_pitch - $cy2}]
+            dict set centre_y 0 $y
+            continue
+        }
+        set nets {}
+        foreach stub [lindex $row_stubs [expr {$r - 1}]] {
+            if {[lindex $stub 0] ni $nets} {
+                lappend nets [lindex $stub 0]
+            }
+        }
+        if {$r == 1 && $dummy ni $nets} {
+            lappend nets $dummy
+        }
+        set previous [dict get $centre_y [expr {$r - 1}]]
+        set track_y [expr {$previous + $cy1 - $mim_clearance - $mim_track_height / 2}]
+        set tracks {}
+        foreach net $nets {
+            dict set tracks $net $track_y
+            set last $track_y
+            set track_y [expr {$track_y - $track_pitch}]
+        }
+        lappend channels $tracks
+        set last [expr {$previous + $cy1 - $mim_clearance - $mim_track_height / 2 - ($deepest - 1) * $track_pitch}]
+        set y [expr {$last - $mim_track_height / 2 - $mim_clearance - $cy2}]
+        dict set centre_y $r $y
+    }
+    # The last centre is the ring's bottom row. An array anchored at its
+    # bottom edge is moved up to it.
+    set bottom_row $rows
+    if {$anchor eq "bottom"} {
+        set lift [expr {$y0 - ([dict get $centre_y $bottom_row] + $py1)}]
+        dict for {r y} $centre_y {
+            dict set centre_y $r [expr {$y + $lift}]
+        }
+        set channels [lmap tracks $channels {
+            dict map {net y} $tracks {expr {$y + $lift}}
+        }]
+    }
+
+    # Centroid of each capacitor against the array's centre, within half a
+    # unit's side on each axis
+    set all_x 0.0
+    set all_y 0.0
+    set units_drawn 0
+    set sums {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            lassign [menkar::draw::mim_box [dict get $shape capm] [dict get $centre_x $c] [dict get $centre_y $r] [dict get $mirrored $c]] a1 b1 a2 b2
+            set ux [expr {($a1 + $a2) / 2.0}]
+            set uy [expr {($b1 + $b2) / 2.0}]
+            set all_x [expr {$all_x + $ux}]
+            set all_y [expr {$all_y + $uy}]
+            incr units_drawn
+            set name [dict get $cells [list $r $c]]
+            if {$name eq {}} continue
+            dict lappend sums $name [list $ux $uy]
+        }
+    }
+    set mean_x [expr {$all_x / $units_drawn}]
+    set mean_y [expr {$all_y / $units_drawn}]
+    set limit [expr {($cx2 - $cx1) / 2.0}]
+    dict for {name points} $sums {
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        set dx [expr {$sx / [llength $points] - $mean_x}]
+        set dy [expr {$sy / [llength $points] - $mean_y}]
+        if {abs($dx) > $limit || abs($dy) > $limit} {
+            error [format "capacitor %s has its centroid %.2f um and %.2f um from the array's centre" \
+                $name [expr {$dx / 200.0}] [expr {$dy / 200.0}]]
+        }
+    }
+
+    # Units
+    set units {}
+    set count 0
+    for {set r -1} {$r <= $bottom_row} {incr r} {
+        for {set c -1} {$c <= $columns} {incr c} {
+            set ring [expr {$r < 0 || $r == $bottom_row || $c < 0 || $c == $columns}]
+            set name [expr {$ring ? {} : [dict get $cells [list $r $c]]}]
+            if {$ring} {
+                set instance ring_[incr count]
+            } elseif {$name eq {}} {
+                set instance dummy_[incr count]
+            } else {
+                set index [expr {[dict exists $units $name] ? [llength [dict get $units $name]] + 1 : 1}]
+                set instance ${name}_$index
+            }
+            set x [dict get $centre_x $c]
+            set y [dict get $centre_y $r]
+            box values 0i 0i 0i 0i
+            if {[dict get $mirrored $c]} {
+                getcell $cell child 0 0 parent ${x}i ${y}i h
+            } else {
+                getcell $cell child 0 0 parent ${x}i ${y}i
+            }
+            identify $instance
+            if {$name ne {}} {
+                dict lappend units $name [list $x $y]
+            }
+
+            # Dummies shorted, top plate to bottom-plate contact
+            if {$name eq {}} {
+                set m [dict get $mirrored $c]
+                lassign [menkar::draw::mim_box [dict get $shape top] $x $y $m] tx1 - tx2 -
+                lassign [menkar::draw::mim_box [dict get $shape contact] $x $y $m] kx1 - kx2 -
+                set h [expr {$mim_short_height / 2}]
+                if {$m} {
+                    menkar::draw::rect metal4 $kx1 [expr {$y - $h}] $tx1 [expr {$y + $h}]
+                } else {
+                    menkar::draw::rect metal4 $tx2 [expr {$y - $h}] $kx2 [expr {$y + $h}]
+                }
+            }
+        }
+    }
+
+    # Ring: metal3 between the plates of the top and bottom rows, metal4 down
+    # the contacts of the side columns
+    foreach r [list -1 $bottom_row] {
+        set y [dict get $centre_y $r]
+        for {set c -1} {$c < $columns} {incr c} {
+            lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $c] $y [dict get $mirrored $c]] - a1 a2 -
+            lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x [expr {$c + 1}]] $y [dict get $mirrored [expr {$c + 1}]]] b1 - - b2
+            menkar::draw::rect metal3 $a2 $a1 $b1 $b2
+        }
+    }
+    set top_y [expr {[dict get $centre_y -1] + $py2}]
+    set bottom_y [expr {[dict get $centre_y $bottom_row] + $py1}]
+    set side {}
+    foreach c [list -1 $columns] {
+        lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
+        lassign [dict get $shape contact] - ky1 - ky2
+        menkar::draw::rect metal4 $kx1 [expr {[dict get $centre_y $bottom_row] + $ky1}] \
+            $kx2 [expr {[dict get $centre_y -1] + $ky2}]
+        dict set side $c [expr {($kx1 + $kx2) / 2}]
+    }
+
+    # Stubs down to the tracks
+    set half_stub [expr {$mim_stub_width / 2}]
+    set reach {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set tracks [lindex $channels $r]
+        set y [dict get $centre_y $r]
+        foreach stub [lindex $row_stubs $r] {
+            lassign $stub net x kind c
+            set start [lindex [menkar::draw::mim_box [dict get $shape $kind] 0 $y 0] 1]
+            set track_y [dict get $tracks $net]
+            menkar::draw::rect metal4 [expr {$x - $half_stub}] [expr {$track_y - $mim_track_height / 2}] \
+                [expr {$x + $half_stub}] [expr {$start + 20}]
+            menkar::draw::via3 $x $track_y
+            dict lappend reach [list $r $net] $x
+        }
+    }
+    # The ring's left column reaches the dummy net in the first channel
+    set ring_x [dict get $side -1]
+    menkar::draw::via3 $ring_x [dict get [lindex $channels 0] $dummy]
+    dict lappend reach [list 0 $dummy] $ring_x
+
+    # Tracks from the trunks to their last stub, and the trunks
+    set ends {}
+    for {set r 0} {$r < $rows} {incr r} {
+        dict for {net track_y} [lindex $channels $r] {
+            if {![dict exists $trunks $net]} {
+                error "the MIM array has no trunk for net $net"
+            }
+            lassign [dict get $trunks $net] trunk_x trunk_width
+            set xs [dict get $reach [list $r $net]]
+            set x1 [expr {$trunk_x - $trunk_width / 2 - $track_overhang}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_stub + $track_overhang}]
+            menkar::draw::rect metal3 $x1 [expr {$track_y - $mim_track_height / 2}] \
+                $x2 [expr {$track_y + $mim_track_height / 2}]
+            menkar::draw::via3 $trunk_x $track_y
+            if {[dict exists $ends $net]} {
+                lassign [dict get $ends $net] high low
+                dict set ends $net [list [expr {max($high, $track_y)}] [expr {min($low, $track_y)}]]
+            } else {
+                dict set ends $net [list $track_y $track_y]
+            }
+        }
+    }
+    set drawn {}
+    dict for {net end} $ends {
+        lassign [dict get $trunks $net] trunk_x trunk_width
+        lassign $end high low
+        set h [expr {$mim_track_height / 2}]
+        menkar::draw::rect metal4 [expr {$trunk_x - $trunk_width / 2}] [expr {$low - $h}] \
+            [expr {$trunk_x + $trunk_width / 2}] [expr {$high + $h}]
+        dict set drawn $net [list $trunk_x $trunk_width $high $low]
+    }
+
+    # Joined top plates: bridges across the middle and one line down it, of
+    # the least width, as it crosses every channel
+    set lines {}
+    set half_line 30
+    foreach net $joined {
+        set found 0
+        for {set r 0} {$r < $rows} {incr r} {
+            set a [expr {$half - 1}]
+            set b $half
+            lassign [dict get $nets_of [list $r $a]] top_a
+            lassign [dict get $nets_of [list $r $b]] top_b
+            if {$top_a ne $net && $top_b ne $net} continue
+            set found 1
+            set y [dict get $centre_y $r]
+            set h [expr {$mim_bridge_height / 2}]
+            if {$top_a eq $net && $top_b eq $net
+                    && [lindex [dict get $nets_of [list $r $a]] 1] eq [lindex [dict get $nets_of [list $r $b]] 1]} {
+                lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $a] $y 1] - p1 p2 -
+                lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $b] $y 0] q1 - - q2
+                menkar::draw::rect metal3 $p2 $p1 $q1 $q2
+            }
+            if {$top_a eq $net} {
+                lassign [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $a] $y 1] - - ax2 -
+                menkar::draw::rect metal4 $ax2 [expr {$y - $h}] $middle_x [expr {$y + $h}]
+            }
+            if {$top_b eq $net} {
+                lassign [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $b] $y 0] bx1 - - -
+                menkar::draw::rect metal4 $middle_x [expr {$y - $h}] $bx1 [expr {$y + $h}]
+            }
+        }
+        if {!$found} {
+            error "joined net $net is the top plate of no capacitor"
+        }
+        menkar::draw::rect metal4 [expr {$middle_x - $half_line}] $bottom_y [expr {$middle_x + $half_line}] $top_y
+        dict set lines $net [list $middle_x $top_y $bottom_y]
+    }
+
+    set x_left [expr {[dict get $centre_x -1] - $px2}]
+    set x_right [expr {[dict get $centre_x $columns] + $px2}]
+    return [dict create extent [list $x_left $bottom_y $x_right $top_y] trunks $drawn lines $lines \
+        units $units rows $rows columns $columns]
+}
+
+# A MIM array drawn alone, each net labelled on its trunk and each joined net
+# at the top of its line
+proc menkar::draw::mim_cell {name capacitors unit dummy {joined {}}} {
+    menkar::draw::mim_counts $capacitors $unit
+    menkar::draw::mim_unit [dict get $unit side]
+    load $name
+    box values 0i 0i 0i 0i
+    set nets {}
+    dict for {capacitor about} $capacitors {
+        foreach key {top bottom} {
+            if {[dict exists $about $key] && [dict get $about $key] ni $nets && [dict get $about $key] ni $joined} {
+                lappend nets [dict get $about $key]
+            }
+        }
+    }
+    if {$dummy ni $nets} {
+        lappend nets $dummy
+    }
+    lassign [menkar::draw::mim_trunks $nets $dummy] trunks left
+    set drawn [menkar::draw::mim_array $capacitors $unit $dummy $joined [expr {$left + 400}] 0 $trunks]
+
+    set index 0
+    dict for {net trunk} [dict get $drawn trunks] {
+        lassign $trunk x width high
+        box values ${x}i [expr {$high - 40}]i ${x}i [expr {$high + 40}]i
+        label $net c metal4
+        port make [incr index]
+    }
+    dict for {net line} [dict get $drawn lines] {
+        lassign $line x top
+        box values ${x}i [expr {$top - 80}]i ${x}i ${top}i
+        label $net c metal4
+        port make [incr index]
+    }
+
+    select top cell
+    file mkdir [file join build gds]
+    gds write [file join build gds $name.gds]
+    save [file join build magic $name]
+    return $drawn
+}
+
+# Port labels as menkar::draw::labels puts them, except the ports given in
+# placed (port {layer x1 y1 x2 y2}), which are labelled where they say
+proc menkar::draw::labels_placed {ports nets channels placed} {
+    set trunks [dict get $nets trunks]
+    set index 0
+    foreach port $ports {
+        incr index
+        if {[dict exists $placed $port]} {
+            lassign [dict get $placed $port] layer x1 y1 x2 y2
+            box values ${x1}i ${y1}i ${x2}i ${y2}i
+            label $port c $layer
+            port make $index
+            continue
+        }
+        set done 0
+        foreach row_tracks [dict get $channels tracks] row_stubs [dict get $channels stubs] {
+            if {![dict exists $row_tracks $port]} continue
+            lassign [dict get $row_tracks $port] track_y h
+            set xs [dict get $row_stubs $port]
+            if {[dict exists $trunks $port]} {
+                lappend xs [lindex [dict get $trunks $port] 0]
+            }
+            set x [tcl::mathfunc::min {*}$xs]
+            box values ${x}i [expr {$track_y - $h / 2}]i ${x}i [expr {$track_y + $h / 2}]i
+            label $port c metal2
+            port make $index
+            set done 1
+            break
+        }
+        if {!$done} {
+            error "port $port is on no device"
+        }
+    }
+}
+
+# A cell of device rows with a MIM array above them. The array's joined net
+# (one) runs on metal4 from the array's top edge, where it leaves the cell, down
+# its middle to a metal3 rail just above the first row, which is drawn upside
+# down so that the joined net's drain and source bars face the rail and the
+# gates, bulk strips and every other net go down to the channel below. The
+# joined net is on no track. Every other net of the array has a trunk at the
+# left, and the array's metal4 trunks come down onto the rows' metal3 trunks.
+proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joined} {
+    variable stub_width
+    if {[llength $joined] != 1} {
+        error "an array cell takes one joined net, not [llength $joined]"
+    }
+    set line_net [lindex $joined 0]
+    menkar::draw::mim_counts $capacitors $unit
+    menkar::draw::mim_unit [dict get $unit side]
+    set generated [menkar::draw::devices $devices]
+    load $name
+    box values 0i 0i 0i 0i
+
+    set array_nets {}
+    dict for {capacitor about} $capacitors {
+        foreach key {top bottom} {
+            set net [dict get $about $key]
+            if {$net ni $array_nets && $net ni $joined} {
+                lappend array_nets $net
+            }
+        }
+    }
+    if {$dummy ni $array_nets} {
+        lappend array_nets $dummy
+    }
+    set power [dict get $generated power]
+    set nets [menkar::draw::nets $rows $devices $power $joined $array_nets]
+    foreach net $array_nets {
+        if {![dict exists [dict get $nets trunks] $net]} {
+            error "net $net of the array is on no device of the rows"
+        }
+    }
+    set placement [menkar::draw::placement $rows $devices $generated $nets {0}]
+    set channels [menkar::draw::channels $rows $devices $generated $nets $placement]
+    menkar::draw::trunks $nets $channels
+
+    # Stubs of the joined net up from the first row
+    set rail_y 200
+    set xs {}
+    foreach instance [lindex $rows 0] {
+        set device_nets [dict get $devices $instance nets]
+        if {$line_net ni $device_nets} continue
+        set terminals [dict get [lindex $placement 0] placed $instance]
+        set stub_x [dict get [menkar::draw::stubs $terminals $device_nets] $line_net]
+        set low {}
+        foreach role {drain gate source bulk} terminal_net $device_nets {
+            if {$terminal_net ne $line_net} continue
+            if {$role ni {drain source}} {
+                error "joined net $line_net is the $role of $instance, not its drain or source"
+            }
+            lassign [dict get $terminals $role] - - terminal_y
+            menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$terminal_y - 28}] \
+                [expr {$stub_x + 28}] [expr {$terminal_y + 28}]
+            set low [expr {$low eq {} ? $terminal_y : min($low, $terminal_y)}]
+        }
+        menkar::draw::rect metal3 [expr {$stub_x - $stub_width / 2}] [expr {$low - 35}] \
+            [expr {$stub_x + $stub_width / 2}] [expr {$rail_y + 40}]
+        lappend xs $stub_x
+    }
+    if {$xs eq {}} {
+        error "joined net $line_net is on no device of the first row"
+    }
+
+    # The array, its bottom edge clear of the rail by the MIM clearance
+    set drawn [menkar::draw::mim_array $capacitors $unit $dummy $joined [dict get $nets left] 500 \
+        [dict get $nets trunks] bottom]
+    lassign [dict get $drawn lines $line_net] line_x line_top line_bottom
+    lappend xs $line_x
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $stub_width / 2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2}]
+    menkar::draw::rect metal3 $x1 [expr {$rail_y - 40}] $x2 [expr {$rail_y + 40}]
+    menkar::draw::rect metal4 [expr {$line_x - 30}] [expr {$rail_y - 40}] [expr {$line_x + 30}] $line_bottom
+    menkar::draw::rect metal4 [expr {$line_x - 40}] [expr {$rail_y - 40}] [expr {$line_x + 40}] [expr {$rail_y + 40}]
+    menkar::draw::via3 $line_x $rail_y
+
+    # Array trunks down onto the rows' trunks, at the first track of each net
+    dict for {net trunk} [dict get $drawn trunks] {
+        lassign $trunk trunk_x width high low
+        set first {}
+        foreach row_tracks [dict get $channels tracks] {
+            if {[dict exists $row_tracks $net]} {
+                set first [lindex [dict get $row_tracks $net] 0]
+                break
+            }
+        }
+        menkar::draw::rect metal4 [expr {$trunk_x - $width / 2}] [expr {$first - 40}] \
+            [expr {$trunk_x + $width / 2}] $low
+        menkar::draw::via3 $trunk_x $first
+    }
+
+    set placed [dict create $line_net [list metal4 [expr {$line_x - 30}] [expr {$line_top - 80}] \
+        [expr {$line_x + 30}] $line_top]]
+    menkar::draw::labels_placed $ports $nets $channels $placed
+
+    # GDS
+    select top cell
+    file mkdir [file join build gds]
+    gds write [file join build gds $name.gds]
+    save [file join build magic $name]
+    return $drawn
 }

@@ -1,0 +1,279 @@
+# MIM arrays of the layout library: placement, refusals and the drawn GDS
+
+package require tcltest 2.5
+namespace import tcltest::test
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests mim]
+source [file join $root menkar magic draw.tcl]
+
+# Copy of the parts that make gds needs, with one array script of our own
+proc mim_copy {name script} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder layout] [file join $folder menkar magic]
+    file copy [file join $::root Makefile] $folder
+    file copy [file join $::root menkar magic draw.tcl] [file join $folder menkar magic]
+    set channel [open [file join $folder layout demo.tcl] w]
+    puts $channel "source \[file join \[file dirname \[file normalize \[info script\]\]\] .. menkar magic draw.tcl\]"
+    puts $channel $script
+    close $channel
+    return $folder
+}
+
+proc mim_make {folder} {
+    set status [catch {exec make -C $folder --no-print-directory build/gds/demo.gds 2>@1} output]
+    return [list $status [file exists [file join $folder build gds demo.gds]] $output]
+}
+
+proc mim_script {capacitors {unit {side 6.16 c 7.994e-14}} {joined {}}} {
+    return "menkar::draw::mim_cell demo {$capacitors} {$unit} vss {$joined}"
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Centre of the MIM plate of each unit in the saved top cell, by instance.
+# The plate comes from the saved unit cell, and each use's transform places it.
+proc plate_centres {folder} {
+    set text [read_text [file join $folder build magic demo.mag]]
+    set centres {}
+    foreach {- cell instance a b c d e f} [regexp -all -inline -line \
+            {^use (\S+) +(\S+)\n[^\n]*\ntransform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text] {
+        set box {}
+        set layer {}
+        foreach line [split [read_text [file join $folder build magic devices $cell.mag]] \n] {
+            regexp {^<< (\S+) >>$} $line -> layer
+            if {$layer in {mimcap mimcapcontact} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                if {$box eq {}} {
+                    set box [list $x1 $y1 $x2 $y2]
+                } else {
+                    lassign $box u1 v1 u2 v2
+                    set box [list [expr {min($u1, $x1)}] [expr {min($v1, $y1)}] [expr {max($u2, $x2)}] [expr {max($v2, $y2)}]]
+                }
+            }
+        }
+        lassign $box x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        dict set centres $instance [list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]]
+    }
+    return $centres
+}
+
+# Units of each capacitor, and the largest distance on either axis of its
+# centroid from the centre of all units, in um. Instances are NAME_K, spare
+# cells of the core dummy_K and the units of the ring ring_K.
+proc centroids {folder} {
+    set centres [plate_centres $folder]
+    set xs {}
+    set ys {}
+    set groups {}
+    dict for {instance centre} $centres {
+        lassign $centre x y
+        lappend xs $x
+        lappend ys $y
+        regexp {^(.*)_\d+$} $instance -> name
+        if {$name ni {dummy ring}} {
+            dict lappend groups $name $centre
+        }
+    }
+    set middle_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set middle_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set result {}
+    foreach name [lsort [dict keys $groups]] {
+        set points [dict get $groups $name]
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        set dx [expr {abs($sx / [llength $points] - $middle_x) / 200.0}]
+        set dy [expr {abs($sy / [llength $points] - $middle_y) / 200.0}]
+        lappend result $name [list [llength $points] [expr {max($dx, $dy)}]]
+    }
+    return $result
+}
+
+# Each capacitor's unit count, and whether its centroid lies within half a
+# unit's side (3.08 um) of the array's centre on both axes
+proc centroid_check {folder} {
+    set result {}
+    foreach {name about} [centroids $folder] {
+        lassign $about count distance
+        lappend result $name $count [expr {$distance <= 3.08}]
+    }
+    return $result
+}
+
+set two {
+    xa {value 3.997e-13 top ta bottom ba}
+    xb {value 4.796e-13 top tb bottom bb}
+}
+set four {
+    xch1 {value 4.796e-13 top vcmfb bottom voutp}
+    xch2 {value 4.796e-13 top vcmfb bottom voutn}
+    xcs1 {value 3.997e-13 top cs1t bottom cs1b}
+    xcs2 {value 3.997e-13 top cs2t bottom cs2b}
+}
+
+# placement read back from the saved layout
+
+test centroid-two {two capacitors of 5 and 6 units are in common centroid} -body {
+    set folder [mim_copy two [mim_script $two]]
+    lassign [mim_make $folder] status made
+    list $status $made [centroid_check $folder]
+} -result {0 1 {xa 5 1 xb 6 1}}
+
+test centroid-four {four capacitors of 6, 6, 5 and 5 units are in common centroid} -body {
+    set folder [mim_copy four [mim_script $four]]
+    lassign [mim_make $folder] status made
+    list $status $made [centroid_check $folder]
+} -result {0 1 {xch1 6 1 xch2 6 1 xcs1 5 1 xcs2 5 1}}
+
+test centroid-joined {four capacitors with the top plates of two joined are in common centroid} -body {
+    set folder [mim_copy joined [mim_script $four {side 6.16 c 7.994e-14} vcmfb]]
+    lassign [mim_make $folder] status made
+    list $status $made [centroid_check $folder]
+} -result {0 1 {xch1 6 1 xch2 6 1 xcs1 5 1 xcs2 5 1}}
+
+test centroid-even {two capacitors of 6 units each have their centroids on the centre} -body {
+    set folder [mim_copy even [mim_script {
+        xa {value 4.796e-13 top ta bottom ba}
+        xb {value 4.796e-13 top tb bottom bb}
+    }]]
+    mim_make $folder
+    lmap {name about} [centroids $folder] {expr {[lindex $about 1] < 0.01}}
+} -result {1 1}
+
+test ring {every unit of the core has a dummy ring around it} -body {
+    set folder [mim_copy ring [mim_script $two]]
+    mim_make $folder
+    set centres [plate_centres $folder]
+    set dummy_x {}
+    set dummy_y {}
+    set core_x {}
+    set core_y {}
+    dict for {instance centre} $centres {
+        lassign $centre x y
+        if {[string match ring_* $instance]} {
+            lappend dummy_x $x
+            lappend dummy_y $y
+        } else {
+            lappend core_x $x
+            lappend core_y $y
+        }
+    }
+    list [expr {[tcl::mathfunc::min {*}$dummy_x] < [tcl::mathfunc::min {*}$core_x]}] \
+        [expr {[tcl::mathfunc::max {*}$dummy_x] > [tcl::mathfunc::max {*}$core_x]}] \
+        [expr {[tcl::mathfunc::min {*}$dummy_y] < [tcl::mathfunc::min {*}$core_y]}] \
+        [expr {[tcl::mathfunc::max {*}$dummy_y] > [tcl::mathfunc::max {*}$core_y]}]
+} -result {1 1 1 1}
+
+test gds {a drawn array gives a GDS with a port on each net} -body {
+    set folder [mim_copy gds [mim_script $four {side 6.16 c 7.994e-14} vcmfb]]
+    lassign [mim_make $folder] status made
+    set text [read_text [file join $folder build magic demo.mag]]
+    list $status $made [lsort [lmap {- net} [regexp -all -inline -line {^rlabel metal4 .* 0 (\S+)$} $text] {set net}]]
+} -result {0 1 {cs1b cs1t cs2b cs2t vcmfb voutn voutp vss}}
+
+# refusals, each with its value and unit in the call
+
+test whole-just-over {a value 5.0101 units, just over a hundredth of a unit past a whole count, is refused} -body {
+    set folder [mim_copy wholeover [mim_script {
+        xa {value 4.00808e-13 top ta bottom ba}
+        xb {value 4.796e-13 top tb bottom bb}
+    } {side 6.16 c 8e-14}]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*capacitor xa of 4.008e-13 F is 5.0101 units*not a whole number*" $output]
+} -result {1 0 1}
+
+test whole-just-under {a value of 5.0099 units, just inside a hundredth of a unit, is drawn} -body {
+    set folder [mim_copy wholeunder [mim_script {
+        xa {value 4.00792e-13 top ta bottom ba}
+        xb {value 4.8e-13 top tb bottom bb}
+    } {side 6.16 c 8e-14}]]
+    lrange [mim_make $folder] 0 1
+} -result {0 1}
+
+test whole-below {a value of 4.9899 units, just over a hundredth of a unit short of a whole count, is refused} -body {
+    set folder [mim_copy wholebelow [mim_script {
+        xa {value 3.9919e-13 top ta bottom ba}
+        xb {value 4.8e-13 top tb bottom bb}
+    } {side 6.16 c 8e-14}]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*capacitor xa*4.9899 units*not a whole number*" $output]
+} -result {1 0 1}
+
+test whole-half {a value of five and a half units is refused} -body {
+    lassign [catch {menkar::draw::mim_counts {
+        xa {value 4.4e-13 top ta bottom ba}
+        xb {value 4.8e-13 top tb bottom bb}
+    } {side 6.16 c 8e-14}} message] status
+    list $status [string match "*xa*5.5000 units*" $message]
+} -result {1 1}
+
+test least-side {a unit of 1.99 um, under the kit's least side of 2 um, is refused} -body {
+    set folder [mim_copy least [mim_script {
+        xa {value 4.0e-14 top ta bottom ba}
+        xb {value 4.8e-14 top tb bottom bb}
+    } {side 1.99 c 8e-15}]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*MIM unit of 1.99 um is under the kit's least side of 2.0 um*" $output]
+} -result {1 0 1}
+
+test least-side-edge {a unit of the kit's least side, 2 um, is drawn} -body {
+    set folder [mim_copy leastedge [mim_script {
+        xa {value 4.0e-14 top ta bottom ba}
+        xb {value 4.8e-14 top tb bottom bb}
+    } {side 2.0 c 8e-15}]]
+    lrange [mim_make $folder] 0 1
+} -result {0 1}
+
+test three {three capacitors are refused} -body {
+    catch {menkar::draw::mim_counts {
+        xa {value 8e-14 top ta bottom ba}
+        xb {value 8e-14 top tb bottom bb}
+        xc {value 8e-14 top tc bottom bc}
+    } {side 6.16 c 8e-14}} message
+    set message
+} -result {a MIM array is drawn for two or four capacitors, not 3}
+
+test unit-missing {a unit with no capacitance is refused} -body {
+    catch {menkar::draw::mim_counts {
+        xa {value 8e-14 top ta bottom ba}
+        xb {value 8e-14 top tb bottom bb}
+    } {side 6.16}} message
+    set message
+} -result {the MIM unit has no c}
+
+test unit-garbled {a unit side that is no number is refused} -body {
+    catch {menkar::draw::mim_counts {
+        xa {value 8e-14 top ta bottom ba}
+        xb {value 8e-14 top tb bottom bb}
+    } {side 6.1x c 8e-14}} message
+    set message
+} -result {the MIM unit has side '6.1x', not a positive number}
+
+test value-garbled {a capacitor value that is no number is refused} -body {
+    catch {menkar::draw::mim_counts {
+        xa {value 8e-1x4 top ta bottom ba}
+        xb {value 8e-14 top tb bottom bb}
+    } {side 6.16 c 8e-14}} message
+    set message
+} -result {capacitor xa has value '8e-1x4', not a positive number}
+
+test plate-missing {a capacitor with no bottom plate net is refused} -body {
+    catch {menkar::draw::mim_counts {
+        xa {value 8e-14 top ta}
+        xb {value 8e-14 top tb bottom bb}
+    } {side 6.16 c 8e-14}} message
+    set message
+} -result {capacitor xa has no bottom}
+
+tcltest::cleanupTests
