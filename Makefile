@@ -1,7 +1,7 @@
 # Menkar: the samplehold block and its sizing tool
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota
+CELLS := ota cmfb
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all emit polarity release gds area tables switches size predict plots benchmark test unit signoff clean
@@ -23,6 +23,8 @@ release: polarity
 	test -f build/emit/polarity.done
 	cp build/emit/ota.spice cells/ota.spice
 	cp build/emit/ota.tcl layout/ota.tcl
+	cp build/emit/cmfb.spice cells/cmfb.spice
+	cp build/emit/cmfb.tcl layout/cmfb.tcl
 
 gds: $(CELLS:%=build/gds/%.gds)
 

@@ -17,6 +17,17 @@ namespace eval menkar::emit {
         bias {name cmfb_bias from {vbias_cm vbias_cm} to {cs1t cs2t} dummy to}
     }
     variable cmfb_ports {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 phi1b phi2 phi2b}
+
+    # Rows of the cmfb layout from the top. The first row holds every device
+    # on vcmfb and is drawn upside down under the array, the others are in
+    # rows of one device type each.
+    variable cmfb_rows {
+        {xtop1dn xtop1n xtop1p xtop1dp xtop2dp xtop2p xtop2n xtop2dn}
+        {xbias1dn xbias1n xbias2n xbias2dn xout1dn xout1n xout2n xout2dn}
+        {xbias1dp xbias1p xbias2p xbias2dp xout1dp xout1p xout2p xout2dp}
+        {xref1dn xref1n xref2n xref2dn}
+        {xref1dp xref1p xref2p xref2dp}
+    }
 }
 
 proc menkar::emit::header {source comment} {
@@ -125,8 +136,49 @@ proc menkar::emit::cmfb_sizes {sizes} {
     return [dict create cell cmfb ports $cmfb_ports devices $devices]
 }
 
+# The cmfb layout script: the switch rows and the MIM array, whose dummies
+# are tied to vss and whose top plates on vcmfb are joined inside the array
+proc menkar::emit::cmfb_magic {cmfb sizes source} {
+    variable cmfb_rows
+    set unit [dict get $sizes cmfb unit]
+    set lines [list [menkar::emit::header $source #]]
+    lappend lines {source [file join [file dirname [file normalize [info script]]] .. menkar magic draw.tcl]}
+    lappend lines ""
+    lappend lines "menkar::draw::array_cell [dict get $cmfb cell] {[dict get $cmfb ports]} {"
+    set placed {}
+    foreach row $cmfb_rows {
+        lappend lines "    {$row}"
+        lappend placed {*}$row
+    }
+    set devices [dict get $cmfb devices]
+    set missing {}
+    dict for {name device} $devices {
+        if {[dict get $device type] ne "mim" && $name ni $placed} {
+            lappend missing $name
+        }
+    }
+    if {$missing ne {}} {
+        error "the cmfb rows leave out [join $missing {, }]"
+    }
+    lappend lines "} {"
+    foreach name $placed {
+        set device [dict get $devices $name]
+        lappend lines [format "    %-8s {type %s nets {%s} w %s l %s nf %s}" $name \
+            [dict get $device type] [dict get $device nets] \
+            [dict get $device w] [dict get $device l] [dict get $device nf]]
+    }
+    lappend lines "} {"
+    foreach {name key} {xch1 ch xch2 ch xcs1 cs xcs2 cs} {
+        lassign [dict get $devices $name nets] top bottom
+        lappend lines [format "    %-4s {value %s top %s bottom %s}" $name \
+            [dict get $sizes cmfb $key] $top $bottom]
+    }
+    lappend lines "} {side [dict get $unit side] c [dict get $unit c]} vss {vcmfb}"
+    return [join $lines \n]\n
+}
+
 # Writes CELL.spice and CELL.tcl for a sizes file into a folder, and the
-# cmfb netlist where the sizes have a CMFB part
+# cmfb netlist and layout script where the sizes have a CMFB part
 proc menkar::emit::run {sizes_path folder} {
     set sizes [menkar::sizes::read $sizes_path]
     set cell [dict get $sizes cell]
@@ -136,7 +188,8 @@ proc menkar::emit::run {sizes_path folder} {
     if {[dict exists $sizes cmfb]} {
         set cmfb [menkar::emit::cmfb_sizes $sizes]
         menkar::emit::write [file join $folder cmfb.spice] [menkar::emit::spice $cmfb $sizes_path]
-        lappend written [file join $folder cmfb.spice]
+        menkar::emit::write [file join $folder cmfb.tcl] [menkar::emit::cmfb_magic $cmfb $sizes $sizes_path]
+        lappend written [file join $folder cmfb.spice] [file join $folder cmfb.tcl]
     }
     return $written
 }
