@@ -156,8 +156,43 @@ proc menkar::wiring::measure {path net} {
     return [dict create total $total to $to count $count]
 }
 
-# The printed lines: one per other net, largest first, then the figure
-proc menkar::wiring::report {path net} {
+# Nets named in --parallel, which lie in parallel with a capacitor that the
+# net senses through: a comma-separated list of names, none of them the net
+proc menkar::wiring::parallel_nets {text net} {
+    set names [split $text ,]
+    if {$text eq "" || "" in $names} {
+        error "--parallel '$text' is not a comma-separated list of nets"
+    }
+    foreach name $names {
+        if {![regexp {^[^\s=]+$} $name]} {
+            error "--parallel '$text' is not a comma-separated list of nets"
+        }
+        if {[string equal -nocase $name $net]} {
+            error "--parallel names $net, the net measured"
+        }
+    }
+    return $names
+}
+
+# The printed lines: one per other net, largest first, then the figure. With
+# --parallel NETS the capacitance to those nets, which adds to the capacitor
+# between them and the net rather than loading the net, is printed apart as
+# NET_parallel_ff, and the rest as NET_load_ff.
+proc menkar::wiring::report {path net {options {}}} {
+    set parallel {}
+    set given 0
+    if {[llength $options] % 2} {
+        error "option [lindex $options end] has no value"
+    }
+    foreach {option value} $options {
+        switch -- $option {
+            --parallel {
+                set parallel [menkar::wiring::parallel_nets $value $net]
+                set given 1
+            }
+            default {error "unknown option $option"}
+        }
+    }
     set measured [menkar::wiring::measure $path $net]
     set pairs {}
     dict for {other farads} [dict get $measured to] {
@@ -172,5 +207,22 @@ proc menkar::wiring::report {path net} {
         lappend lines [format "%s to %s %.4g fF" $net $other [expr {$farads * 1e15}]]
     }
     lappend lines [format "%s_wiring_ff = %.6g" $net [expr {[dict get $measured total] * 1e15}]]
+    if {$given} {
+        set beside 0.0
+        foreach name $parallel {
+            set found 0
+            dict for {other farads} [dict get $measured to] {
+                if {[string equal -nocase $other $name]} {
+                    set beside [expr {$beside + $farads}]
+                    set found 1
+                }
+            }
+            if {!$found} {
+                error "net $name of --parallel carries no capacitor to $net in $path"
+            }
+        }
+        lappend lines [format "%s_parallel_ff = %.6g" $net [expr {$beside * 1e15}]]
+        lappend lines [format "%s_load_ff = %.6g" $net [expr {([dict get $measured total] - $beside) * 1e15}]]
+    }
     return [join $lines \n]
 }

@@ -128,3 +128,60 @@ test usage {a wrong number of arguments prints the usage and exits 2} -body {
     set status [catch {exec [info nameofexecutable] [file join $root menkar menkar] wiring only_one 2>@1} output]
     list $status [lindex $::errorCode 0] [lindex $::errorCode 2] [lindex [split $output \n] 0]
 } -result {1 CHILDSTATUS 2 {usage: menkar emit SIZES [FOLDER]}}
+
+# capacitance in parallel with the sense capacitor, printed apart
+
+proc wiring_options {path args} {
+    set errors [file join $::scratch stderr.txt]
+    set status [catch {
+        exec [info nameofexecutable] [file join $::root menkar menkar] wiring $path vcmfb {*}$args 2> $errors
+    } output]
+    set channel [open $errors]
+    set message [string trim [read $channel]]
+    close $channel
+    return [list $status [expr {$status ? "" : $output}] $message]
+}
+
+test parallel-split {the capacitance to the outputs is printed apart from the load, rc pieces counted} -body {
+    lassign [wiring_options [file join $cases parallel.spice] --parallel voutp,voutn] status output
+    list $status [figures $output]
+} -result {0 {vcmfb_wiring_ff 22.75 vcmfb_parallel_ff 20 vcmfb_load_ff 2.75}}
+
+test parallel-past {a net named just past an output, voutpx, stays in the load} -body {
+    lassign [wiring_options [file join $cases parallel.spice] --parallel voutp] status output
+    list $status [figures $output]
+} -result {0 {vcmfb_wiring_ff 22.75 vcmfb_parallel_ff 10 vcmfb_load_ff 12.75}}
+
+test parallel-case {the nets of --parallel are matched without case} -body {
+    lassign [wiring_options [file join $cases parallel.spice] --parallel VOUTP,Voutn] status output
+    dict get [figures $output] vcmfb_load_ff
+} -result 2.75
+
+test parallel-none {without --parallel only the wiring figure is printed} -body {
+    lassign [wiring_options [file join $cases parallel.spice]] status output
+    list $status [dict keys [figures $output]]
+} -result {0 vcmfb_wiring_ff}
+
+test parallel-absent {a net of --parallel with no capacitor to the net fails} -body {
+    wiring_options [file join $cases parallel.spice] --parallel voutp,vnone
+} -match glob -result {1 {} {menkar wiring: net vnone of --parallel carries no capacitor to vcmfb in */parallel.spice}}
+
+test parallel-empty-name {a list with an empty name fails} -body {
+    wiring_options [file join $cases parallel.spice] --parallel voutp,,voutn
+} -result {1 {} {menkar wiring: --parallel 'voutp,,voutn' is not a comma-separated list of nets}}
+
+test parallel-no-value {--parallel with no value fails} -body {
+    wiring_options [file join $cases parallel.spice] --parallel
+} -result {1 {} {menkar wiring: option --parallel has no value}}
+
+test parallel-self {--parallel naming the measured net fails} -body {
+    wiring_options [file join $cases parallel.spice] --parallel voutp,VCMFB
+} -result {1 {} {menkar wiring: --parallel names vcmfb, the net measured}}
+
+test parallel-unknown {an unknown option fails} -body {
+    wiring_options [file join $cases parallel.spice] --beside voutp
+} -result {1 {} {menkar wiring: unknown option --beside}}
+
+test parallel-missing-file {a missing netlist with --parallel fails} -body {
+    wiring_options [file join $scratch absent.spice] --parallel voutp,voutn
+} -match glob -result {1 {} {menkar wiring: netlist */absent.spice cannot be read}}
