@@ -9,12 +9,12 @@ menkar::draw::array_cell cmfb {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 p
     {xref1dp xref1p xref2p xref2dp}
 } {
     xtop1dn  {type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 1}
-    xtop1n   {type nfet nets {vcmfb phi1 cs1t vss} w 1 l 0.5 nf 2}
-    xtop1p   {type pfet nets {vcmfb phi1b cs1t vdd} w 1 l 0.5 nf 2}
+    xtop1n   {type nfet nets {cs1t phi1 vcmfb vss} w 1 l 0.5 nf 2}
+    xtop1p   {type pfet nets {cs1t phi1b vcmfb vdd} w 1 l 0.5 nf 2}
     xtop1dp  {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 1}
     xtop2dp  {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 1}
-    xtop2p   {type pfet nets {vcmfb phi1b cs2t vdd} w 1 l 0.5 nf 2}
-    xtop2n   {type nfet nets {vcmfb phi1 cs2t vss} w 1 l 0.5 nf 2}
+    xtop2p   {type pfet nets {cs2t phi1b vcmfb vdd} w 1 l 0.5 nf 2}
+    xtop2n   {type nfet nets {cs2t phi1 vcmfb vss} w 1 l 0.5 nf 2}
     xtop2dn  {type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 1}
     xbias1dn {type nfet nets {cs1t phi2b cs1t vss} w 1 l 0.5 nf 1}
     xbias1n  {type nfet nets {vbias_cm phi2 cs1t vss} w 1 l 0.5 nf 2}

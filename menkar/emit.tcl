@@ -163,8 +163,16 @@ proc menkar::emit::cmfb_magic {cmfb sizes source} {
     lappend lines "} {"
     foreach name $placed {
         set device [dict get $devices $name]
+        set nets [dict get $device nets]
+        # A switch with an even finger count has one source stripe fewer than
+        # drain stripes, so vcmfb goes on its source, which LVS takes as the
+        # same device
+        lassign $nets drain gate source bulk
+        if {$drain eq "vcmfb" && $source ne "vcmfb" && [dict get $device nf] % 2 == 0} {
+            set nets [list $source $gate $drain $bulk]
+        }
         lappend lines [format "    %-8s {type %s nets {%s} w %s l %s nf %s}" $name \
-            [dict get $device type] [dict get $device nets] \
+            [dict get $device type] $nets \
             [dict get $device w] [dict get $device l] [dict get $device nf]]
     }
     lappend lines "} {"

@@ -238,7 +238,7 @@ proc menkar::draw::via1 {x y direction} {
 # Place one device centred in a slot from x to x + width, and tie its fingers.
 # Each terminal becomes a metal2 strip across the slot, so that a narrow device
 # still has room for one stub per net. Returns the terminals in cell coordinates.
-proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0}} {
+proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0} {short {}}} {
     variable shapes
     variable strip_inset
     set shape [dict get $shapes $cell]
@@ -261,7 +261,9 @@ proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0}} {
 
     lassign [menkar::draw::shift [dict get $shape extent] $ox $oy] - by1 - by2
     set strip [list [expr {$x + $strip_inset}] [expr {$x + $width - $strip_inset}]]
-    lassign [menkar::draw::bars $instance $shape $ox $oy $strip] drain_y source_y
+    lassign [menkar::draw::bars $instance $shape $ox $oy $strip $short] drain_y source_y drain_span source_span
+    set drain_strip [expr {"drain" in $short ? $drain_span : $strip}]
+    set source_strip [expr {"source" in $short ? $source_span : $strip}]
     set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped $flipped]
 
     # Tap ring via sits inside its metal1 top edge, or its bottom edge on a
@@ -272,15 +274,15 @@ proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0}} {
     menkar::draw::rect metal2 [lindex $strip 0] [expr {$bulk_y - 28}] [lindex $strip 1] [expr {$bulk_y + 28}]
 
     return [dict create extent [list $x $by1 [expr {$x + $width}] $by2] \
-        drain [linsert $strip end $drain_y] \
-        source [linsert $strip end $source_y] \
+        drain [linsert $drain_strip end $drain_y] \
+        source [linsert $source_strip end $source_y] \
         gate $gate \
         bulk [linsert $strip end $bulk_y]]
 }
 
 # Drain and source bars across the stripes, drain on even stripes and source
 # on odd ones. Returns the heights of the two bars.
-proc menkar::draw::bars {instance shape ox oy strip} {
+proc menkar::draw::bars {instance shape ox oy strip {short {}}} {
     variable bar_height
     variable narrow_bar_height
     lassign $strip strip_x1 strip_x2
@@ -301,9 +303,27 @@ proc menkar::draw::bars {instance shape ox oy strip} {
     if {$drain_y - $source_y < $height + 40} {
         error "device $instance is too narrow for its drain and source bars"
     }
-    foreach bar_y [list $drain_y $source_y] {
-        menkar::draw::rect metal2 $strip_x1 [expr {$bar_y - $height / 2}] \
-            $strip_x2 [expr {$bar_y + $height / 2}]
+    # A short bar covers only its own stripes, for a net that must carry as
+    # little wiring as it can. Drain and source both short span every stripe,
+    # so that one stub reaches both.
+    set spans {}
+    foreach role {drain source} bar_y [list $drain_y $source_y] parity {0 1} {
+        set x1 $strip_x1
+        set x2 $strip_x2
+        if {$role in $short} {
+            set xs {}
+            set index 0
+            foreach stripe [dict get $shape stripes] {
+                if {$index % 2 == $parity || [llength $short] == 2} {
+                    lappend xs [expr {[lindex $stripe 0] + $ox}]
+                }
+                incr index
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+        }
+        menkar::draw::rect metal2 $x1 [expr {$bar_y - $height / 2}] $x2 [expr {$bar_y + $height / 2}]
+        lappend spans [list $x1 $x2]
     }
 
     set index 0
@@ -312,7 +332,10 @@ proc menkar::draw::bars {instance shape ox oy strip} {
         menkar::draw::via1 $sx [expr {$index % 2 == 0 ? $drain_y : $source_y}] vertical
         incr index
     }
-    return [list $drain_y $source_y]
+    if {$short eq {}} {
+        return [list $drain_y $source_y]
+    }
+    return [list $drain_y $source_y {*}$spans]
 }
 
 # Gate contacts joined by one metal1 bar, taken up to a metal2 strip across the
@@ -478,7 +501,7 @@ proc menkar::draw::depth {nets power} {
 }
 
 # Rows from the top, each device in its slot and each row above its channel
-proc menkar::draw::placement {rows devices generated nets {flipped {}}} {
+proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_nets {}}} {
     variable shapes
     variable device_gap
     set cells [dict get $generated cells]
@@ -503,7 +526,13 @@ proc menkar::draw::placement {rows devices generated nets {flipped {}}} {
             set device_nets [dict get $devices $instance nets]
             set width [menkar::draw::slot $cell $device_nets]
             set strapped [expr {[lindex $device_nets 1] in [dict get $nets straps]}]
-            set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down]
+            set short {}
+            foreach role {drain source} index {0 2} {
+                if {[lindex $device_nets $index] in $short_nets} {
+                    lappend short $role
+                }
+            }
+            set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down $short]
             set x [expr {[lindex [dict get $terminals extent] 2] + $device_gap}]
             dict set placed $instance $terminals
         }
@@ -738,14 +767,13 @@ namespace eval menkar::draw {
     variable mim_gap 240
     variable mim_clearance 280
 
-    # Metal3 tracks below each row of units, metal4 stubs down to them
+    # Metal3 tracks in the channels, metal4 stubs to them
     variable mim_track_height 80
     variable mim_track_space 60
     variable mim_stub_width 80
 
-    # Height of the metal4 bridge between facing top plates and of the short
-    # from a dummy's top plate to its own bottom-plate contact
-    variable mim_bridge_height 400
+    # Height of the metal4 short from a dummy's top plate to its own
+    # bottom-plate contact, and of its tie to the ring
     variable mim_short_height 200
 }
 
@@ -792,171 +820,71 @@ proc menkar::draw::mim_counts {capacitors unit} {
     return $counts
 }
 
-# Common-centroid placement of whole units on a grid of rows and columns.
-# Each cell and its mirror through the array's centre form an orbit, taken
-# nearest the centre first. Capacitors whose top plate is a joined net take
-# the two middle columns, where their top plates face each other. Two odd
-# counts share an orbit, one unit each; an odd count left alone takes the
-# centre cell where there is one, or an orbit whose other cell stays a dummy.
-# Returns rows, columns and the capacitor of each cell ({} for a dummy).
+# Common-centroid placement in column segments. Each capacitor takes one
+# column in each half of the array, its units at the top of one and at the
+# bottom of the other, which is the first turned through half a turn about
+# the array's centre. A column thus holds two capacitors, one from the top
+# and one from the bottom, each reaching its own end of the column, and the
+# array has as many columns as capacitors. A column holds twice the half of
+# the largest count; a capacitor with fewer units leaves dummies between its
+# units and the other capacitor's, which only the outermost columns may hold,
+# as they are tied sideways to the ring. Capacitors whose top plate is a
+# joined net take the two middle columns.
+# Returns rows, columns, the capacitor of each cell ({} for a dummy) and the
+# capacitor that reaches each end of each column.
 proc menkar::draw::mim_placement {counts capacitors joined} {
-    set total 0
-    set held 0
-    dict for {name count} $counts {
-        incr total $count
-        if {[dict get $capacitors $name top] in $joined} {
-            incr held $count
-        }
+    set names [dict keys $counts]
+    set largest [tcl::mathfunc::max {*}[dict values $counts]]
+    set half [expr {($largest + 1) / 2}]
+    set rows [expr {2 * $half}]
+    set columns [llength $names]
+
+    # Middle columns first: the joined capacitors, or else the full ones
+    set middle [lmap name $names {expr {[dict get $capacitors $name top] in $joined ? $name : [continue]}}]
+    if {$middle ne {} && [llength $middle] != 2 && [llength $middle] != $columns} {
+        error "the joined net [join $joined {, }] is the top plate of [llength $middle] capacitors, not two"
     }
-    if {$held > 0} {
-        set rows [expr {($held + 1) / 2}]
-        set columns [expr {2 + 2 * int(ceil(double($total - $held) / (2 * $rows)))}]
+    if {$middle eq {} || [llength $middle] == $columns} {
+        set sorted [lsort -integer -decreasing -index 1 [lmap name $names {list $name [dict get $counts $name]}]]
+        set middle [lmap item [lrange $sorted 0 1] {lindex $item 0}]
+    }
+    set outer [lmap name $names {expr {$name in $middle ? [continue] : $name}}]
+    if {$columns == 2} {
+        set order $middle
     } else {
-        # An even number of columns, so that the mirrored half matches the
-        # other, with the fewest spare cells and then the squarest grid
-        set best {}
-        for {set r 1} {$r <= $total} {incr r} {
-            set c [expr {2 * int(ceil(double($total) / (2 * $r)))}]
-            set score [expr {$r * $c - $total + abs($r - $c) / 2.0}]
-            if {$best eq {} || $score < [lindex $best 0]} {
-                set best [list $score $r $c]
-            }
-        }
-        lassign $best - rows columns
+        set order [concat [lindex $outer 0] [lindex $middle 0]]
+        set partner [dict create [lindex $middle 0] [lindex $middle 1] [lindex $outer 0] [lindex $outer 1]]
     }
-
-    # Orbits, nearest the centre first
-    set orbits {}
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set mirror [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-            if {[list $r $c] in [lmap orbit $orbits {lindex $orbit 1}]} continue
-            set distance [expr {($r - ($rows - 1) / 2.0) ** 2 + ($c - ($columns - 1) / 2.0) ** 2}]
-            lappend orbits [list $distance $mirror [list $r $c]]
+    if {$columns == 2} {
+        set partner [dict create [lindex $middle 0] [lindex $middle 1]]
+    }
+    foreach name $middle {
+        if {$columns == 4 && [dict get $counts $name] != $rows} {
+            error "capacitor $name of [dict get $counts $name] units cannot take a middle column of $rows"
         }
     }
-    set orbits [lsort -real -index 0 $orbits]
 
+    # Left half: column j takes name at the top and its partner at the bottom;
+    # the right half is the left turned about the centre
     set cells {}
-    set middle [list [expr {$columns / 2 - 1}] [expr {$columns / 2}]]
-    foreach group {joined other} {
-        set names {}
-        dict for {name count} $counts {
-            set inside [expr {[dict get $capacitors $name top] in $joined}]
-            if {$inside == ($group eq "joined")} {
-                lappend names $name
-            }
-        }
-        if {$names eq {}} continue
-        set free {}
-        foreach orbit $orbits {
-            lassign $orbit - a b
-            if {[dict exists $cells $a]} continue
-            if {$group eq "joined" && ([lindex $a 1] ni $middle || [lindex $b 1] ni $middle)} continue
-            lappend free [list $a $b]
-        }
-        set left {}
-        set odd {}
-        foreach name $names {
+    set ends {}
+    for {set j 0} {$j < $columns / 2} {incr j} {
+        set top_name [lindex $order $j]
+        set bottom_name [dict get $partner $top_name]
+        set mirror [expr {$columns - 1 - $j}]
+        foreach {name column from} [list $top_name $j top $bottom_name $j bottom \
+                                        $bottom_name $mirror top $top_name $mirror bottom] {
             set count [dict get $counts $name]
-            dict set left $name [expr {$count / 2}]
-            if {$count % 2} {
-                lappend odd $name
+            # the larger share of an odd count goes to the left half
+            set share [expr {$column < $columns / 2 ? ($count + 1) / 2 : $count / 2}]
+            for {set k 0} {$k < $half} {incr k} {
+                set r [expr {$from eq "top" ? $k : $rows - 1 - $k}]
+                dict set cells [list $r $column] [expr {$k < $share ? $name : {}}]
             }
-        }
-
-        # Odd counts first, nearest the centre
-        while {$odd ne {}} {
-            if {$free eq {}} {
-                error "the MIM array has no room for the units of [join $names {, }]"
-            }
-            set free [lassign $free orbit]
-            lassign $orbit a b
-            if {$a eq $b} {
-                dict set cells $a [lindex $odd 0]
-                set odd [lrange $odd 1 end]
-            } elseif {[llength $odd] >= 2} {
-                dict set cells $a [lindex $odd 0]
-                dict set cells $b [lindex $odd 1]
-                set odd [lrange $odd 2 end]
-            } else {
-                dict set cells $a [lindex $odd 0]
-                dict set cells $b {}
-                set odd {}
-            }
-        }
-
-        # In the middle columns the two orbits of a pair of rows go to one
-        # capacitor where it can take both, so that facing units share their
-        # bottom plate
-        if {$group eq "joined"} {
-            set paired {}
-            while {$free ne {}} {
-                set free [lassign $free orbit]
-                set rows_of [lsort -integer [list [lindex $orbit 0 0] [lindex $orbit 1 0]]]
-                set partner [lsearch -index 0 -exact $free [list [lindex $orbit 1 0] [lindex $orbit 0 1]]]
-                lappend paired $orbit
-                if {$partner >= 0} {
-                    lappend paired [lindex $free $partner]
-                    set free [lreplace $free $partner $partner]
-                }
-            }
-            set free $paired
-            # The capacitor with the most pairs left takes two at a time
-            set wanting $left
-            set queue {}
-            while {1} {
-                set best {}
-                foreach name $names {
-                    if {[dict get $wanting $name] > 0
-                            && ($best eq {} || [dict get $wanting $name] > [dict get $wanting $best])} {
-                        set best $name
-                    }
-                }
-                if {$best eq {}} break
-                set taken [expr {min(2, [dict get $wanting $best])}]
-                lappend queue {*}[lrepeat $taken $best]
-                dict incr wanting $best -$taken
-            }
-            foreach name $queue {
-                if {$free eq {}} {
-                    error "the MIM array has no room for the units of [join $names {, }]"
-                }
-                set free [lassign $free orbit]
-                lassign $orbit a b
-                dict set cells $a $name
-                dict set cells $b $name
-                dict incr left $name -1
-            }
-        }
-
-        # Whole pairs in turn
-        while {1} {
-            set wanted [lmap name $names {expr {[dict get $left $name] > 0 ? $name : [continue]}}]
-            if {$wanted eq {}} break
-            foreach name $wanted {
-                while {$free ne {} && [lindex $free 0 0] eq [lindex $free 0 1]} {
-                    set free [lrange $free 1 end]
-                }
-                if {$free eq {}} {
-                    error "the MIM array has no room for the units of [join $names {, }]"
-                }
-                set free [lassign $free orbit]
-                lassign $orbit a b
-                dict set cells $a $name
-                dict set cells $b $name
-                dict incr left $name -1
-            }
+            dict set ends [list $from $column] $name
         }
     }
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            if {![dict exists $cells [list $r $c]]} {
-                dict set cells [list $r $c] {}
-            }
-        }
-    }
-    return [dict create rows $rows columns $columns cells $cells]
+    return [dict create rows $rows columns $columns cells $cells ends $ends]
 }
 
 # Geometry of a generated MIM unit: the metal3 plate, the MIM plate (capm),
@@ -1036,20 +964,23 @@ proc menkar::draw::mim_trunks {nets dummy} {
 }
 
 # A MIM array in common centroid with a ring of dummy units, drawn with its
-# left edge at x and its top edge at y. Each unit is its own instance of the
-# kit's cell. Columns left of the middle are mirrored, so that the two middle
-# columns face each other with their top plates and every bottom-plate contact
-# faces outwards. Below each row of units a channel holds metal3 tracks, and
-# every unit takes its top plate and its bottom-plate contact down to them on
-# metal4 stubs. The tracks run left, past the ring, to the metal4 trunks that
-# the caller places (a dict of net {x width}); these are the terminals of the
-# array. The top plates of a joined net never go to a track: they are bridged
-# across the middle and joined by one metal4 line down the middle, which runs
-# from the top edge to the bottom edge between dummy top plates. The dummies
+# left edge at x0 and its top edge (or its bottom edge, with anchor bottom) at
+# y0. Each unit is its own instance of the kit's cell. Columns left of the
+# middle are mirrored, so that the two middle columns face each other with
+# their top plates and every bottom-plate contact faces outwards. The units
+# of a column segment stand at the kit's own spacing, their metal3 plates,
+# top plates and contacts joined across the gaps, and the end unit takes its
+# top plate and its contact on metal4 stubs to metal3 tracks in a channel
+# between the core and the ring, above for the top segments and below for
+# the bottom ones. The tracks run left, past the ring, to the metal4 trunks
+# that the caller places (a dict of net {x width}); these are the terminals
+# of the array. The top plates of a joined net fill the two middle columns
+# and are joined into one metal4 plate, which one metal4 line down the middle
+# takes to the top and bottom edges, between dummy top plates. The dummies
 # are shorted, each top plate to its own bottom-plate contact, and tied to
 # the dummy net: the top and bottom ring rows by their metal3 plates, the
-# side columns by metal4 lines down their contacts, and the ring by one via
-# on the dummy net's track in the first channel.
+# side columns by metal4 lines down their contacts, dummies inside the core
+# sideways to the ring, and the ring by one via on the dummy net's track.
 # Returns the extent, the trunks with their ends, the joined lines and the
 # units by name with their centres.
 proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor top}} {
@@ -1059,7 +990,6 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
     variable mim_track_height
     variable mim_track_space
     variable mim_stub_width
-    variable mim_bridge_height
     variable mim_short_height
     variable track_overhang
 
@@ -1068,6 +998,7 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
     set rows [dict get $placed rows]
     set columns [dict get $placed columns]
     set cells [dict get $placed cells]
+    set ends [dict get $placed ends]
 
     set cell [menkar::draw::mim_unit [dict get $unit side]]
     set shape [dict get $shapes $cell]
@@ -1076,8 +1007,9 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
     set width [expr {$px2 - $px1}]
     set height [expr {$py2 - $py1}]
     set pitch [expr {$width + $mim_gap}]
+    set row_pitch [expr {$height + $mim_gap}]
+    set half_stub [expr {$mim_stub_width / 2}]
 
-    # Nets of each unit, and the stubs that each core row takes down
     set nets_of {}
     dict for {position name} $cells {
         if {$name eq {}} {
@@ -1095,97 +1027,80 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         dict set centre_x $c [expr {$x0 - $px1 + ($c + 1) * $pitch}]
         dict set mirrored $c [expr {$c < $half}]
     }
-    foreach c [dict keys $mirrored] {
-        if {[dict get $mirrored $c]} {
-            dict set centre_x $c [expr {[dict get $centre_x $c] - $px1 - $px2}]
-        }
-    }
     set middle_x [expr {([dict get $centre_x [expr {$half - 1}]] + [dict get $centre_x $half]) / 2}]
-    if {$columns % 2} {
-        set middle_x [dict get $centre_x $half]
-    }
 
-    # Stubs of each core row: net and x, in the order met from the left
-    set row_stubs {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set stubs {}
+    # Stubs into each channel: net, x and the part of the end unit it leaves
+    set stubs {top {} bottom {}}
+    foreach side {top bottom} {
+        set r [expr {$side eq "top" ? 0 : $rows - 1}]
         for {set c 0} {$c < $columns} {incr c} {
             lassign [dict get $nets_of [list $r $c]] top bottom
-            set x [dict get $centre_x $c]
             set m [dict get $mirrored $c]
-            lassign [menkar::draw::mim_box [dict get $shape top] $x 0 $m] tx1 - tx2 -
-            lassign [menkar::draw::mim_box [dict get $shape contact] $x 0 $m] kx1 - kx2 -
+            lassign [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $c] 0 $m] tx1 - tx2 -
+            lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 $m] kx1 - kx2 -
             if {$top ni $joined} {
-                lappend stubs [list $top [expr {($tx1 + $tx2) / 2}] top $c]
+                dict lappend stubs $side [list $top [expr {($tx1 + $tx2) / 2}] top]
             }
-            lappend stubs [list $bottom [expr {($kx1 + $kx2) / 2}] contact $c]
+            dict lappend stubs $side [list $bottom [expr {($kx1 + $kx2) / 2}] contact]
         }
-        lappend row_stubs $stubs
     }
+    # The ring's left column reaches the dummy net in the top channel
+    set ring_left [lindex [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x -1] 0 1] 0]
+    set ring_x [expr {$ring_left + ([lindex [dict get $shape contact] 2] - [lindex [dict get $shape contact] 0]) / 2}]
+    dict lappend stubs top [list $dummy $ring_x ring]
 
-    # Row centres from the top, each core row above its channel of tracks.
-    # Every channel is as deep as the deepest, so that the rows keep one pitch
-    # and the placement stays symmetric.
-    set track_pitch [expr {$mim_track_height + $mim_track_space}]
+    # Tracks of the two channels, both as deep as the deeper one
+    set channel_nets {}
     set deepest 1
-    for {set r 0} {$r < $rows} {incr r} {
-        set nets [lsort -unique [lmap stub [lindex $row_stubs $r] {lindex $stub 0}]]
-        if {$r == 0 && $dummy ni $nets} {
-            lappend nets $dummy
-        }
-        set deepest [expr {max($deepest, [llength $nets])}]
-    }
-    set y [expr {$y0 - $py2}]
-    set centre_y [dict create -1 $y]
-    set channels {}
-    for {set r 0} {$r <= $rows} {incr r} {
-        # An empty channel above the first row, so that every row of the
-        # core has a channel above and below it, and the ring is symmetric
-        if {$r == 0} {
-            set y [expr {$y + $cy1 - 2 * $mim_clearance - $mim_track_height - ($deepest - 1) * $track_pitch - $cy2}]
-            dict set centre_y 0 $y
-            continue
-        }
+    foreach side {top bottom} {
         set nets {}
-        foreach stub [lindex $row_stubs [expr {$r - 1}]] {
+        foreach stub [dict get $stubs $side] {
             if {[lindex $stub 0] ni $nets} {
                 lappend nets [lindex $stub 0]
             }
         }
-        if {$r == 1 && $dummy ni $nets} {
-            lappend nets $dummy
-        }
-        set previous [dict get $centre_y [expr {$r - 1}]]
-        set track_y [expr {$previous + $cy1 - $mim_clearance - $mim_track_height / 2}]
-        set tracks {}
-        foreach net $nets {
-            dict set tracks $net $track_y
-            set last $track_y
-            set track_y [expr {$track_y - $track_pitch}]
-        }
-        lappend channels $tracks
-        set last [expr {$previous + $cy1 - $mim_clearance - $mim_track_height / 2 - ($deepest - 1) * $track_pitch}]
-        set y [expr {$last - $mim_track_height / 2 - $mim_clearance - $cy2}]
-        dict set centre_y $r $y
+        dict set channel_nets $side $nets
+        set deepest [expr {max($deepest, [llength $nets])}]
     }
-    # The last centre is the ring's bottom row. An array anchored at its
-    # bottom edge is moved up to it.
-    set bottom_row $rows
-    if {$anchor eq "bottom"} {
-        set lift [expr {$y0 - ([dict get $centre_y $bottom_row] + $py1)}]
-        dict for {r y} $centre_y {
-            dict set centre_y $r [expr {$y + $lift}]
+    set track_pitch [expr {$mim_track_height + $mim_track_space}]
+    set depth [expr {2 * $mim_clearance + $mim_track_height + ($deepest - 1) * $track_pitch}]
+
+    # Row centres from the top: ring, channel, core rows, channel, ring
+    set centre_y [dict create -1 [expr {-$py2}]]
+    set first [expr {-$py2 + $cy1 - $depth - $cy2}]
+    for {set r 0} {$r < $rows} {incr r} {
+        dict set centre_y $r [expr {$first - $r * $row_pitch}]
+    }
+    dict set centre_y $rows [expr {[dict get $centre_y [expr {$rows - 1}]] + $cy1 - $depth - $cy2}]
+    set lift [expr {$anchor eq "bottom" ? $y0 - ([dict get $centre_y $rows] + $py1) : $y0}]
+    dict for {r y} $centre_y {
+        dict set centre_y $r [expr {$y + $lift}]
+    }
+
+    # Track heights: the top channel's tracks from the core upwards, the
+    # bottom channel's from the core downwards, so that each stub crosses
+    # only the tracks nearer the core than its own
+    set tracks {}
+    foreach side {top bottom} {
+        if {$side eq "top"} {
+            set y [expr {[dict get $centre_y 0] + $cy2 + $mim_clearance + $mim_track_height / 2}]
+            set step $track_pitch
+        } else {
+            set y [expr {[dict get $centre_y [expr {$rows - 1}]] + $cy1 - $mim_clearance - $mim_track_height / 2}]
+            set step [expr {-$track_pitch}]
         }
-        set channels [lmap tracks $channels {
-            dict map {net y} $tracks {expr {$y + $lift}}
-        }]
+        set row_tracks {}
+        foreach net [dict get $channel_nets $side] {
+            dict set row_tracks $net $y
+            incr y $step
+        }
+        dict set tracks $side $row_tracks
     }
 
     # Centroid of each capacitor against the array's centre, within half a
     # unit's side on each axis
     set all_x 0.0
     set all_y 0.0
-    set units_drawn 0
     set sums {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
@@ -1194,14 +1109,14 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
             set uy [expr {($b1 + $b2) / 2.0}]
             set all_x [expr {$all_x + $ux}]
             set all_y [expr {$all_y + $uy}]
-            incr units_drawn
             set name [dict get $cells [list $r $c]]
-            if {$name eq {}} continue
-            dict lappend sums $name [list $ux $uy]
+            if {$name ne {}} {
+                dict lappend sums $name [list $ux $uy]
+            }
         }
     }
-    set mean_x [expr {$all_x / $units_drawn}]
-    set mean_y [expr {$all_y / $units_drawn}]
+    set mean_x [expr {$all_x / ($rows * $columns)}]
+    set mean_y [expr {$all_y / ($rows * $columns)}]
     set limit [expr {($cx2 - $cx1) / 2.0}]
     dict for {name points} $sums {
         set sx 0.0
@@ -1218,25 +1133,27 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         }
     }
 
-    # Units
+    # Units, with every dummy shorted from its top plate to its contact
     set units {}
     set count 0
-    for {set r -1} {$r <= $bottom_row} {incr r} {
+    set spare 0
+    for {set r -1} {$r <= $rows} {incr r} {
         for {set c -1} {$c <= $columns} {incr c} {
-            set ring [expr {$r < 0 || $r == $bottom_row || $c < 0 || $c == $columns}]
+            set ring [expr {$r < 0 || $r == $rows || $c < 0 || $c == $columns}]
             set name [expr {$ring ? {} : [dict get $cells [list $r $c]]}]
             if {$ring} {
                 set instance ring_[incr count]
             } elseif {$name eq {}} {
-                set instance dummy_[incr count]
+                set instance dummy_[incr spare]
             } else {
                 set index [expr {[dict exists $units $name] ? [llength [dict get $units $name]] + 1 : 1}]
                 set instance ${name}_$index
             }
             set x [dict get $centre_x $c]
             set y [dict get $centre_y $r]
+            set m [dict get $mirrored $c]
             box values 0i 0i 0i 0i
-            if {[dict get $mirrored $c]} {
+            if {$m} {
                 getcell $cell child 0 0 parent ${x}i ${y}i h
             } else {
                 getcell $cell child 0 0 parent ${x}i ${y}i
@@ -1244,26 +1161,68 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
             identify $instance
             if {$name ne {}} {
                 dict lappend units $name [list $x $y]
+                continue
+            }
+            lassign [menkar::draw::mim_box [dict get $shape top] $x $y $m] tx1 - tx2 -
+            lassign [menkar::draw::mim_box [dict get $shape contact] $x $y $m] kx1 - kx2 -
+            set h [expr {$mim_short_height / 2}]
+            if {$m} {
+                menkar::draw::rect metal4 $kx1 [expr {$y - $h}] $tx1 [expr {$y + $h}]
+            } else {
+                menkar::draw::rect metal4 $tx2 [expr {$y - $h}] $kx2 [expr {$y + $h}]
             }
 
-            # Dummies shorted, top plate to bottom-plate contact
-            if {$name eq {}} {
-                set m [dict get $mirrored $c]
-                lassign [menkar::draw::mim_box [dict get $shape top] $x $y $m] tx1 - tx2 -
-                lassign [menkar::draw::mim_box [dict get $shape contact] $x $y $m] kx1 - kx2 -
-                set h [expr {$mim_short_height / 2}]
-                if {$m} {
-                    menkar::draw::rect metal4 $kx1 [expr {$y - $h}] $tx1 [expr {$y + $h}]
-                } else {
-                    menkar::draw::rect metal4 $tx2 [expr {$y - $h}] $kx2 [expr {$y + $h}]
+            # A dummy of the core lies in an outermost column, beside the ring,
+            # and is tied to the ring unit beside it, plate and contact
+            if {!$ring} {
+                if {$c != 0 && $c != $columns - 1} {
+                    error "a dummy of the core at row $r, column $c is not beside the ring"
                 }
+                set beside [expr {$c == 0 ? -1 : $columns}]
+                set other [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $beside] $y $m]
+                set plate [menkar::draw::mim_box [dict get $shape plate] $x $y $m]
+                set ring_plate [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $beside] $y $m]
+                if {$c == 0} {
+                    menkar::draw::rect metal4 [lindex $other 2] [expr {$y - $h}] $kx1 [expr {$y + $h}]
+                    menkar::draw::rect metal3 [lindex $ring_plate 2] [lindex $plate 1] [lindex $plate 0] [lindex $plate 3]
+                } else {
+                    menkar::draw::rect metal4 $kx2 [expr {$y - $h}] [lindex $other 0] [expr {$y + $h}]
+                    menkar::draw::rect metal3 [lindex $plate 2] [lindex $plate 1] [lindex $ring_plate 0] [lindex $plate 3]
+                }
+            }
+        }
+    }
+
+    # Segments: plates, top plates and contacts joined across the gaps
+    for {set c 0} {$c < $columns} {incr c} {
+        set m [dict get $mirrored $c]
+        set x [dict get $centre_x $c]
+        for {set r 0} {$r < $rows - 1} {incr r} {
+            set a [dict get $cells [list $r $c]]
+            set b [dict get $cells [list [expr {$r + 1}] $c]]
+            if {$a eq {} || $b eq {}} continue
+            set y_low [expr {[dict get $centre_y [expr {$r + 1}]] + $py2}]
+            set y_high [expr {[dict get $centre_y $r] + $py1}]
+            lassign [dict get $nets_of [list $r $c]] top_a bottom_a
+            lassign [dict get $nets_of [list [expr {$r + 1}] $c]] top_b bottom_b
+            if {$bottom_a eq $bottom_b} {
+                lassign [menkar::draw::mim_box [dict get $shape plate] $x 0 $m] x1 - x2 -
+                menkar::draw::rect metal3 $x1 $y_low $x2 $y_high
+                lassign [menkar::draw::mim_box [dict get $shape contact] $x 0 $m] x1 - x2 -
+                menkar::draw::rect metal4 $x1 [expr {[dict get $centre_y [expr {$r + 1}]] + [lindex [dict get $shape contact] 3]}] \
+                    $x2 [expr {[dict get $centre_y $r] + [lindex [dict get $shape contact] 1]}]
+            }
+            if {$top_a eq $top_b} {
+                lassign [menkar::draw::mim_box [dict get $shape top] $x 0 $m] x1 - x2 -
+                menkar::draw::rect metal4 $x1 [expr {[dict get $centre_y [expr {$r + 1}]] + [lindex [dict get $shape top] 3]}] \
+                    $x2 [expr {[dict get $centre_y $r] + [lindex [dict get $shape top] 1]}]
             }
         }
     }
 
     # Ring: metal3 between the plates of the top and bottom rows, metal4 down
     # the contacts of the side columns
-    foreach r [list -1 $bottom_row] {
+    foreach r [list -1 $rows] {
         set y [dict get $centre_y $r]
         for {set c -1} {$c < $columns} {incr c} {
             lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $c] $y [dict get $mirrored $c]] - a1 a2 -
@@ -1272,103 +1231,86 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         }
     }
     set top_y [expr {[dict get $centre_y -1] + $py2}]
-    set bottom_y [expr {[dict get $centre_y $bottom_row] + $py1}]
-    set side {}
+    set bottom_y [expr {[dict get $centre_y $rows] + $py1}]
+    lassign [dict get $shape contact] - ky1 - ky2
     foreach c [list -1 $columns] {
         lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
-        lassign [dict get $shape contact] - ky1 - ky2
-        menkar::draw::rect metal4 $kx1 [expr {[dict get $centre_y $bottom_row] + $ky1}] \
+        menkar::draw::rect metal4 $kx1 [expr {[dict get $centre_y $rows] + $ky1}] \
             $kx2 [expr {[dict get $centre_y -1] + $ky2}]
-        dict set side $c [expr {($kx1 + $kx2) / 2}]
     }
 
-    # Stubs down to the tracks
-    set half_stub [expr {$mim_stub_width / 2}]
+    # Stubs from the end units to their tracks
     set reach {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set tracks [lindex $channels $r]
+    foreach side {top bottom} {
+        set r [expr {$side eq "top" ? 0 : $rows - 1}]
         set y [dict get $centre_y $r]
-        foreach stub [lindex $row_stubs $r] {
-            lassign $stub net x kind c
-            set start [lindex [menkar::draw::mim_box [dict get $shape $kind] 0 $y 0] 1]
-            set track_y [dict get $tracks $net]
-            menkar::draw::rect metal4 [expr {$x - $half_stub}] [expr {$track_y - $mim_track_height / 2}] \
-                [expr {$x + $half_stub}] [expr {$start + 20}]
+        foreach stub [dict get $stubs $side] {
+            lassign $stub net x kind
+            set track_y [dict get $tracks $side $net]
             menkar::draw::via3 $x $track_y
-            dict lappend reach [list $r $net] $x
+            dict lappend reach [list $side $net] $x
+            if {$kind eq "ring"} continue
+            lassign [menkar::draw::mim_box [dict get $shape $kind] 0 $y 0] - start_low - start_high
+            if {$side eq "top"} {
+                menkar::draw::rect metal4 [expr {$x - $half_stub}] [expr {$start_high - 20}] \
+                    [expr {$x + $half_stub}] [expr {$track_y + $mim_track_height / 2}]
+            } else {
+                menkar::draw::rect metal4 [expr {$x - $half_stub}] [expr {$track_y - $mim_track_height / 2}] \
+                    [expr {$x + $half_stub}] [expr {$start_low + 20}]
+            }
         }
     }
-    # The ring's left column reaches the dummy net in the first channel
-    set ring_x [dict get $side -1]
-    menkar::draw::via3 $ring_x [dict get [lindex $channels 0] $dummy]
-    dict lappend reach [list 0 $dummy] $ring_x
 
     # Tracks from the trunks to their last stub, and the trunks
-    set ends {}
-    for {set r 0} {$r < $rows} {incr r} {
-        dict for {net track_y} [lindex $channels $r] {
+    set spans {}
+    foreach side {top bottom} {
+        dict for {net track_y} [dict get $tracks $side] {
             if {![dict exists $trunks $net]} {
                 error "the MIM array has no trunk for net $net"
             }
             lassign [dict get $trunks $net] trunk_x trunk_width
-            set xs [dict get $reach [list $r $net]]
+            set xs [dict get $reach [list $side $net]]
             set x1 [expr {$trunk_x - $trunk_width / 2 - $track_overhang}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_stub + $track_overhang}]
             menkar::draw::rect metal3 $x1 [expr {$track_y - $mim_track_height / 2}] \
                 $x2 [expr {$track_y + $mim_track_height / 2}]
             menkar::draw::via3 $trunk_x $track_y
-            if {[dict exists $ends $net]} {
-                lassign [dict get $ends $net] high low
-                dict set ends $net [list [expr {max($high, $track_y)}] [expr {min($low, $track_y)}]]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] high low
+                dict set spans $net [list [expr {max($high, $track_y)}] [expr {min($low, $track_y)}]]
             } else {
-                dict set ends $net [list $track_y $track_y]
+                dict set spans $net [list $track_y $track_y]
             }
         }
     }
     set drawn {}
-    dict for {net end} $ends {
+    dict for {net span} $spans {
         lassign [dict get $trunks $net] trunk_x trunk_width
-        lassign $end high low
+        lassign $span high low
         set h [expr {$mim_track_height / 2}]
         menkar::draw::rect metal4 [expr {$trunk_x - $trunk_width / 2}] [expr {$low - $h}] \
             [expr {$trunk_x + $trunk_width / 2}] [expr {$high + $h}]
         dict set drawn $net [list $trunk_x $trunk_width $high $low]
     }
 
-    # Joined top plates: bridges across the middle and one line down it, of
-    # the least width, as it crosses every channel
+    # Joined top plates: one metal4 plate over both middle columns, and one
+    # line of the least width down the middle from edge to edge, as it
+    # crosses both channels
     set lines {}
-    set half_line 30
     foreach net $joined {
-        set found 0
-        for {set r 0} {$r < $rows} {incr r} {
-            set a [expr {$half - 1}]
-            set b $half
-            lassign [dict get $nets_of [list $r $a]] top_a
-            lassign [dict get $nets_of [list $r $b]] top_b
-            if {$top_a ne $net && $top_b ne $net} continue
-            set found 1
-            set y [dict get $centre_y $r]
-            set h [expr {$mim_bridge_height / 2}]
-            if {$top_a eq $net && $top_b eq $net
-                    && [lindex [dict get $nets_of [list $r $a]] 1] eq [lindex [dict get $nets_of [list $r $b]] 1]} {
-                lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $a] $y 1] - p1 p2 -
-                lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $b] $y 0] q1 - - q2
-                menkar::draw::rect metal3 $p2 $p1 $q1 $q2
-            }
-            if {$top_a eq $net} {
-                lassign [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $a] $y 1] - - ax2 -
-                menkar::draw::rect metal4 $ax2 [expr {$y - $h}] $middle_x [expr {$y + $h}]
-            }
-            if {$top_b eq $net} {
-                lassign [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $b] $y 0] bx1 - - -
-                menkar::draw::rect metal4 $middle_x [expr {$y - $h}] $bx1 [expr {$y + $h}]
+        set a [expr {$half - 1}]
+        foreach r [list 0 [expr {$rows - 1}]] {
+            foreach c [list $a $half] {
+                if {[lindex [dict get $nets_of [list $r $c]] 0] ne $net} {
+                    error "joined net $net is not the top plate of both middle columns"
+                }
             }
         }
-        if {!$found} {
-            error "joined net $net is the top plate of no capacitor"
-        }
-        menkar::draw::rect metal4 [expr {$middle_x - $half_line}] $bottom_y [expr {$middle_x + $half_line}] $top_y
+        set left_top [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $a] 0 1]
+        set right_top [menkar::draw::mim_box [dict get $shape top] [dict get $centre_x $half] 0 0]
+        menkar::draw::rect metal4 [lindex $left_top 2] [expr {[dict get $centre_y [expr {$rows - 1}]] + [lindex [dict get $shape top] 1]}] \
+            [lindex $right_top 0] [expr {[dict get $centre_y 0] + [lindex [dict get $shape top] 3]}]
+        menkar::draw::rect metal4 [expr {$middle_x - 30}] $bottom_y [expr {$middle_x + 30}] $top_y
         dict set lines $net [list $middle_x $top_y $bottom_y]
     }
 
@@ -1457,7 +1399,7 @@ proc menkar::draw::labels_placed {ports nets channels placed} {
 
 # A cell of device rows with a MIM array above them. The array's joined net
 # (one) runs on metal4 from the array's top edge, where it leaves the cell, down
-# its middle to a metal3 rail just above the first row, which is drawn upside
+# its middle to a metal4 rail just above the first row, which is drawn upside
 # down so that the joined net's drain and source bars face the rail and the
 # gates, bulk strips and every other net go down to the channel below. The
 # joined net is on no track. Every other net of the array has a trunk at the
@@ -1493,7 +1435,7 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
             error "net $net of the array is on no device of the rows"
         }
     }
-    set placement [menkar::draw::placement $rows $devices $generated $nets {0}]
+    set placement [menkar::draw::placement $rows $devices $generated $nets {0} $joined]
     set channels [menkar::draw::channels $rows $devices $generated $nets $placement]
     menkar::draw::trunks $nets $channels
 
@@ -1518,6 +1460,7 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
         }
         menkar::draw::rect metal3 [expr {$stub_x - $stub_width / 2}] [expr {$low - 35}] \
             [expr {$stub_x + $stub_width / 2}] [expr {$rail_y + 40}]
+        menkar::draw::via3 $stub_x $rail_y
         lappend xs $stub_x
     }
     if {$xs eq {}} {
@@ -1529,12 +1472,10 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
         [dict get $nets trunks] bottom]
     lassign [dict get $drawn lines $line_net] line_x line_top line_bottom
     lappend xs $line_x
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $stub_width / 2}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $stub_width / 2}]
-    menkar::draw::rect metal3 $x1 [expr {$rail_y - 40}] $x2 [expr {$rail_y + 40}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 40}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
+    menkar::draw::rect metal4 $x1 [expr {$rail_y - 40}] $x2 [expr {$rail_y + 40}]
     menkar::draw::rect metal4 [expr {$line_x - 30}] [expr {$rail_y - 40}] [expr {$line_x + 30}] $line_bottom
-    menkar::draw::rect metal4 [expr {$line_x - 40}] [expr {$rail_y - 40}] [expr {$line_x + 40}] [expr {$rail_y + 40}]
-    menkar::draw::via3 $line_x $rail_y
 
     # Array trunks down onto the rows' trunks, at the first track of each net
     dict for {net trunk} [dict get $drawn trunks] {
