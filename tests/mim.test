@@ -44,7 +44,7 @@ proc plate_centres {folder} {
     set text [read_text [file join $folder build magic demo.mag]]
     set centres {}
     foreach {- cell instance a b c d e f} [regexp -all -inline -line \
-            {^use (\S+) +(\S+)\n[^\n]*\ntransform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text] {
+            {^use (\S+) +(\S+)[^\n]*\n[^\n]*\ntransform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text] {
         set box {}
         set layer {}
         foreach line [split [read_text [file join $folder build magic devices $cell.mag]] \n] {
