@@ -64,8 +64,11 @@ not built yet, the row names that part and its key in signoff/pending.
      - Top plates face vcmfb and the OTA inputs. The CMFB sits beside the
        sink gates, with a vcmfb route under about 50 um between shields
        spaced wider than the minimum.
-     - cmfb and samplehold layouts with the vcmfb load and shield checks. Not
-       built yet (menkar:review:R3, menkar:check:vcmfb_load,
+     - The cmfb layout draws every top plate on vcmfb or a CS top plate and
+       every bottom plate on a driven net (docs/cmfb.md), with vcmfb's
+       extracted load printed by the cmfb_wiring bench. The samplehold
+       layout, the block's vcmfb load and the shield check are not built yet
+       (menkar:review:R3, menkar:check:vcmfb_load,
        menkar:check:vcmfb_shield).
    * - R4
      - At CH/CS = 1.5 eight shares are needed, and a step just after φ2 ends

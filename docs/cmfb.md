@@ -2,7 +2,7 @@
 
 samplehold holds its output common mode with a four-capacitor switched-capacitor CMFB. CH1 and CH2 sit between voutp, voutn and vcmfb all the time. During phase 2 (hold) CS1 and CS2 are charged between vcm_ref and vbias_cm, and during phase 1 (track) each is put across its CH. vcmfb drives the gates of the NMOS sinks xn5 and xn6 of ota, so the loop is negative. In steady state CS and CH carry the same voltage and no charge moves, so the output common mode sits at vcm_ref plus the difference between the level that ota needs on vcmfb and vbias_cm. The top plate of each capacitor faces vcmfb, because the bottom plate carries most of the parasitic capacitance.
 
-`menkar size SPEC` sizes the CMFB along with ota, and `menkar predict SPEC` prints its figures at every corner of the table set, below the ota's. Neither cell is drawn yet (menkar:cell:cmfb and menkar:cell:clockgen in signoff/pending), so every figure here is a prediction or a simulation of the capacitor network alone.
+`menkar size SPEC` sizes the CMFB along with ota, and `menkar predict SPEC` prints its figures at every corner of the table set, below the ota's. The cmfb cell is drawn (see Layout of the cmfb below), the clock generator is not (menkar:cell:clockgen in signoff/pending), so every figure here but the layout's is a prediction or a simulation of the capacitor network alone.
 
 ## Sizes
 
@@ -123,9 +123,58 @@ The even split has the simulated sign and comes out low, by 1.16 to 1.92 times, 
 
 The wiring of vcmfb in the whole block must stay under 5% of CH, 26.2 fF at this CH. The hand-drawn ota alone carries 21.8 fF (the wiring bench, docs/ota.md), which leaves 4.4 fF for the CMFB switches, the CH top plates and the route. The sized ota's larger sinks would carry more (R16 of the design review).
 
+## Layout of the cmfb
+
+`menkar emit` writes layout/cmfb.tcl beside cells/cmfb.spice, and `make gds` draws it with the layout library (menkar/magic/draw.tcl) into build/gds/cmfb.gds. The MIM array sits at the top of the cell and the switch rows below it. `signoff run signoff/samplehold.toml --only drc,lvs` passes on it.
+
+### The array
+
+The array is drawn from the unit that the sizing chose, a square cap_mim_m3_1 of 6.16 um and 79.94 fF, one kit cell per unit. The library refuses a unit under the kit's least side of 2 um and a capacitor whose value is not a whole number of units within a hundredth of a unit, so the layout script passes each capacitor's value and the unit capacitance rather than counts.
+
+| Capacitor | Units | Top plate | Bottom plate | Centroid from the array's centre (x, y) |
+|---|---|---|---|---|
+| CH1 | 6 | vcmfb | voutp | 0, 0 um |
+| CH2 | 6 | vcmfb | voutn | 0, 0 um |
+| CS1 | 5 | cs1t | cs1b | −2.62, +0.78 um |
+| CS2 | 5 | cs2t | cs2b | −2.62, −0.78 um |
+
+The core has four columns of six units. Each capacitor takes one column segment in each half of the array, three units from the top of one column and the same count from the bottom of the column turned half a turn about the centre, so CH1 and CH2 sit exactly on the centre. CS1 and CS2 have an odd count, so the larger half of each (three units) is on the left and the smaller (two) on the right. Their centroids lie 0.3 of a column left of the centre, inside half a unit's side (3.08 um) on both axes, and the two dummies that complete the right column sit between the CS segments there. tests/mim.test reads the centroids back from the saved layout.
+
+CH takes the two middle columns. The left half of the array is mirrored, so the middle columns face each other with their top plates, and their twelve top plates are joined into one metal4 plate. Within a segment the units stand at the kit's spacing of 1.2 um, with their metal3 plates and metal4 top plates and contacts joined across the gaps. Every top plate (capm, via3 to metal4) is on the sensitive side, vcmfb or a CS top plate, and every metal3 bottom plate on a driven net, as R3 of the design review asks. The end unit of each segment takes its top plate and bottom-plate contact on metal4 stubs to metal3 tracks in a channel above or below the core, 1.34 um clear of every plate, and the tracks run to metal4 trunks left of the array, which come down onto the trunks of the switch rows.
+
+A ring of 24 dummy units surrounds the core. Every dummy has its top plate shorted to its own bottom-plate contact and is tied to vss, so LVS drops it. We tie them to vss rather than to a driven net. On voutp and voutn the 26 dummies would move their coupling to vcmfb from the load into CH's excess, but they would load the outputs with 26 more plates' capacitance to the substrate and leave no grounded shape beside the vcmfb exit.
+
+### The switch rows
+
+The eight devices on vcmfb, the cmfb_top switches and their dummies of both sides, fill the first row under the array. That row is drawn upside down, so that their drain and source bars face the array and their gates, bulk strips and every other net go down to the channel below. vcmfb reaches them from the array on a metal4 rail just above the row. Their vcmfb bars cover only their own stripes, and the two-finger switches carry vcmfb on their single source stripe. The other 24 devices are in four rows of one device type each, cmfb_bias and cmfb_out nfets, the same pfets, then cmfb_ref nfets and pfets, routed in the library's channels and trunks.
+
+### vcmfb
+
+vcmfb leaves the cell at its top edge on metal4, 0.3 um wide, between the top plates of two ring dummies on vss, 0.85 um from each, over the ring's metal3 on vss. The top edge is chosen because the ota's vcmfb strap is metal2 in the bottom device row of build/gds/ota.gds, so the cmfb is meant to sit below the ota. No clock route runs beside or across vcmfb outside the devices: the clock stubs of the first row go down from the gate strips, away from the vcmfb bars, and the array's channels carry no clock. The gate strips of the eight devices on vcmfb run beside their own vcmfb bars inside their slots, as the clock gates of those devices.
+
+### Area and wiring
+
+`menkar area build/size/samplehold.sizes --drawn build/gds/cmfb.gds` gives the drawn box as 71.58 by 144.85 um, 10,368 um² (its predicted figures are the ota's, as the tool predicts only a sizes file's own cell).
+
+The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner tt`, runs `menkar wiring` on the extracted cmfb with the outputs named as parallel to CH:
+
+| vcmfb to | Capacitance (fF) |
+|---|---|
+| voutp, voutn (CH's extracted excess) | 28.97 each, 57.94 in all |
+| vss | 12.10 |
+| vdd | 2.08 |
+| cs1t, cs2t | 0.94 each |
+| phi1b, phi1 | 0.86, 0.85 |
+| cs1b, cs2b | 0.08, 0.09 |
+| Load (all but the outputs) | 17.96 |
+
+`make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it, so the CMFB's share is 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 17.96 fF, more than twice that share, and with the ota's 8.6 fF the block is over its budget before the route between the cells. Most of it is in the eight devices on vcmfb, whose contact columns and bars lie close to their guard rings, bulk strips and gates. The excess of CH, 28.97 fF on each side (6.0% of CH), is close to the 29.1 to 29.6 fF that the same extraction gives between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel), so the extracted CH/CS is 1.185 and 1.186 on the two sides against the sized 1.200.
+
 ## Weak points
 
 - The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
 - The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
+- The drawn cmfb carries 17.96 fF on vcmfb against the 7.6 fF that the sizing gives the CMFB, and the sizing's model of that share (junctions and a route) leaves out the devices' own contact columns and bars and the top plates' fringe. The block's vcmfb check will fail until the devices on vcmfb are drawn with less wiring or the share is sized from the drawn figure.
+- The CS centroids sit 2.62 um from the array's centre, 0.3 of a column, because an odd count cannot be split evenly between the halves. CH/CS thus sees a horizontal gradient across 2.62 um.
