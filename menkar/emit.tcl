@@ -19,10 +19,11 @@ namespace eval menkar::emit {
     variable cmfb_ports {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 phi1b phi2 phi2b}
 
     # Rows of the cmfb layout from the top. The first row holds every device
-    # on vcmfb and is drawn upside down under the array, the others are in
-    # rows of one device type each.
+    # on vcmfb and is drawn upside down under the array, nfets and pfets in
+    # turn so that few n-wells stand side by side, and the others are in rows
+    # of one device type each.
     variable cmfb_rows {
-        {xtop1dn xtop1n xtop1p xtop1dp xtop2dp xtop2p xtop2n xtop2dn}
+        {xtop1dn xtop1p xtop1n xtop1dp xtop2dp xtop2n xtop2p xtop2dn}
         {xbias1dn xbias1n xbias2n xbias2dn xout1dn xout1n xout2n xout2dn}
         {xbias1dp xbias1p xbias2p xbias2dp xout1dp xout1p xout2p xout2dp}
         {xref1dn xref1n xref2n xref2dn}

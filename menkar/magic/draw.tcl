@@ -9,8 +9,13 @@ namespace eval menkar::draw {
         pfet sky130::sky130_fd_pr__pfet_g5v0d10v5
     }
 
-    # Device pitch and wiring widths
+    # Device pitch and wiring widths. A row drawn upside down holds the
+    # devices of one sensitive net, which runs along it, so they stand
+    # closer: 1 um apart, and two pfets just at the 2 um that their thick-oxide
+    # n-wells need (nwell.8).
     variable device_gap 500
+    variable flipped_gap 200
+    variable flipped_well_gap 400
     variable channel_margin 200
     variable bar_height 100
     variable narrow_bar_height 56
@@ -504,6 +509,8 @@ proc menkar::draw::depth {nets power} {
 proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_nets {}}} {
     variable shapes
     variable device_gap
+    variable flipped_gap
+    variable flipped_well_gap
     set cells [dict get $generated cells]
     set power [dict get $generated power]
     set y 0
@@ -533,7 +540,14 @@ proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_ne
                 }
             }
             set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down $short]
-            set x [expr {[lindex [dict get $terminals extent] 2] + $device_gap}]
+            set gap $device_gap
+            if {$upside_down} {
+                set next [lindex $row [expr {[lsearch -exact $row $instance] + 1}]]
+                set wells [expr {[dict get $devices $instance type] eq "pfet"
+                    && $next ne {} && [dict get $devices $next type] eq "pfet"}]
+                set gap [expr {$wells ? $flipped_well_gap : $flipped_gap}]
+            }
+            set x [expr {[lindex [dict get $terminals extent] 2] + $gap}]
             dict set placed $instance $terminals
         }
         lappend placement [dict create bottom $bottom placed $placed]

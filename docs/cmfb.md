@@ -146,7 +146,7 @@ A ring of 24 dummy units surrounds the core. Every dummy has its top plate short
 
 ### The switch rows
 
-The eight devices on vcmfb, the cmfb_top switches and their dummies of both sides, fill the first row under the array. That row is drawn upside down, so that their drain and source bars face the array and their gates, bulk strips and every other net go down to the channel below. vcmfb reaches them from the array on a metal4 rail just above the row. Their vcmfb bars cover only their own stripes, and the two-finger switches carry vcmfb on their single source stripe. The other 24 devices are in four rows of one device type each, cmfb_bias and cmfb_out nfets, the same pfets, then cmfb_ref nfets and pfets, routed in the library's channels and trunks.
+The eight devices on vcmfb, the cmfb_top switches and their dummies of both sides, fill the first row under the array, nfets and pfets in turn, 1 um apart and 2 um where two pfets meet (the thick-oxide n-well spacing). That row is drawn upside down, so that their drain and source bars face the array and their gates, bulk strips and every other net go down to the channel below. vcmfb reaches them from the array on a metal4 rail just above the row. Their vcmfb bars cover only their own stripes, and the two-finger switches carry vcmfb on their single source stripe. The other 24 devices are in four rows of one device type each, cmfb_bias and cmfb_out nfets, the same pfets, then cmfb_ref nfets and pfets, routed in the library's channels and trunks.
 
 ### vcmfb
 
@@ -161,14 +161,14 @@ The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner
 | vcmfb to | Capacitance (fF) |
 |---|---|
 | voutp, voutn (CH's extracted excess) | 28.97 each, 57.94 in all |
-| vss | 12.10 |
-| vdd | 2.08 |
-| cs1t, cs2t | 0.94 each |
-| phi1b, phi1 | 0.86, 0.85 |
+| vss | 11.08 |
+| vdd | 2.15 |
+| cs1t, cs2t | 0.95 each |
+| phi1b, phi1 | 0.87, 0.86 |
 | cs1b, cs2b | 0.08, 0.09 |
-| Load (all but the outputs) | 17.96 |
+| Load (all but the outputs) | 17.04 |
 
-`make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it, so the CMFB's share is 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 17.96 fF, more than twice that share, and with the ota's 8.6 fF the block is over its budget before the route between the cells. Most of it is in the eight devices on vcmfb, whose contact columns and bars lie close to their guard rings, bulk strips and gates. The excess of CH, 28.97 fF on each side (6.0% of CH), is close to the 29.1 to 29.6 fF that the same extraction gives between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel), so the extracted CH/CS is 1.185 and 1.186 on the two sides against the sized 1.200.
+`make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it, so the CMFB's share is 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 17.04 fF, more than twice that share, and with the ota's 8.6 fF the block is over its budget before the route between the cells. Most of it is in the eight devices on vcmfb, whose contact columns and bars lie close to their guard rings, bulk strips and gates. The excess of CH, 28.97 fF on each side (6.0% of CH), is close to the 29.1 to 29.6 fF that the same extraction gives between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel), so the extracted CH/CS is 1.185 and 1.186 on the two sides against the sized 1.200.
 
 ## Weak points
 
@@ -176,5 +176,5 @@ The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
 - The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
-- The drawn cmfb carries 17.96 fF on vcmfb against the 7.6 fF that the sizing gives the CMFB, and the sizing's model of that share (junctions and a route) leaves out the devices' own contact columns and bars and the top plates' fringe. The block's vcmfb check will fail until the devices on vcmfb are drawn with less wiring or the share is sized from the drawn figure.
+- The drawn cmfb carries 17.04 fF on vcmfb against the 7.6 fF that the sizing gives the CMFB, and the sizing's model of that share (junctions and a route) leaves out the devices' own contact columns and bars and the top plates' fringe. The block's vcmfb check will fail until the devices on vcmfb are drawn with less wiring or the share is sized from the drawn figure.
 - The CS centroids sit 2.62 um from the array's centre, 0.3 of a column, because an odd count cannot be split evenly between the halves. CH/CS thus sees a horizontal gradient across 2.62 um.
