@@ -277,6 +277,36 @@ test plate-missing {a capacitor with no bottom plate net is refused} -body {
     set message
 } -result {capacitor xa has no bottom}
 
+test middle-short {four capacitors whose two largest do not fill the middle columns are refused} -body {
+    set counts {xa 5 xb 5 xc 5 xd 5}
+    set capacitors [dict map {name count} $counts {list top t$name bottom b$name}]
+    catch {menkar::draw::mim_placement $counts $capacitors {}} message
+    set message
+} -result {capacitor xa of 5 units cannot take a middle column of 6}
+
+test joined-alone {a joined net on the top plate of one capacitor of four is refused} -body {
+    set counts {xa 6 xb 6 xc 5 xd 5}
+    set capacitors [dict map {name count} $counts {list top t$name bottom b$name}]
+    dict set capacitors xa top vcmfb
+    catch {menkar::draw::mim_placement $counts $capacitors vcmfb} message
+    set message
+} -result {the joined net vcmfb is the top plate of xa, not of two capacitors}
+
+test segments {each capacitor of four reaches one end of a column in each half} -body {
+    set counts {xch1 6 xch2 6 xcs1 5 xcs2 5}
+    set capacitors [dict map {name count} $counts {list top t$name bottom b$name}]
+    set placed [menkar::draw::mim_placement $counts $capacitors {}]
+    set cells [dict get $placed cells]
+    set columns {}
+    for {set c 0} {$c < [dict get $placed columns]} {incr c} {
+        lappend columns [lmap r {0 1 2 3 4 5} {
+            set name [dict get $cells [list $r $c]]
+            expr {$name eq {} ? "-" : $name}
+        }]
+    }
+    set columns
+} -result {{xcs1 xcs1 xcs1 xcs2 xcs2 xcs2} {xch1 xch1 xch1 xch2 xch2 xch2} {xch2 xch2 xch2 xch1 xch1 xch1} {xcs2 xcs2 - - xcs1 xcs1}}
+
 # the cmfb layout script that menkar emit writes
 
 set cmfb_part {

@@ -844,8 +844,7 @@ proc menkar::draw::mim_counts {capacitors unit} {
 # units and the other capacitor's, which only the outermost columns may hold,
 # as they are tied sideways to the ring. Capacitors whose top plate is a
 # joined net take the two middle columns.
-# Returns rows, columns, the capacitor of each cell ({} for a dummy) and the
-# capacitor that reaches each end of each column.
+# Returns rows, columns and the capacitor of each cell ({} for a dummy).
 proc menkar::draw::mim_placement {counts capacitors joined} {
     set names [dict keys $counts]
     set largest [tcl::mathfunc::max {*}[dict values $counts]]
@@ -856,7 +855,7 @@ proc menkar::draw::mim_placement {counts capacitors joined} {
     # Middle columns first: the joined capacitors, or else the full ones
     set middle [lmap name $names {expr {[dict get $capacitors $name top] in $joined ? $name : [continue]}}]
     if {$middle ne {} && [llength $middle] != 2 && [llength $middle] != $columns} {
-        error "the joined net [join $joined {, }] is the top plate of [llength $middle] capacitors, not two"
+        error "the joined net [join $joined {, }] is the top plate of [join $middle {, }], not of two capacitors"
     }
     if {$middle eq {} || [llength $middle] == $columns} {
         set sorted [lsort -integer -decreasing -index 1 [lmap name $names {list $name [dict get $counts $name]}]]
@@ -881,7 +880,6 @@ proc menkar::draw::mim_placement {counts capacitors joined} {
     # Left half: column j takes name at the top and its partner at the bottom;
     # the right half is the left turned about the centre
     set cells {}
-    set ends {}
     for {set j 0} {$j < $columns / 2} {incr j} {
         set top_name [lindex $order $j]
         set bottom_name [dict get $partner $top_name]
@@ -895,10 +893,9 @@ proc menkar::draw::mim_placement {counts capacitors joined} {
                 set r [expr {$from eq "top" ? $k : $rows - 1 - $k}]
                 dict set cells [list $r $column] [expr {$k < $share ? $name : {}}]
             }
-            dict set ends [list $from $column] $name
         }
     }
-    return [dict create rows $rows columns $columns cells $cells ends $ends]
+    return [dict create rows $rows columns $columns cells $cells]
 }
 
 # Geometry of a generated MIM unit: the metal3 plate, the MIM plate (capm),
@@ -977,26 +974,16 @@ proc menkar::draw::mim_trunks {nets dummy} {
     return [list $trunks $x]
 }
 
-# A MIM array in common centroid with a ring of dummy units, drawn with its
-# left edge at x0 and its top edge (or its bottom edge, with anchor bottom) at
-# y0. Each unit is its own instance of the kit's cell. Columns left of the
-# middle are mirrored, so that the two middle columns face each other with
-# their top plates and every bottom-plate contact faces outwards. The units
-# of a column segment stand at the kit's own spacing, their metal3 plates,
-# top plates and contacts joined across the gaps, and the end unit takes its
-# top plate and its contact on metal4 stubs to metal3 tracks in a channel
-# between the core and the ring, above for the top segments and below for
-# the bottom ones. The tracks run left, past the ring, to the metal4 trunks
-# that the caller places (a dict of net {x width}); these are the terminals
-# of the array. The top plates of a joined net fill the two middle columns
-# and are joined into one metal4 plate, which one metal4 line down the middle
-# takes to the top and bottom edges, between dummy top plates. The dummies
-# are shorted, each top plate to its own bottom-plate contact, and tied to
-# the dummy net: the top and bottom ring rows by their metal3 plates, the
-# side columns by metal4 lines down their contacts, dummies inside the core
-# sideways to the ring, and the ring by one via on the dummy net's track.
-# Returns the extent, the trunks with their ends, the joined lines and the
-# units by name with their centres.
+# A MIM array in common centroid with a ring of dummy units, its left edge
+# at x0 and its top edge (its bottom edge with anchor bottom) at y0. The left
+# half is mirrored, so that the middle columns face each other with their top
+# plates and every bottom-plate contact faces out. The end unit of each
+# column segment takes its top plate and contact on metal4 stubs to metal3
+# tracks in a channel above or below the core, and the tracks end on the
+# metal4 trunks that the caller places (net {x width}). The top plates of a
+# joined net form one metal4 plate over the middle columns, with one line down
+# the middle from edge to edge between dummy top plates. Dummies are shorted,
+# top plate to contact, and tied to the dummy net.
 proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor top}} {
     variable shapes
     variable mim_gap
@@ -1012,7 +999,6 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
     set rows [dict get $placed rows]
     set columns [dict get $placed columns]
     set cells [dict get $placed cells]
-    set ends [dict get $placed ends]
 
     set cell [menkar::draw::mim_unit [dict get $unit side]]
     set shape [dict get $shapes $cell]
@@ -1330,8 +1316,7 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
 
     set x_left [expr {[dict get $centre_x -1] - $px2}]
     set x_right [expr {[dict get $centre_x $columns] + $px2}]
-    return [dict create extent [list $x_left $bottom_y $x_right $top_y] trunks $drawn lines $lines \
-        units $units rows $rows columns $columns]
+    return [dict create extent [list $x_left $bottom_y $x_right $top_y] trunks $drawn lines $lines]
 }
 
 # A MIM array drawn alone, each net labelled on its trunk and each joined net
