@@ -307,6 +307,46 @@ test segments {each capacitor of four reaches one end of a column in each half} 
     set columns
 } -result {{xcs1 xcs1 xcs1 xcs2 xcs2 xcs2} {xch1 xch1 xch1 xch2 xch2 xch2} {xch2 xch2 xch2 xch1 xch1 xch1} {xcs2 xcs2 - - xcs1 xcs1}}
 
+# a cell of device rows under an array, as the cmfb is drawn
+
+set small_cell {
+    menkar::draw::array_cell demo {vss s a b g} {{xa} {xb}} {
+        xa {type nfet nets {s g a vss} w 1 l 0.5 nf 2}
+        xb {type nfet nets {a g b vss} w 1 l 0.5 nf 2}
+    } {
+        xc {value 1.6e-13 top s bottom a}
+        xd {value 1.6e-13 top s bottom b}
+    } {side 6.16 c 8e-14} vss {s}
+}
+
+test cell-joined-top {the joined net leaves the cell on metal4 at its top edge} -body {
+    set folder [mim_copy cell $small_cell]
+    lassign [mim_make $folder] status made
+    set text [read_text [file join $folder build magic demo.mag]]
+    regexp -line {^rlabel metal4 -?\d+ -?\d+ -?\d+ (-?\d+) 0 s$} $text -> label_top
+    set top {}
+    set layer {}
+    foreach line [split $text \n] {
+        regexp {^<< (\S+) >>$} $line -> layer
+        if {$layer ni {checkpaint labels} && [regexp {^rect -?\d+ -?\d+ -?\d+ (-?\d+)$} $line -> y]} {
+            set top [expr {$top eq {} ? $y : max($top, $y)}]
+        }
+    }
+    list $status $made [expr {$label_top == $top}]
+} -result {0 1 1}
+
+test cell-joined-gate {a joined net on the gate of a device in the first row is refused} -body {
+    set folder [mim_copy cellgate [string map {{nets {s g a vss}} {nets {a s g vss}}} $small_cell]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*joined net s is the gate of xa, not its drain or source*" $output]
+} -result {1 0 1}
+
+test cell-array-net {an array net on no device of the rows is refused} -body {
+    set folder [mim_copy cellnet [string map {{nets {a g b vss}} {nets {a g a vss}}} $small_cell]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*net b of the array is on no device of the rows*" $output]
+} -result {1 0 1}
+
 # the cmfb layout script that menkar emit writes
 
 set cmfb_part {
