@@ -15,33 +15,35 @@ proc menkar::prediction::lines {path what} {
     return [split $text \n]
 }
 
-# Gain from the line "gain_db = NUMBER" that the openloop deck's measure prints
-proc menkar::prediction::extracted {path} {
+# The value of the one line "NAME = NUMBER" that a run log prints, by
+# default the gain that the openloop deck's measure prints
+proc menkar::prediction::extracted {path {name gain_db}} {
     variable number
     set found {}
     set index 0
     foreach line [lines $path "run log"] {
         incr index
-        if {[regexp {^\s*gain_db\s*=\s*(\S*)} $line -> value]} {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S*)" $line -> value]} {
             lappend found $index $value
         }
     }
     if {$found eq {}} {
-        error "$path has no line 'gain_db = number'"
+        error "$path has no line '$name = number'"
     }
     if {[llength $found] > 2} {
-        error "$path prints gain_db [expr {[llength $found] / 2}] times, on lines [join [dict keys $found] {, }]"
+        error "$path prints $name [expr {[llength $found] / 2}] times, on lines [join [dict keys $found] {, }]"
     }
     lassign $found index value
     if {![regexp $number $value]} {
-        error "$path line $index: gain_db is not a number: $value"
+        error "$path line $index: $name is not a number: $value"
     }
     return [expr {double($value)}]
 }
 
-# Gain of the row gain_db at one corner of a table that menkar predict printed.
-# The worst corner's value carries a trailing *, which is dropped.
-proc menkar::prediction::predicted {path corner} {
+# The value of a row, by default gain_db, at one corner of a table that
+# menkar predict printed. The worst corner's value carries a trailing *,
+# which is dropped.
+proc menkar::prediction::predicted {path corner {row gain_db}} {
     variable number
     set corners {}
     set values {}
@@ -60,18 +62,18 @@ proc menkar::prediction::predicted {path corner} {
             }
             continue
         }
-        if {$corners eq {} || [lindex $fields 0] ne "gain_db"} continue
+        if {$corners eq {} || [lindex $fields 0] ne $row} continue
 
         if {$values ne {}} {
-            error "$path line $index: a second gain_db row"
+            error "$path line $index: a second $row row"
         }
         if {[llength $fields] < [llength $corners] + 2} {
-            error "$path line $index: the gain_db row holds fewer values than the [llength $corners] corners"
+            error "$path line $index: the $row row holds fewer values than the [llength $corners] corners"
         }
         foreach name $corners text [lrange $fields 1 [llength $corners]] {
             set value [regsub {\*$} $text {}]
             if {![regexp $number $value]} {
-                error "$path line $index: gain_db at $name is not a number: $text"
+                error "$path line $index: $row at $name is not a number: $text"
             }
             dict set values $name [expr {double($value)}]
         }
@@ -81,7 +83,7 @@ proc menkar::prediction::predicted {path corner} {
         error "$path has no header row 'figure CORNER ... worst meaning'"
     }
     if {$values eq {}} {
-        error "$path has no gain_db row"
+        error "$path has no $row row"
     }
     if {![dict exists $values $corner]} {
         error "corner $corner is not in the prediction $path, which holds [join $corners {, }]"
