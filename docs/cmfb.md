@@ -2,7 +2,7 @@
 
 samplehold holds its output common mode with a four-capacitor switched-capacitor CMFB. CH1 and CH2 sit between voutp, voutn and vcmfb all the time. During phase 2 (hold) CS1 and CS2 are charged between vcm_ref and vbias_cm, and during phase 1 (track) each is put across its CH. vcmfb drives the gates of the NMOS sinks xn5 and xn6 of ota, so the loop is negative. In steady state CS and CH carry the same voltage and no charge moves, so the output common mode sits at vcm_ref plus the difference between the level that ota needs on vcmfb and vbias_cm. The top plate of each capacitor faces vcmfb, because the bottom plate carries most of the parasitic capacitance.
 
-`menkar size SPEC` sizes the CMFB along with ota, and `menkar predict SPEC` prints its figures at every corner of the table set, below the ota's. The cmfb cell is drawn (see Layout of the cmfb below), the clock generator is not (menkar:cell:clockgen in signoff/pending), so every figure here but the layout's is a prediction or a simulation of the capacitor network alone.
+`menkar size SPEC` sizes the CMFB along with ota, and `menkar predict SPEC` prints its figures at every corner of the table set, below the ota's. The cmfb cell is drawn and measured on its own (Layout of the cmfb and The cmfb benches below). The figures of the common-mode step and loop are predictions or simulations of the capacitor network alone, because the block is not assembled yet.
 
 ## Sizes
 
@@ -170,6 +170,68 @@ The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner
 
 `make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it, so the CMFB's share is 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 17.04 fF, more than twice that share, and with the ota's 8.6 fF the block is over its budget before the route between the cells. Most of it is in the eight devices on vcmfb, whose contact columns and bars lie close to their guard rings, bulk strips and gates. The excess of CH, 28.97 fF on each side (6.0% of CH), is close to the 29.1 to 29.6 fF that the same extraction gives between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel), so the extracted CH/CS is 1.185 and 1.186 on the two sides against the sized 1.200.
 
+## The cmfb benches
+
+benches/cmfb.sp runs the emitted cmfb cell (build/emit/cmfb.spice) with its own transistors and MIM units, clocked from bench sources at fclk. Phase 1 is high while clk is high, each phase is half the period less a 1.5 ns gap on each side, and the edges take 0.2 ns, with the complements as exact mirrors. ota is replaced by the stand-in of benches/cmnetwork.sp. The sinks' gm on vcmfb pulls both outputs through the output resistance and capacitance that the tool predicts, and a capacitor of cg_pf, as build/size/samplehold.predict.txt prints it, loads vcmfb. The stand-in's levels of vcmfb and vbias_cm are the tool's operating point at each corner. Because signoff names no corner to a deck, the deck picks the figures of tt, ss_hot and ff_cold by their supply, and the corners of signoff/crossings.toml give their own as params. The post, `menkar correction`, refuses a run whose stand-in Cg is not the tool's at that corner, so a new sizing that changes Cg fails the bench until the stand-in follows it.
+
+The run starts from the predicted operating point and settles for 12 cycles. vcm_ref then steps up 50 mV in the middle of phase 1, and 16 cycles later it steps back down. The deck reads the voltage across CH (the output common mode less vcmfb) at every rising edge of clk, when all switches are open. Since the loop brings vcmfb back to the level that ota needs, a share changes this voltage and the output common mode by the same amount, and that change is the correction that the tool's exact figure cm_exact_mv = CS/(CS + CH)·ΔV describes. The correction of a step is the change over the cycle of its first share less the change over the cycle before the step, which is the steady change. It is printed for the up and the down step, signed so that a correction towards the new level is positive. The switched-capacitor CMFB article estimates the correction to first order as (CS/CH)·ΔVout,cm (section 2.3, A quantitative estimate: ripple size and feedback strength), and at CH/CS = 1.2 that is 1.83 times the exact share. The deck also prints the peak-to-peak ripple of vcmfb over the cycle before the first step, and the output common mode less vcm_ref there, the two figures that the article's table of checks records first (section 4.3, Checks worth recording, and debugging).
+
+`menkar correction` divides each correction by cm_exact_mv at the run's corner and prints it as cmfb.correction_ratio. The own row cmfb_share holds it between 0.9 and 1.1. The design rests on this figure, because CH/CS was chosen from the exact recursion to meet cm_step in seven shares.
+
+The figures below come from `signoff sim signoff/samplehold.toml cmfb --schematic --corner CORNER` on the commit that added this section, with cmfb listed without a layout. Each run takes about 15 s on one core.
+
+| Corner | Correction up (mV) | Correction down (mV) | correction_ratio | Ripple (mV) | Ripple bound of the tool (mV) | Output common mode less vcm_ref (mV) |
+|---|---|---|---|---|---|---|
+| tt | 22.733 | 22.747 | 1.0001, 1.0008 | 10.52 | 17.65 | −4.97 |
+| ss_hot | 22.725 | 22.740 | 0.9998, 1.0004 | 5.97 | 14.81 | −2.46 |
+| ff_cold | 22.732 | 22.743 | 1.0001, 1.0006 | 17.34 | 21.04 | −6.21 |
+
+The exact share of the tool is 22.73 mV (22.727 mV at five units of CS to six of CH). The maximum time step is 0.025 ns. At half of it the corrections moved by at most 0.008 mV, the ripple by at most 0.32 mV and the common mode by at most 0.10 mV:
+
+| Corner | Correction up, down (mV) | Ripple (mV) | Output common mode less vcm_ref (mV) |
+|---|---|---|---|
+| tt, 0.0125 ns | 22.733, 22.746 | 10.68 | −4.97 |
+| ss_hot, 0.0125 ns | 22.725, 22.740 | 6.04 | −2.46 |
+| ff_cold, 0.0125 ns | 22.740, 22.745 | 17.66 | −6.12 |
+
+These come from the same command with `--at tmax=0.0125n`. We started at 0.2 ns, where halving moved the correction at tt by 0.35 mV. At 0.1 ns halving still moved the common mode at ff_cold by 0.88 mV and the ripple by 1.04 mV, and at 0.05 ns the common mode by 0.35 mV.
+
+The ripple stays under the tool's bound at every corner and under the 30 mV of the stretch row vcmfb_ripple, which the hold bench of the block judges. The common mode sits 2.5 to 6.2 mV under vcm_ref, while the tool predicts cm_error 4.5 to 5.6 mV over it. The tool's injection figure counts no dummy, and with the half-size dummies of the cell the sign has turned at every corner. The replica offset of the stand-in (vcmfb less vbias_cm, −1.5 mV at ff_cold) is part of the figure, as it is of cm_error. The row cm_error is judged by the hold bench on the block, so the figure is only recorded here.
+
+### Crossings
+
+signoff/crossings.toml includes the same limits file and adds the crossings as corners of its own, outside CI. They are ss at −40 °C and ff at 125 °C, both at 3.0 V with typical resistors and capacitors, the slow and fast devices of ss_hot and ff_cold with the other capacitor corner, and the two cold and hot crossings with low and with high capacitors. The figures come from `signoff sim signoff/crossings.toml cmfb --schematic` and `signoff sim signoff/crossings.toml cmfbcap --schematic` on the same commit. benches/cmfbcap.sp measures CH1 and the mean of CS1 and CS2 from AC currents at 1 MHz.
+
+| Corner | Devices, supply, temperature | Capacitors | Correction up, down (mV) | Ripple (mV) | Output common mode less vcm_ref (mV) | CH (fF) | 5% of CH (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 °C | typical | 22.733, 22.747 | 10.52 | −4.97 | 477.8 | 23.9 |
+| ss_hot | ss, 3.0 V, 125 °C | high | 22.725, 22.740 | 5.97 | −2.46 | 548.9 | 27.4 |
+| ff_cold | ff, 3.6 V, −40 °C | low | 22.732, 22.743 | 17.34 | −6.21 | 412.5 | 20.6 |
+| ss_cold | ss, 3.0 V, −40 °C | typical | 22.724, 22.739 | 6.99 | −4.67 | 477.8 | 23.9 |
+| ff_hot | ff, 3.0 V, 125 °C | typical | 22.726, 22.743 | 7.47 | −4.90 | 477.8 | 23.9 |
+| ss_hot_low | ss, 3.0 V, 125 °C | low | 22.724, 22.742 | 7.03 | −3.77 | 412.5 | 20.6 |
+| ff_cold_high | ff, 3.6 V, −40 °C | high | 22.730, 22.739 | 15.01 | −5.00 | 548.9 | 27.4 |
+| ss_cold_low | ss, 3.0 V, −40 °C | low | 22.724, 22.741 | 7.59 | −5.29 | 412.5 | 20.6 |
+| ss_cold_high | ss, 3.0 V, −40 °C | high | 22.725, 22.738 | 6.49 | −4.17 | 548.9 | 27.4 |
+| ff_hot_low | ff, 3.0 V, 125 °C | low | 22.726, 22.745 | 8.14 | −5.69 | 412.5 | 20.6 |
+| ff_hot_high | ff, 3.0 V, 125 °C | high | 22.726, 22.741 | 6.92 | −4.25 | 548.9 | 27.4 |
+
+The crossings leave the correction alone. CS and CH are drawn from one unit, so the capacitor corners scale both (CH/CS is 1.200 at every corner), and the corrections stay within 0.1% of the exact share everywhere. The MIM capacitance moves by −13.7% and +14.9% between the low and high corners, and the 5% budget of the vcmfb wiring moves with it from 23.9 fF to 20.6 fF and 27.4 fF. The tool takes 24.0 fF from its own unit model and predicts 16.2 fF of wiring, so at low capacitors 4.4 fF is left rather than 7.8 fF. Note that ff_cold of the limits file already pairs fast devices with low capacitors, so the vcmfb load check meets the smallest budget at a corner that CI runs. The ripple is largest with fast devices and low capacitors, where the node of vcmfb is smallest and the channel charge largest.
+
+### On-resistance of the gates
+
+benches/cmfbron.sp closes every switch of the cell and sweeps the level that the gates from CS1 to voutp (cmfb_out) and to vcm_ref (cmfb_ref) pass, with 1 mV on each side of the bottom plate of CS1, as in the switch tables. The post, `menkar ron`, takes the highest on-resistance of each gate over the levels it passes (1.15 to 2.15 V and 1.60 to 1.70 V) and divides it by the highest that the tool's switch table of the corner gives for the same fingers over the same levels. The figures come from `signoff sim signoff/crossings.toml cmfbron --schematic --corner CORNER` on the same commit. The bench runs only at corners that have a switch table, so not at the capacitor crossings.
+
+| Corner | cmfb_out, simulated | cmfb_out, table | ron_out_ratio | cmfb_ref, simulated | cmfb_ref, table | ron_ref_ratio |
+|---|---|---|---|---|---|---|
+| ss_cold | 4207.4 Ω at 1.75 V | 4207.5 Ω at 1.75 V | 1.0000 | 4029.9 Ω at 1.70 V | 4041.1 Ω at 1.70 V | 0.9972 |
+| ss_hot | 3552.1 Ω at 1.90 V | 3552.2 Ω at 1.90 V | 1.0000 | 2620.4 Ω at 1.70 V | 2626.3 Ω at 1.70 V | 0.9978 |
+| tt | 2317.7 Ω at 2.15 V | 2317.8 Ω at 2.15 V | 1.0000 | 1038.2 Ω at 1.70 V | 1039.6 Ω at 1.70 V | 0.9987 |
+| ff_hot | 2409.8 Ω at 2.05 V | 2409.9 Ω at 2.05 V | 1.0000 | 1510.0 Ω at 1.70 V | 1512.3 Ω at 1.70 V | 0.9985 |
+| ff_cold | 855.7 Ω at 2.15 V | 855.5 Ω at 2.15 V | 1.0002 | 503.4 Ω at 1.70 V | 503.8 Ω at 1.70 V | 0.9993 |
+
+At ss and −40 °C, the sizing corner of R8 in the design review, the gate to the output lands on the table, well within 15%. The agreement is this close because the cell's gates are drawn from the same 1 um fingers at the same length as the table's device and measured the same way. The bench therefore shows that the emitted gates are what the sizing priced, not that the kit's models are right. The gate to vcm_ref reads 0.3% low, because it spans the millivolt below the level rather than the one above, and near 1.70 V the on-resistance climbs by about 15 Ω per mV.
+
 ## Weak points
 
 - The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
@@ -178,3 +240,6 @@ The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
 - The drawn cmfb carries 17.04 fF on vcmfb against the 7.6 fF that the sizing gives the CMFB, and the sizing's model of that share (junctions and a route) leaves out the devices' own contact columns and bars and the top plates' fringe. The block's vcmfb check will fail until the devices on vcmfb are drawn with less wiring or the share is sized from the drawn figure.
 - The CS centroids sit 2.62 um from the array's centre, 0.3 of a column, because an odd count cannot be split evenly between the halves. CH/CS thus sees a horizontal gradient across 2.62 um.
+- The cmfb benches run on the schematic of the cell. The extracted cell adds the plate fringe of every MIM unit (R20 of the design review) and the wiring on vcmfb, and the stand-in leaves out the ota's 8.6 fF of vcmfb wiring. The lead's run on the extracted cell decides the row cmfb_share.
+- The stand-in's figures are typed into benches/cmfb.sp and signoff/crossings.toml from one sizing. `menkar correction` refuses a Cg that no longer matches, but a new sizing that keeps Cg and moves the levels or the gm passes unnoticed.
+- The bench's clocks have 0.2 ns edges and exact mirrors for the complements. The clock generator's edges and skew will move the ripple and the common-mode offset, which depend on how the channel charge splits.
