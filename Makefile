@@ -2,6 +2,7 @@
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ota cmfb
+PYTHON_EXE ?= python3
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all emit polarity release gds area tables switches size predict plots benchmark test unit signoff clean
@@ -80,12 +81,13 @@ build/size/ota.predict.txt: specs/ota.sizes $(SIZE_SOURCES)
 # committed plots of the tables, remade by hand when the tables change
 TABLE_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 TABLE_DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
-plots: tables size
+plots: tables size gds
 	@for corner in $(TABLE_CORNERS); do for device in $(TABLE_DEVICES); do \
 	    gnuplot -e "table='build/tables/$$corner/$$device.table'; out='docs/tables/$$device-$$corner.png'" docs/tables/plot.gp || exit 1; \
 	done; done
 	tclsh docs/cmfb/cycles.tcl specs/samplehold.spec build/size/samplehold.sizes tt build/plots/cmfb
 	gnuplot -e "data='build/plots/cmfb'; out='docs/cmfb/cycles.png'" docs/cmfb/cycles.gp
+	@for cell in $(CELLS); do $(PYTHON_EXE) docs/layout/plot.py build/gds/$$cell.gds $$cell docs/layout/$$cell.png || exit 1; done
 
 benchmark:
 	tclsh tests/benchmark/tables.tcl 3 2
