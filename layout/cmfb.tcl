@@ -45,4 +45,4 @@ menkar::draw::array_cell cmfb {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 p
     xch2 {value 4.796e-13 top vcmfb bottom voutn}
     xcs1 {value 3.997e-13 top cs1t bottom cs1b}
     xcs2 {value 3.997e-13 top cs2t bottom cs2b}
-} {side 6.16 c 7.994e-14} vss {vcmfb}
+} {side 6.16 c 7.994e-14} vss {vcmfb} {phi1 phi1b phi2 phi2b}

@@ -18,6 +18,10 @@ namespace eval menkar::emit {
     }
     variable cmfb_ports {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 phi1b phi2 phi2b}
 
+    # Each phase beside its complement, so that a net that couples to one
+    # couples alike to the other and their feedthrough cancels
+    variable cmfb_clocks {phi1 phi1b phi2 phi2b}
+
     # Rows of the cmfb layout from the top. The first row holds every device
     # on vcmfb and is drawn upside down under the array, nfets and pfets in
     # turn so that few n-wells stand side by side, and the others are in rows
@@ -141,6 +145,7 @@ proc menkar::emit::cmfb_sizes {sizes} {
 # are tied to vss and whose top plates on vcmfb are joined inside the array
 proc menkar::emit::cmfb_magic {cmfb sizes source} {
     variable cmfb_rows
+    variable cmfb_clocks
     set unit [dict get $sizes cmfb unit]
     set lines [list [menkar::emit::header $source #]]
     lappend lines {source [file join [file dirname [file normalize [info script]]] .. menkar magic draw.tcl]}
@@ -182,7 +187,7 @@ proc menkar::emit::cmfb_magic {cmfb sizes source} {
         lappend lines [format "    %-4s {value %s top %s bottom %s}" $name \
             [dict get $sizes cmfb $key] $top $bottom]
     }
-    lappend lines "} {side [dict get $unit side] c [dict get $unit c]} vss {vcmfb}"
+    lappend lines "} {side [dict get $unit side] c [dict get $unit c]} vss {vcmfb} {$cmfb_clocks}"
     return [join $lines \n]\n
 }
 

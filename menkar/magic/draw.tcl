@@ -452,12 +452,18 @@ proc menkar::draw::power {devices} {
     return $power
 }
 
-# Nets of each channel, and trunks at the left for nets in more than one
-proc menkar::draw::nets {rows devices power straps {forced {}}} {
+# Nets of each channel, and trunks at the left for nets in more than one.
+# Clock nets, where a cell has them, take the bottom of each channel below a
+# track of the shield net, and their trunks stand right of the power trunks,
+# so that no other net runs beside a clock on one layer.
+proc menkar::draw::nets {rows devices power straps {forced {}} {clocks {}} {shield {}}} {
     variable device_gap
     variable stub_width
     variable power_height
     variable trunk_space
+    if {$clocks ne {} && $shield ni $power} {
+        error "the shield net '$shield' of the clock tracks is no power net of the cell"
+    }
 
     # Nets of each row, power first, the rest in the order they are met
     set row_nets {}
@@ -471,15 +477,33 @@ proc menkar::draw::nets {rows devices power straps {forced {}}} {
             }
         }
         set first [lmap net $power {expr {$net in $nets ? $net : [continue]}}]
-        lappend row_nets [concat $first [lmap net $nets {expr {$net in $power ? [continue] : $net}}]]
+        set signals [lmap net $nets {expr {$net in $power || $net in $clocks ? [continue] : $net}}]
+        set row_clocks [lmap net $clocks {expr {$net in $nets ? $net : [continue]}}]
+        if {$row_clocks ne {}} {
+            lappend row_nets [concat $first $signals [list shield:$shield] $row_clocks]
+        } else {
+            lappend row_nets [concat $first $signals]
+        }
     }
 
-    # Trunk columns
+    # Trunk columns, the clocks' last
     set channels {}
     foreach nets $row_nets {
         foreach net $nets {
+            if {[string match shield:* $net]} continue
             dict incr channels $net
         }
+    }
+    if {$clocks ne {}} {
+        set ordered {}
+        foreach group [list [lmap net [dict keys $channels] {expr {$net in $power || $net in $clocks ? [continue] : $net}}] \
+                           [lmap net [dict keys $channels] {expr {$net in $power ? $net : [continue]}}] \
+                           [lmap net $clocks {expr {[dict exists $channels $net] ? $net : [continue]}}]] {
+            foreach net $group {
+                dict set ordered $net [dict get $channels $net]
+            }
+        }
+        set channels $ordered
     }
     set trunks {}
     set x $trunk_space
@@ -490,6 +514,14 @@ proc menkar::draw::nets {rows devices power straps {forced {}}} {
         incr x [expr {$width + $trunk_space}]
     }
     return [dict create rows $row_nets trunks $trunks left [expr {$x + $device_gap}] straps $straps]
+}
+
+# The net of a channel track: its own, or the shield's net
+proc menkar::draw::track_net {key} {
+    if {[string match shield:* $key]} {
+        return [string range $key 7 end]
+    }
+    return $key
 }
 
 # Height of a channel with its margins
@@ -604,21 +636,40 @@ proc menkar::draw::channels {rows devices generated nets placement} {
         lappend stubs $row_stubs
     }
 
-    # Metal2 tracks with vias to stubs and trunks
+    # Metal2 tracks with vias to stubs and trunks. A shield track runs from
+    # its net's trunk past the ends of every track below it.
     foreach row_tracks $tracks row_stubs $stubs {
-        dict for {net track} $row_tracks {
-            lassign $track track_y h
-            set xs [dict get $row_stubs $net]
+        set spans {}
+        dict for {key track} $row_tracks {
+            set net [menkar::draw::track_net $key]
+            set xs [expr {$key eq $net ? [dict get $row_stubs $net] : {}}]
             set half [expr {$stub_width / 2}]
             if {[dict exists $trunks $net]} {
                 lassign [dict get $trunks $net] trunk_x width
                 lappend xs $trunk_x
                 set half [expr {max($half, $width / 2)}]
             }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half - $track_overhang}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half + $track_overhang}]
+            if {$xs eq {}} {
+                error "the shield track of $net has no trunk to join"
+            }
+            dict set spans $key [list [expr {[tcl::mathfunc::min {*}$xs] - $half - $track_overhang}] \
+                                     [expr {[tcl::mathfunc::max {*}$xs] + $half + $track_overhang}]]
+        }
+        set shield {}
+        dict for {key span} $spans {
+            if {[string match shield:* $key]} {
+                set shield $key
+            } elseif {$shield ne {}} {
+                lassign [dict get $spans $shield] x1 x2
+                dict set spans $shield [list [expr {min($x1, [lindex $span 0])}] [expr {max($x2, [lindex $span 1])}]]
+            }
+        }
+        dict for {key track} $row_tracks {
+            lassign $track track_y h
+            lassign [dict get $spans $key] x1 x2
             menkar::draw::rect metal2 $x1 [expr {$track_y - $h / 2}] $x2 [expr {$track_y + $h / 2}]
-            foreach stub_x [dict get $row_stubs $net] {
+            if {$key ne [menkar::draw::track_net $key]} continue
+            foreach stub_x [dict get $row_stubs $key] {
                 menkar::draw::rect via2 [expr {$stub_x - 28}] [expr {$track_y - $h / 2 + 20}] \
                     [expr {$stub_x + 28}] [expr {$track_y + $h / 2 - 20}]
             }
@@ -633,8 +684,9 @@ proc menkar::draw::trunks {nets channels} {
         lassign $trunk trunk_x width
         set ys {}
         foreach row_tracks [dict get $channels tracks] {
-            if {[dict exists $row_tracks $net]} {
-                lassign [dict get $row_tracks $net] track_y h
+            foreach key [list $net shield:$net] {
+                if {![dict exists $row_tracks $key]} continue
+                lassign [dict get $row_tracks $key] track_y h
                 lappend ys [expr {$track_y + $h / 2}] [expr {$track_y - $h / 2}]
                 menkar::draw::rect via2 [expr {$trunk_x - $width / 2 + 5}] [expr {$track_y - $h / 2 + 20}] \
                     [expr {$trunk_x + $width / 2 - 5}] [expr {$track_y + $h / 2 - 20}]
@@ -1403,7 +1455,7 @@ proc menkar::draw::labels_placed {ports nets channels placed} {
 # gates, bulk strips and every other net go down to the channel below. The
 # joined net is on no track. Every other net of the array has a trunk at the
 # left, and the array's metal4 trunks come down onto the rows' metal3 trunks.
-proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joined} {
+proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joined {clocks {}}} {
     variable stub_width
     if {[llength $joined] != 1} {
         error "an array cell takes one joined net, not [llength $joined]"
@@ -1428,7 +1480,7 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
         lappend array_nets $dummy
     }
     set power [dict get $generated power]
-    set nets [menkar::draw::nets $rows $devices $power $joined $array_nets]
+    set nets [menkar::draw::nets $rows $devices $power $joined $array_nets $clocks $dummy]
     foreach net $array_nets {
         if {![dict exists [dict get $nets trunks] $net]} {
             error "net $net of the array is on no device of the rows"
