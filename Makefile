@@ -1,19 +1,20 @@
 # Menkar: the samplehold block and its sizing tool
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ota cmfb
+CELLS := ota cmfb clockgen
 PYTHON_EXE ?= python3
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all emit polarity release gds area tables switches size predict plots benchmark test unit signoff clean
+.PHONY: all emit polarity release gds area tables switches size clockgen predict plots benchmark test unit signoff clean
 
-all: tables switches size predict release gds area
+all: tables switches size clockgen predict release gds area
 
 # The tool's sizes are emitted to build/emit, swept by menkar polarity, and
 # only a netlist that passes is copied to cells/ and layout/. The fault
 # builds run make gds alone, so they draw the patched scripts as they are.
-emit: build/size/samplehold.sizes
+emit: build/size/samplehold.sizes build/size/clockgen.sizes
 	@$(call TIMED,tclsh menkar/menkar emit build/size/samplehold.sizes build/emit,emit)
+	@$(call TIMED,tclsh menkar/menkar emit build/size/clockgen.sizes build/emit,emit clockgen)
 
 polarity: emit
 	rm -f build/emit/polarity.done
@@ -26,6 +27,8 @@ release: polarity
 	cp build/emit/ota.tcl layout/ota.tcl
 	cp build/emit/cmfb.spice cells/cmfb.spice
 	cp build/emit/cmfb.tcl layout/cmfb.tcl
+	cp build/emit/clockgen.spice cells/clockgen.spice
+	cp build/emit/clockgen.tcl layout/clockgen.tcl
 
 gds: $(CELLS:%=build/gds/%.gds)
 
@@ -67,6 +70,14 @@ size: build/size/samplehold.sizes
 build/size/samplehold.sizes: $(SIZE_SOURCES)
 	mkdir -p build/size
 	@$(call TIMED,tclsh menkar/menkar size specs/samplehold.spec > build/size/samplehold.size.txt || { cat build/size/samplehold.size.txt; false; },size)
+
+# the clock generator sized for the gates of the block's switches, on
+# simulations of its schematic at every corner of the table set
+clockgen: build/size/clockgen.sizes
+
+build/size/clockgen.sizes: build/size/samplehold.sizes specs/samplehold.spec signoff/samplehold.toml \
+    menkar/clockgen.tcl menkar/emit.tcl benches/clockgen.sp build/tables/done
+	@$(call TIMED,tclsh menkar/menkar clockgen specs/samplehold.spec build/size/samplehold.sizes --jobs 2 > build/size/clockgen.size.txt || { cat build/size/clockgen.size.txt; false; },clockgen)
 
 # predicted figures of the sized ota and of the hand-drawn one
 predict: build/size/samplehold.predict.txt build/size/ota.predict.txt
