@@ -1,6 +1,6 @@
 # Menkar
 
-Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The cells built so far are the OTA, `ota` (docs/ota.md), and the four-capacitor SC-CMFB, `cmfb` (docs/cmfb.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of the ota and of the cmfb from the sizes, `menkar polarity`, which sweeps vcmfb on an emitted ota and refuses a wrong sign, a weak slope or a level out of the CMFB's reach before the ota is released, `menkar area`, which predicts the drawn box of a cell from its sizes without Magic (with `--drawn` it sets the box of a drawn GDS or Magic cell beside the prediction), and the measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench), `menkar wiring` (the extracted wiring capacitance of one net, with the part to nets in parallel apart), `menkar gainerror` (the extracted gain less the predicted one), `menkar correction` (the cmfb's charge share after a common-mode step over the tool's exact figure) and `menkar ron` (the on-resistance of a drawn transmission gate against the switch tables). The released ota is the tool's own sizing.
+Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switched-capacitor CMFB on the SKY130 thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), and proves the sizes on a real block, `samplehold`, a flip-around sample-and-hold with 2 pF on each output at a 10 MHz clock. The cells built so far are the OTA, `ota` (docs/ota.md), the four-capacitor SC-CMFB, `cmfb`, and the clock generator, `clockgen` (both in docs/cmfb.md). The tool's parts built so far are `menkar tables`, which writes gm/ID tables of both devices at the five corners of the table set, `menkar switches`, which writes the on-resistance of a transmission gate against the level it passes at the same corners, and `menkar lookup`, which reads the gm/ID tables (docs/tables.md), `menkar size`, which sizes the OTA, the CMFB capacitors and every switch from a spec file at the worst corner of the table set, and `menkar predict`, which predicts the figures of the OTA and of the common-mode loop at every corner (docs/prediction.md, docs/cmfb.md), `menkar clockgen`, which sizes the clock generator for the gates of the block's switches on ngspice runs of its own schematic (docs/cmfb.md), `menkar emit`, which writes the netlist and the layout script of a cell from its sizes (the cmfb's from the CMFB part of the ota's), `menkar polarity`, which sweeps vcmfb on an emitted ota and refuses a wrong sign, a weak slope or a level out of the CMFB's reach before the ota is released, `menkar area`, which predicts the drawn box of a cell from its sizes without Magic (with `--drawn` it sets the box of a drawn GDS or Magic cell beside the prediction), and the measurements that the benches call, `menkar swing` (output range and full-scale gain from the swing bench), `menkar wiring` (the extracted wiring capacitance of one net, with the part to nets in parallel apart), `menkar gainerror` (the extracted gain less the predicted one), `menkar correction` (the cmfb's charge share after a common-mode step over the tool's exact figure) and `menkar ron` (the on-resistance of a drawn transmission gate against the switch tables). The released ota, cmfb and clockgen are the tool's own sizings.
 
 ## Running it
 
