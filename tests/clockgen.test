@@ -125,6 +125,10 @@ test bench-body-missing {a bench without a load parameter is refused} -body {
     menkar::clockgen::bench_body ".param finger_w=1\n" {route 80f}
 } -returnCodes error -result {the bench has no parameter route}
 
+test bench-body-garbled {a load parameter without a value is refused} -body {
+    menkar::clockgen::bench_body ".param finger_w=1 route=\n" {route 80f}
+} -returnCodes error -result {the bench has no parameter route}
+
 # stage widths
 
 # Table figures of two corners, the second slower by the factor given
@@ -155,7 +159,8 @@ test fingers-split {a width over the widest finger is split into equal whole fin
     list [menkar::clockgen::fingers nfet {a b vss vss} 9.4] [menkar::clockgen::fingers pfet {a b vdd vdd} 0.3]
 } -result {{type nfet nets {a b vss vss} w 3.14 l 0.5 nf 3} {type pfet nets {a b vdd vdd} w 1 l 0.5 nf 1}}
 
-test design-ports {every device of a design is in one row, and its nets hold every port} -body {
+# A design whose every stage has the same widths
+proc made_up_sizes {} {
     set widths {nfet 2 pfet 4}
     set stages [dict create input $widths nor $widths late1 $widths late2 $widths]
     foreach line {phi1 phi1b phi1e phi1eb phi2 phi2b} {
@@ -166,6 +171,11 @@ test design-ports {every device of a design is in one row, and its nets hold eve
     }
     set sizes [menkar::clockgen::sizes $stages 2.5 10]
     dict set sizes design {}
+    return $sizes
+}
+
+test design-ports {every device of a design is in one row, and its nets hold every port} -body {
+    set sizes [made_up_sizes]
     set path [file join $scratch design.sizes]
     menkar::clockgen::write $sizes $path test
     set read [menkar::sizes::read $path]
@@ -175,6 +185,22 @@ test design-ports {every device of a design is in one row, and its nets hold eve
     }
     list [dict size [dict get $read devices]] [lmap port [dict get $read ports] {expr {$port in $nets}}]
 } -result {52 {1 1 1 1 1 1 1 1 1}}
+
+test trial-wiring {a trial carries the wiring on every inner net and on no port, and the emitted cell carries none} -body {
+    set sizes [made_up_sizes]
+    set trial [menkar::clockgen::trial_netlist $sizes 3e-14]
+    set wired [lsort [lmap {- net} [regexp -all -inline -line {^cwiring_\S+ (\S+) vss 3e-14$} $trial] {set net}]]
+    set inner {}
+    dict for {name device} [dict get $sizes devices] {
+        foreach net [dict get $device nets] {
+            if {$net ni [dict get $sizes ports] && $net ni $inner} {
+                lappend inner $net
+            }
+        }
+    }
+    list [expr {$wired eq [lsort $inner]}] [llength $wired] \
+        [regexp -line {^c} [menkar::emit::spice $sizes test]] [string match "*\n.ends\n" $trial]
+} -result {1 19 0 1}
 
 # parser of one run
 
