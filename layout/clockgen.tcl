@@ -16,7 +16,7 @@ menkar::draw::cell clockgen {vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b} {
     xnor1nb {type nfet nets {nor1 late2 vss vss} w 1.02 l 0.5 nf 1}
     xdelay1p {type pfet nets {mid1 nor1 vdd vdd} w 2.55 l 0.5 nf 1}
     xdelay1n {type nfet nets {mid1 nor1 vss vss} w 1 l 0.5 nf 1}
-    xcap1  {type nfet nets {vss mid1 vss vss} w 2.5 l 2 nf 2}
+    xcap1  {type nfet nets {vss mid1 vss vss} w 4 l 2 nf 1}
     xlate1p {type pfet nets {late1 mid1 vdd vdd} w 2.26 l 0.5 nf 2}
     xlate1n {type nfet nets {late1 mid1 vss vss} w 1.93 l 0.5 nf 1}
     xdrive1p {type pfet nets {drive1 late1 vdd vdd} w 3.07 l 0.5 nf 2}
@@ -27,7 +27,7 @@ menkar::draw::cell clockgen {vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b} {
     xnor2nb {type nfet nets {nor2 late1 vss vss} w 1.02 l 0.5 nf 1}
     xdelay2p {type pfet nets {mid2 nor2 vdd vdd} w 2.55 l 0.5 nf 1}
     xdelay2n {type nfet nets {mid2 nor2 vss vss} w 1 l 0.5 nf 1}
-    xcap2  {type nfet nets {vss mid2 vss vss} w 2.5 l 2 nf 2}
+    xcap2  {type nfet nets {vss mid2 vss vss} w 4 l 2 nf 1}
     xlate2p {type pfet nets {late2 mid2 vdd vdd} w 3.42 l 0.5 nf 1}
     xlate2n {type nfet nets {late2 mid2 vss vss} w 1.47 l 0.5 nf 1}
     xdrive2p {type pfet nets {drive2 late2 vdd vdd} w 2.7 l 0.5 nf 2}
@@ -36,24 +36,24 @@ menkar::draw::cell clockgen {vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b} {
     xearlypb {type pfet nets {drive1e late1 vdd vdd} w 2.47 l 0.5 nf 2}
     xearlyna {type nfet nets {drive1e late1 early1s vss} w 2.11 l 0.5 nf 2}
     xearlynb {type nfet nets {early1s clk vss vss} w 2.11 l 0.5 nf 2}
-    xpass1n {type nfet nets {pass1 vdd drive1 vss} w 2.26 l 0.5 nf 1}
-    xpass1p {type pfet nets {pass1 vss drive1 vdd} w 2.64 l 0.5 nf 2}
+    xpass1n {type nfet nets {pass1 vdd drive1 vss} w 1.7 l 0.5 nf 1}
+    xpass1p {type pfet nets {pass1 vss drive1 vdd} w 3.96 l 0.5 nf 1}
     xpre1p {type pfet nets {pre1 drive1 vdd vdd} w 2.64 l 0.5 nf 2}
     xpre1n {type nfet nets {pre1 drive1 vss vss} w 2.26 l 0.5 nf 1}
     xphi1p {type pfet nets {phi1 pass1 vdd vdd} w 3.67 l 0.5 nf 6}
     xphi1n {type nfet nets {phi1 pass1 vss vss} w 3.14 l 0.5 nf 3}
     xphi1bp {type pfet nets {phi1b pre1 vdd vdd} w 3.61 l 0.5 nf 6}
     xphi1bn {type nfet nets {phi1b pre1 vss vss} w 3.09 l 0.5 nf 3}
-    xpass1en {type nfet nets {pass1e vdd drive1e vss} w 1.83 l 0.5 nf 1}
-    xpass1ep {type pfet nets {pass1e vss drive1e vdd} w 2.13 l 0.5 nf 2}
+    xpass1en {type nfet nets {pass1e vdd drive1e vss} w 1.37 l 0.5 nf 1}
+    xpass1ep {type pfet nets {pass1e vss drive1e vdd} w 3.2 l 0.5 nf 1}
     xpre1ep {type pfet nets {pre1e drive1e vdd vdd} w 2.13 l 0.5 nf 2}
     xpre1en {type nfet nets {pre1e drive1e vss vss} w 1.83 l 0.5 nf 1}
     xphi1ep {type pfet nets {phi1e pass1e vdd vdd} w 3.78 l 0.5 nf 4}
     xphi1en {type nfet nets {phi1e pass1e vss vss} w 3.24 l 0.5 nf 2}
     xphi1ebp {type pfet nets {phi1eb pre1e vdd vdd} w 3.74 l 0.5 nf 4}
     xphi1ebn {type nfet nets {phi1eb pre1e vss vss} w 3.2 l 0.5 nf 2}
-    xpass2n {type nfet nets {pass2 vdd drive2 vss} w 1.99 l 0.5 nf 1}
-    xpass2p {type pfet nets {pass2 vss drive2 vdd} w 2.33 l 0.5 nf 2}
+    xpass2n {type nfet nets {pass2 vdd drive2 vss} w 1.5 l 0.5 nf 1}
+    xpass2p {type pfet nets {pass2 vss drive2 vdd} w 3.49 l 0.5 nf 1}
     xpre2p {type pfet nets {pre2 drive2 vdd vdd} w 2.33 l 0.5 nf 2}
     xpre2n {type nfet nets {pre2 drive2 vss vss} w 1.99 l 0.5 nf 1}
     xphi2p {type pfet nets {phi2 pass2 vdd vdd} w 3.55 l 0.5 nf 5}

@@ -22,6 +22,14 @@ namespace eval menkar::clockgen {
     }
     variable capacitor_length 2
 
+    # Each pass gate is this share of its pre-driver's width. As wide as the
+    # pre-driver, it left the pfet gate lines 20 to 50 ps behind the nfet
+    # gate lines at the edges that turn the switches off and about 0.12 ns
+    # at those that turn them on (schematic, ff_cold). At half the width
+    # they led by about 0.1 ns at the off edges, where the dummies need the
+    # lines together, so the share sits between.
+    variable pass_share 0.75
+
     # Every device is at least one finger of this width at this length, and
     # no finger of a driver is wider than widest
     variable least_width 1
@@ -305,6 +313,7 @@ proc menkar::clockgen::stages {tables loads route wiring edge} {
 proc menkar::clockgen::design {stages ratio capacitor} {
     variable least_width
     variable capacitor_length
+    variable pass_share
     set devices {}
 
     set buffer [dict get $stages input]
@@ -336,8 +345,8 @@ proc menkar::clockgen::design {stages ratio capacitor} {
         set pre [dict get $stages $clock pre]
         set high [dict get $stages phi$tag]
         set low [dict get $stages phi${tag}b]
-        dict set devices xpass${tag}n [fingers nfet [list pass$tag vdd drive$tag vss] [dict get $pre nfet]]
-        dict set devices xpass${tag}p [fingers pfet [list pass$tag vss drive$tag vdd] [dict get $pre pfet]]
+        dict set devices xpass${tag}n [fingers nfet [list pass$tag vdd drive$tag vss] [expr {$pass_share * [dict get $pre nfet]}]]
+        dict set devices xpass${tag}p [fingers pfet [list pass$tag vss drive$tag vdd] [expr {$pass_share * [dict get $pre pfet]}]]
         dict set devices xpre${tag}p [fingers pfet [list pre$tag drive$tag vdd vdd] [dict get $pre pfet]]
         dict set devices xpre${tag}n [fingers nfet [list pre$tag drive$tag vss vss] [dict get $pre nfet]]
         dict set devices xphi${tag}p [fingers pfet [list phi$tag pass$tag vdd vdd] [dict get $high pfet]]
