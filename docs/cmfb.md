@@ -248,7 +248,7 @@ At ss and −40 °C, the sizing corner of R8 in the design review, the gate to t
 
 clockgen derives the phases of every switch from clk on the 5 V devices. clk high is phase 1 (track) and clk low is phase 2 (hold). A cross-coupled NOR pair turns each phase on only after the other has turned off, through a delay in each feedback path. Each delay is a least inverter that charges a gate capacitor (an nfet at L = 2 um with its source and drain on vss), followed by an inverter that restores the edge. A capacitor charged by short-channel devices spreads less over the corners than a long-channel inverter. In a trial with delay inverters at L = 4 um the gap into hold went from 0.26 ns at ff_cold to 1.12 ns at ss_hot, against 0.40 to 0.81 ns for the least gap here, so the widest gap stays well inside its limit.
 
-Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on.
+Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The pass gate is three quarters of the width of the pre-driver that it stands beside, which puts the two lines of a clock within 25 ps of each other at the edges that turn the switches off. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -260,7 +260,7 @@ Each clock has an active-low drive node. The nfet gate line is driven from it th
 
 ### Sizing
 
-`make clockgen` runs `menkar clockgen specs/samplehold.spec build/size/samplehold.sizes`, which writes build/size/clockgen.sizes. The tool sums the gate load of each line from the switches of the sizes file, two of each and one short. A switch's nfet and its half-size dummy pfet sit on the phase, and its pfet and dummy nfet on the complement. Each line also carries 0.1 pF of route, which stands for about 500 um of shielded metal2 in the block. Every stage but the least inverter of each delay is sized from the gm/ID tables for a 10% to 90% edge of 0.4 ns into its load at the worst corner of the table set, which is ss_hot. The load of a stage inside the cell includes 30 fF of wiring. The inner nets of the extracted cell carry 8 to 51 fF, 23 fF on average.
+`make clockgen` runs `menkar clockgen specs/samplehold.spec build/size/samplehold.sizes`, which writes build/size/clockgen.sizes. The tool sums the gate load of each line from the switches of the sizes file, two of each and one short. A switch's nfet and its half-size dummy pfet sit on the phase, and its pfet and dummy nfet on the complement. Each line also carries 0.1 pF of route, which stands for about 500 um of shielded metal2 in the block. Every stage but the least inverter of each delay is sized from the gm/ID tables for a 10% to 90% edge of 0.4 ns into its load at the worst corner of the table set, which is ss_hot. The load of a stage inside the cell includes 30 fF of wiring. The inner nets of the extracted cell carry 8 to 50 fF, 23 fF on average.
 
 | Line | Gate fingers (nfet, pfet) | Load at ss_hot (fF) | Driver nfet | Driver pfet |
 |---|---|---|---|---|
@@ -271,7 +271,7 @@ Each clock has an active-low drive node. The nfet gate line is driven from it th
 | phi2 | 68, 34 | 267 | 2 x 3.80 um | 5 x 3.55 um |
 | phi2b | 34, 68 | 264 | 2 x 3.75 um | 5 x 3.50 um |
 
-The width of the gate capacitor is then searched on ngspice runs of the tool's own schematic at all five corners of the table set, one process per corner, with the 30 fF of wiring on each inner net. The runs use benches/clockgen.sp itself, with its load set from the sizes. The gaps and the lead grow with the capacitor, so the tool takes the narrowest width that holds the least gap and the lead at their rows plus a margin of 0.1 ns, and refuses with the rule and the best figure reached when the widest gap then exceeds the 1.5 ns of `cmfb gap` or the current exceeds 0.15 mA. The search found 5 um (two 2.5 um fingers) in five trials, about two minutes on two cores. The drawn cell takes 7,342 um².
+The width of the gate capacitor is then searched on ngspice runs of the tool's own schematic at all five corners of the table set, one process per corner, with the 30 fF of wiring on each inner net. The runs use benches/clockgen.sp itself, with its load set from the sizes. The gaps and the lead grow with the capacitor, so the tool takes the narrowest width that holds the least gap and the lead at their rows plus a margin of 0.1 ns, and refuses with the rule and the best figure reached when the widest gap then exceeds the 1.5 ns of `cmfb gap` or the current exceeds 0.15 mA. The search found 4 um in five trials, about two minutes on two cores. The drawn cell takes 7,444 um².
 
 ### Rows
 
@@ -286,23 +286,23 @@ The bench takes a phase as off once its nfet gate line is below 10% of vdd and i
 
 | Corner | Least gap (ns) | Into hold (ns) | Into track (ns) | phi1e lead (ns) | Skew, off edges (ns) | Skew, on edges (ns) | Current (mA) |
 |---|---|---|---|---|---|---|---|
-| tt, schematic | 0.546 | 0.641 | 0.546 | 0.798 | 0.070 | 0.111 | 0.083 |
-| ss_hot, schematic | 0.812 | 0.886 | 0.812 | 1.255 | 0.092 | 0.125 | 0.074 |
-| ff_cold, schematic | 0.403 | 0.538 | 0.403 | 0.494 | 0.052 | 0.128 | 0.094 |
-| ss_cold, schematic | 0.648 | 0.719 | 0.648 | 0.962 | 0.073 | 0.103 | 0.070 |
-| ff_hot, schematic | 0.613 | 0.844 | 0.613 | 0.788 | 0.084 | 0.131 | 0.079 |
-| tt, extracted | 0.600 | 0.651 | 0.600 | 0.728 | 0.070 | 0.122 | 0.086 |
-| ss_hot, extracted | 0.896 | 0.897 | 0.896 | 1.160 | 0.099 | 0.143 | 0.078 |
-| ff_cold, extracted | 0.439 | 0.555 | 0.439 | 0.421 | 0.047 | 0.137 | 0.098 |
-| ss, -40 °C, 3.0 V, extracted | 0.709 | 0.725 | 0.709 | 0.896 | 0.074 | 0.118 | 0.074 |
-| ff, 125 °C, 3.0 V, extracted | 0.676 | 0.877 | 0.676 | 0.677 | 0.080 | 0.142 | 0.083 |
+| tt, schematic | 0.558 | 0.641 | 0.558 | 0.819 | 0.009 | 0.049 | 0.082 |
+| ss_hot, schematic | 0.814 | 0.869 | 0.814 | 1.260 | 0.004 | 0.037 | 0.074 |
+| ff_cold, schematic | 0.402 | 0.510 | 0.402 | 0.522 | 0.025 | 0.082 | 0.094 |
+| ss_cold, schematic | 0.664 | 0.726 | 0.664 | 0.980 | 0.008 | 0.034 | 0.070 |
+| ff_hot, schematic | 0.605 | 0.807 | 0.605 | 0.815 | 0.009 | 0.059 | 0.079 |
+| tt, extracted | 0.590 | 0.630 | 0.590 | 0.730 | 0.016 | 0.067 | 0.086 |
+| ss_hot, extracted | 0.865 | 0.865 | 0.881 | 1.140 | 0.019 | 0.061 | 0.077 |
+| ff_cold, extracted | 0.428 | 0.521 | 0.428 | 0.436 | 0.013 | 0.096 | 0.097 |
+| ss, -40 °C, 3.0 V, extracted | 0.701 | 0.709 | 0.701 | 0.894 | 0.017 | 0.056 | 0.073 |
+| ff, 125 °C, 3.0 V, extracted | 0.653 | 0.826 | 0.653 | 0.684 | 0.010 | 0.077 | 0.082 |
 
-The schematic rows are the tool's own runs (`make clockgen` on commit 89fac06, build/size/clockgen.size.txt). The extracted rows are from `signoff sim signoff/samplehold.toml clockgen --corner tt,ss_hot,ff_cold` on the same commit. The crossings are not corners of the limits file, and `signoff sim` sets them on an existing corner with `--at`, so no configuration of their own is needed. Their rows come from `signoff sim signoff/samplehold.toml clockgen --corner ss_hot --at temp=-40` and `--corner ff_cold --at vdd=3.0 --at temp=125`, which keep the high and low resistor and capacitor sections of their base corners. The widest gap is 0.90 ns at ss_hot, well inside the 1.5 ns per side that the hold phase of the sizing assumes.
+The schematic rows are the tool's own runs (`make clockgen` on commit 1cbfbb9, build/size/clockgen.size.txt). The extracted rows are from `signoff sim signoff/samplehold.toml clockgen --corner tt,ss_hot,ff_cold` on the same commit. The crossings are not corners of the limits file, and `signoff sim` sets them on an existing corner with `--at`, so no configuration of their own is needed. Their rows come from `signoff sim signoff/samplehold.toml clockgen --corner ss_hot --at temp=-40` and `--corner ff_cold --at vdd=3.0 --at temp=125`, which keep the high and low resistor and capacitor sections of their base corners. The widest gap is 0.88 ns at ss_hot, well inside the 1.5 ns per side that the hold phase of the sizing assumes.
 
 ### Weak points
 
-- The two lines of a clock cross half supply 0.10 to 0.14 ns apart at the edges that turn the switches on, and 0.05 to 0.10 ns apart at those that turn them off. The pass gate and the pre-driver do not match at both edges at once. In a schematic trial at ff_cold a pass gate of half the width removed the lag at the on edges and doubled it at the off edges, where the dummies need the lines together.
-- The two edges of clk give different gaps at ff_cold, 0.44 ns into track against 0.56 ns into hold on the extracted cell and 0.40 against 0.54 ns on the schematic. Phase 1 drives the early phase as well, so the halves of the NOR pair are not loaded alike, but the cause was not isolated.
-- The wiring is not even over the nets. late1 carries about 50 fF against the 30 fF that the tool allows, and the extracted lead at ff_cold is 0.42 ns against 0.49 ns on the tool's schematic, which the margin of 0.1 ns covers.
-- The cell draws 0.098 mA at ff_cold, about the 0.1 mA that `ota other_current` leaves for the rest of the block, though under the tool's own budget of 0.15 mA. About 0.06 mA of it charges the switch gates and the route allowance, and about 0.016 mA the wiring inside the cell.
+- The pass gate and the pre-driver do not match at both edges at once. The share of three quarters keeps the off edges within 19 ps on the extracted cell, and leaves the two lines 56 to 96 ps apart at the edges that turn the switches on. The share is a constant of the tool, taken from schematic runs at ff_cold, and not sized per corner.
+- The two edges of clk give different gaps at ff_cold, 0.43 ns into track against 0.52 ns into hold on the extracted cell and 0.40 against 0.51 ns on the schematic. Phase 1 drives the early phase as well, so the halves of the NOR pair are not loaded alike, but the cause was not isolated.
+- The wiring is not even over the nets. late1 carries about 50 fF against the 30 fF that the tool allows, and the extracted lead at ff_cold is 0.44 ns against 0.52 ns on the tool's schematic, which the margin of 0.1 ns covers.
+- The cell draws 0.097 mA at ff_cold, about the 0.1 mA that `ota other_current` leaves for the rest of the block, though under the tool's own budget of 0.15 mA. About 0.06 mA of it charges the switch gates and the route allowance, and about 0.016 mA the wiring inside the cell.
 - The bench holds every switch channel at 1.65 V and drives clk with ideal 0.2 ns edges. The route allowance is an estimate until the block is drawn.
