@@ -15,7 +15,8 @@ was then drawn and run through ``signoff run`` as it stood (R16 to R19).
 A seeded mutation draw on the tool (seed 20261225, 24 of 838 sites, run on
 main at 4e059d7) left six changes to what the tool does that no case saw
 (M1 to M6), and the case written for M1 found one more fault (Lag below
-1e3).
+1e3). Sizing, drawing and measuring the cmfb and clockgen cells on their
+extracted netlists found five more (Narrow fingers to Share of vcmfb).
 
 Severity is high where the failing case lets a broken block pass sign-off or
 makes a binding row fail, medium where a figure is wrong but another row or
@@ -162,9 +163,11 @@ not built yet, the row names that part and its key in signoff/pending.
        ``menkar size`` sizes every switch for its highest on-resistance over
        its levels at the worst corner, ss_cold for the mid-supply gates and
        ss_hot for the two on vbias_cm (docs/cmfb.md; tests/cmfb.test,
-       pick-order, pick-tie, hand-switch-corner). The on-resistance of the
-       drawn cmfb waits for the cell (menkar:cell:cmfb). The openloop bench
-       already runs at both crossings (docs/ota.md).
+       pick-order, pick-tie, hand-switch-corner). The cmfbron bench
+       measures the gates of the drawn cmfb against the tables at ss_cold
+       (docs/cmfb.md, ``signoff sim signoff/crossings.toml cmfbron
+       --corner ss_cold``). The openloop bench already runs at both
+       crossings (docs/ota.md).
    * - R9
      - The gain row was judged at zero output only. At ss_hot and at the ff,
        125 °C, 3.0 V crossing the extracted ota gave 64.5 dB at zero but
@@ -356,8 +359,11 @@ not built yet, the row names that part and its key in signoff/pending.
      - docs/samplehold.md states that clk high is φ1 (track) and clk low is
        φ2 (hold), and when the held output is valid. clockgen, the benches,
        the model and the datasheet follow it.
-     - Rule written, parts not built yet (menkar:cell:clockgen,
-       menkar:bench:hold, menkar:view:veriloga, menkar:doc:datasheet).
+     - clockgen is built to it, and its bench measures each gap from the
+       edge of clk that starts it (rows clock_gap and clock_early in
+       ``signoff run``). The hold bench, the model and the datasheet are
+       not built yet (menkar:bench:hold, menkar:view:veriloga,
+       menkar:doc:datasheet).
    * - Start-up
      - The bias network of ota had a state with no current and stayed in it
        on a slow supply ramp (0.19 mA of 0.73 mA at tt).
@@ -437,6 +443,76 @@ not built yet, the row names that part and its key in signoff/pending.
      - None in the product; cases added.
      - tests/tables.test: header-other-both, header-other-device and
        header-other-corner.
+   * - Narrow fingers
+     - Found while drawing a first cmfb in the work on issue 14: the layout
+       library refused every device under 1.4 um wide ("too narrow for its
+       drain and source bars"), while the CMFB sizing gives every switch
+       fingers of 1 um, the width of the switch tables.
+     - Medium
+     - A device too short for the full bars gets bars 0.28 um tall, just
+       enough for their vias, so fingers from 0.96 um up are drawn. Magic's
+       full DRC gave no error on a 1 um gate of six fingers with its dummy.
+     - tests/layout.test: draw-narrow (0.6 um refused), draw-narrow-edge
+       (0.95 um refused), draw-narrowest (0.96 um drawn) and
+       draw-switch-fingers; the cmfb's DRC and LVS in ``signoff run``.
+   * - Whole units
+     - CS and CH came out of the sizing as any values (0.400 and 0.496 pF),
+       which no array of one unit draws, so the drawn CH/CS would differ
+       from the one that the exact recursion judged.
+     - Medium
+     - The sizing draws CS and CH from one square MIM unit, CS in 4 to 8
+       units, and takes the whole ratio nearest under the one that cm_step
+       allows, so the ratio only falls. The unit's capacitance is the kit
+       model's at nominal. samplehold takes 5 and 6 units of 79.94 fF
+       (CH/CS = 1.2), and the released ota did not change.
+     - tests/cmfb.test: unit-capacitance-ngspice (within 0.2% of ngspice
+       from 2 to 30 um), unit-side-least, unit-side-under, unit-side-most,
+       unit-side-floor, whole-units-samplehold, whole-units-at-ceiling,
+       whole-units-tie, whole-units-order, whole-units-under-one,
+       whole-units-garbled, whole-units-cs-within, whole-ratios;
+       tests/size.test: size-cmfb-written and the cm_step cases.
+   * - Clock beside CS
+     - Found by the cmfb bench on the extracted cell: the output common
+       mode sat 29.4, 21.5 and 37.3 mV below vcm_ref at tt, ss_hot and
+       ff_cold, against 5.0 to 6.2 mV on the schematic. The channel router
+       ran the clock tracks and trunks beside those of the CS plates, which
+       coupled to a phase and its complement unequally (cs2t 5.9 fF to phi1
+       and 1.4 fF to phi1b, cs1b 7.1 fF to phi2 and 3.5 fF to phi2b). With
+       the couplings of the CS nets to the clocks taken out of the
+       extracted netlist, ngspice gave 5.7 mV at tt.
+     - High
+     - A cell with clock nets runs them at the bottom of each channel under
+       a vss shield track, each phase beside its complement, with their
+       trunks right of the power trunks. The CS nets now couple alike to a
+       phase and its complement within 0.12 fF, and the offset on the
+       extracted cell is 5.3, 1.9 and 7.9 mV low. The ota, which has no
+       clocks, draws as before.
+     - tests/mim.test: clocks-channel, clocks-order, clocks-trunks,
+       clocks-none, clocks-shield-net and clocks-track-net; own row
+       cmfb_offset (±10 mV) and row cmfb_share on the extracted cmfb in
+       ``signoff run signoff/samplehold.toml``.
+   * - Injection sign
+     - Found by the cmfb bench. The tool predicts cm_error of +4.5 to
+       +5.6 mV from the injection of cmfb_bias without dummies, while the
+       drawn cell with its dummies sits 1.9 to 7.9 mV below vcm_ref. In one
+       run of a copy of the schematic without the dummies the offset was
+       +7.4 mV at tt and +11.2 mV at ff_cold, and the ripple 29.6 mV at
+       ff_cold, past the tool's ripple bound of 21.0 mV.
+     - Medium
+     - None yet. The tool's injection and ripple figures are to take the
+       dummies and every switch on CS into account (menkar:review:injection).
+     - cmfb bench at three corners in ``signoff run``; row cmfb_offset.
+   * - Share of vcmfb
+     - Found by the cmfb_wiring bench: the drawn cmfb carries 17.04 fF on
+       vcmfb to nets other than the outputs, against the 7.6 fF that the
+       sizing leaves it of 5% of CH, because the sizing's model of the
+       CMFB's share (switch junctions and a route) leaves out the devices'
+       own bars and strips and the top plates' fringe to vss.
+     - High
+     - Open (menkar:check:vcmfb_load); see docs/cmfb.md for the figure of
+       the drawn cell.
+     - cmfb_wiring bench (``signoff sim signoff/samplehold.toml
+       cmfb_wiring``).
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
 (1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.
