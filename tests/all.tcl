@@ -5,14 +5,18 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set misses_path [file join $here misses]
 
-# listed misses count apart and do not fail the run
-set misses {}
+# Listed misses count apart and do not fail the run. They are kept in a
+# namespace of their own, because test bodies run at global level and some
+# set a variable of the same name.
+namespace eval ::listed {
+    variable misses {}
+}
 if {[file exists $misses_path]} {
     set channel [open $misses_path]
     foreach line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line eq "" || [string match {#*} $line]} continue
-        lappend misses [lindex $line 0]
+        lappend ::listed::misses [lindex $line 0]
     }
     close $channel
 }
@@ -23,10 +27,10 @@ set missed 0
 set failures {}
 
 proc record {name result} {
-    global passed failed missed failures misses
+    global passed failed missed failures
     if {$result} {
         incr passed
-    } elseif {$name in $misses} {
+    } elseif {$name in $::listed::misses} {
         incr missed
         puts "listed miss: $name"
     } else {
