@@ -18,7 +18,8 @@ proc harness_run {body misses} {
     puts $channel "# listed here\n$misses"
     close $channel
     set status [catch {exec tclsh [file join $::scratch all.tcl] 2>@1} output]
-    return [list $status [lindex [split [string trim $output] \n] end]]
+    set lines [lsearch -all -inline -not [split [string trim $output] \n] {child process exited abnormally}]
+    return [list $status [lindex $lines end]]
 }
 
 test harness-listed {a listed failing case is counted apart and does not fail the run} -body {
