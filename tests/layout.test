@@ -216,3 +216,35 @@ test draw-gate-contacts {gate contacts other than top or both stop the build} -b
     lassign [make_gds $folder] status made output
     list $status $made [string match "*neither top nor both*" $output]
 } -result {1 0 1}
+
+test draw-tap-contacts {tap contacts other than top or bottom stop the build} -body {
+    set folder [layout_copy taps {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 2 l 0.5 nf 1 tap_contacts left}
+        }
+    }]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*tap_contacts 'left' is neither top nor bottom*" $output]
+} -result {1 0 1}
+
+test draw-tap-contacts-top {a device with its tap contacts at the top gives a GDS} -body {
+    set folder [layout_copy tapstop {
+        menkar::draw::cell demo {vss a b} {{xa}} {
+            xa {type nfet nets {a b vss vss} w 2 l 0.5 nf 1 tap_contacts top}
+        }
+    }]
+    lrange [make_gds $folder] 0 1
+} -result {0 1}
+
+# A device on two short nets would get one bar for both
+test draw-short-two-nets {a device with two different short nets stops the build} -body {
+    set folder [layout_copy shortnets {
+        set devices {xa {type nfet nets {s g t vss} w 1 l 0.5 nf 2}}
+        set generated [menkar::draw::devices $devices]
+        load demo
+        set nets [menkar::draw::nets {{xa}} $devices [dict get $generated power] {}]
+        menkar::draw::placement {{xa}} $devices $generated $nets {0} {s t}
+    }]
+    lassign [make_gds $folder] status made output
+    list $status $made [string match "*device xa has two short nets, s and t*" $output]
+} -result {1 0 1}

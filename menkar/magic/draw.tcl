@@ -78,9 +78,17 @@ proc menkar::draw::generate {device} {
             default {error "gate_contacts '[dict get $device gate_contacts]' is neither top nor both"}
         }
     }
+    set tap {viagb 100}
+    if {[dict exists $device tap_contacts]} {
+        switch -- [dict get $device tap_contacts] {
+            top {set tap {viagb 0 viagt 100}}
+            bottom {}
+            default {error "tap_contacts '[dict get $device tap_contacts]' is neither top nor bottom"}
+        }
+    }
     set cell [magic::gencell_makecell $model \
         w [dict get $device w] l [dict get $device l] nf [dict get $device nf] \
-        m 1 guard 1 viagb 100 topc 1 botc $bottom]
+        m 1 guard 1 {*}$tap topc 1 botc $bottom]
     if {![dict exists $shapes $cell]} {
         dict set shapes $cell [menkar::draw::measure $cell]
     }
@@ -266,13 +274,13 @@ proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0} {shor
 
     lassign [menkar::draw::shift [dict get $shape extent] $ox $oy] - by1 - by2
     set strip [list [expr {$x + $strip_inset}] [expr {$x + $width - $strip_inset}]]
-    lassign [menkar::draw::bars $instance $shape $ox $oy $strip $short] drain_y source_y drain_span source_span
+    lassign [menkar::draw::bars $instance $shape $ox $oy $strip $short $flipped] drain_y source_y drain_span source_span
     set drain_strip [expr {"drain" in $short ? $drain_span : $strip}]
     set source_strip [expr {"source" in $short ? $source_span : $strip}]
     set gate [menkar::draw::gate [menkar::draw::shift [dict get $shape gate] $ox $oy] $strip $strapped $flipped]
 
-    # Tap ring via sits inside its metal1 top edge, or its bottom edge on a
-    # device drawn upside down, so that the bulk stays with the gate
+    # Tap ring via sits on the upper half of the ring's metal1 edge, or on
+    # its lower half on a device drawn upside down
     lassign [menkar::draw::shift [dict get $shape ring] $ox $oy] rx1 ry1 rx2 ry2
     set bulk_y [expr {$flipped ? $ry1 + 26 : $ry2 - 26}]
     menkar::draw::via1 [expr {($rx1 + $rx2) / 2}] $bulk_y horizontal
@@ -287,7 +295,7 @@ proc menkar::draw::place {instance cell x y width {strapped 0} {flipped 0} {shor
 
 # Drain and source bars across the stripes, drain on even stripes and source
 # on odd ones. Returns the heights of the two bars.
-proc menkar::draw::bars {instance shape ox oy strip {short {}}} {
+proc menkar::draw::bars {instance shape ox oy strip {short {}} {flipped 0}} {
     variable bar_height
     variable narrow_bar_height
     lassign $strip strip_x1 strip_x2
@@ -308,11 +316,23 @@ proc menkar::draw::bars {instance shape ox oy strip {short {}}} {
     if {$drain_y - $source_y < $height + 40} {
         error "device $instance is too narrow for its drain and source bars"
     }
+    # The rail of a short net runs above a device drawn upside down, so the
+    # short bar takes the upper height and its stub crosses no other bar. A
+    # device with the short net on both sides has the one upper bar.
+    if {$flipped && $short eq "source"} {
+        lassign [list $source_y $drain_y] drain_y source_y
+    } elseif {[llength $short] == 2} {
+        set source_y $drain_y
+    }
     # A short bar covers only its own stripes, for a net that must carry as
     # little wiring as it can. Drain and source both short span every stripe,
     # so that one stub reaches both.
     set spans {}
     foreach role {drain source} bar_y [list $drain_y $source_y] parity {0 1} {
+        if {$role eq "source" && [llength $short] == 2} {
+            lappend spans [lindex $spans 0]
+            break
+        }
         set x1 $strip_x1
         set x2 $strip_x2
         if {$role in $short} {
@@ -566,10 +586,13 @@ proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_ne
             set width [menkar::draw::slot $cell $device_nets]
             set strapped [expr {[lindex $device_nets 1] in [dict get $nets straps]}]
             set short {}
-            foreach role {drain source} index {0 2} {
-                if {[lindex $device_nets $index] in $short_nets} {
+            foreach role {drain source} position {0 2} {
+                if {[lindex $device_nets $position] in $short_nets} {
                     lappend short $role
                 }
+            }
+            if {[llength $short] == 2 && [lindex $device_nets 0] ne [lindex $device_nets 2]} {
+                error "device $instance has two short nets, [lindex $device_nets 0] and [lindex $device_nets 2]"
             }
             set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down $short]
             set gap $device_gap
@@ -1463,6 +1486,13 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
     set line_net [lindex $joined 0]
     menkar::draw::mim_counts $capacitors $unit
     menkar::draw::mim_unit [dict get $unit side]
+
+    # The first row is drawn upside down, so contacts at the top of a device
+    # cell end up at the bottom, away from the rail
+    foreach instance [lindex $rows 0] {
+        dict set devices $instance gate_contacts top
+        dict set devices $instance tap_contacts top
+    }
     set generated [menkar::draw::devices $devices]
     load $name
     box values 0i 0i 0i 0i
