@@ -2,20 +2,18 @@
 source [file join [file dirname [file normalize [info script]]] .. menkar magic draw.tcl]
 
 menkar::draw::array_cell cmfb {vdd vss voutp voutn vcmfb vcm_ref vbias_cm phi1 phi1b phi2 phi2b} {
-    {xtop1dn xtop1p xtop1n xtop1dp xtop2dp xtop2n xtop2p xtop2dn}
+    {xtop1p xtop1n xtopdn xtopdp xtop2n xtop2p}
     {xbias1dn xbias1n xbias2n xbias2dn xout1dn xout1n xout2n xout2dn}
     {xbias1dp xbias1p xbias2p xbias2dp xout1dp xout1p xout2p xout2dp}
     {xref1dn xref1n xref2n xref2dn}
     {xref1dp xref1p xref2p xref2dp}
 } {
-    xtop1dn  {type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 1}
     xtop1p   {type pfet nets {cs1t phi1b vcmfb vdd} w 1 l 0.5 nf 2}
     xtop1n   {type nfet nets {cs1t phi1 vcmfb vss} w 1 l 0.5 nf 2}
-    xtop1dp  {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 1}
-    xtop2dp  {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 1}
+    xtopdn   {type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 2}
+    xtopdp   {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 2}
     xtop2n   {type nfet nets {cs2t phi1 vcmfb vss} w 1 l 0.5 nf 2}
     xtop2p   {type pfet nets {cs2t phi1b vcmfb vdd} w 1 l 0.5 nf 2}
-    xtop2dn  {type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 1}
     xbias1dn {type nfet nets {cs1t phi2b cs1t vss} w 1 l 0.5 nf 1}
     xbias1n  {type nfet nets {vbias_cm phi2 cs1t vss} w 1 l 0.5 nf 2}
     xbias2n  {type nfet nets {vbias_cm phi2 cs2t vss} w 1 l 0.5 nf 2}

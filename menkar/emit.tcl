@@ -23,11 +23,11 @@ namespace eval menkar::emit {
     variable cmfb_clocks {phi1 phi1b phi2 phi2b}
 
     # Rows of the cmfb layout from the top. The first row holds every device
-    # on vcmfb and is drawn upside down under the array, nfets and pfets in
-    # turn so that few n-wells stand side by side, and the others are in rows
+    # on vcmfb and is drawn upside down under the array, the switches of the
+    # two sides in mirror order about the dummies, and the others are in rows
     # of one device type each.
     variable cmfb_rows {
-        {xtop1dn xtop1p xtop1n xtop1dp xtop2dp xtop2n xtop2p xtop2dn}
+        {xtop1p xtop1n xtopdn xtopdp xtop2n xtop2p}
         {xbias1dn xbias1n xbias2n xbias2dn xout1dn xout1n xout2n xout2dn}
         {xbias1dp xbias1p xbias2p xbias2dp xout1dp xout1p xout2p xout2dp}
         {xref1dn xref1n xref2n xref2dn}
@@ -125,17 +125,32 @@ proc menkar::emit::cmfb_sizes {sizes} {
             default {error "the CMFB switch [dict get $about name] is on clock [dict get $switch clock], not phase1 or phase2"}
         }
         set complement ${phase}b
+        set w [dict get $switch w]
+        set l [dict get $switch l]
+        set nf [dict get $switch nf]
+        set dummy_nf [dict get $switch dummy_nf]
+        set nodes {}
         foreach index {1 2} from [dict get $about from] to [dict get $about to] {
             set node [expr {[dict get $about dummy] eq "to" ? $to : $from}]
+            lappend nodes $node
             set base x$short$index
-            set w [dict get $switch w]
-            set l [dict get $switch l]
-            set nf [dict get $switch nf]
-            set dummy_nf [dict get $switch dummy_nf]
             dict set devices ${base}n [dict create type nfet nets [list $from $phase $to vss] w $w l $l nf $nf]
             dict set devices ${base}p [dict create type pfet nets [list $from $complement $to vdd] w $w l $l nf $nf]
             dict set devices ${base}dn [dict create type nfet nets [list $node $complement $node vss] w $w l $l nf $dummy_nf]
             dict set devices ${base}dp [dict create type pfet nets [list $node $phase $node vdd] w $w l $l nf $dummy_nf]
+        }
+
+        # Dummies of the two sides on one node are one net on every terminal,
+        # so each pair is drawn as one device of the summed fingers
+        lassign $nodes first second
+        if {$first eq $second} {
+            foreach type {n p} {
+                set device [dict get $devices x${short}1d$type]
+                dict set device nf [expr {2 * $dummy_nf}]
+                dict unset devices x${short}1d$type
+                dict unset devices x${short}2d$type
+                dict set devices x${short}d$type $device
+            }
         }
     }
     return [dict create cell cmfb ports $cmfb_ports devices $devices]

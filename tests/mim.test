@@ -382,9 +382,16 @@ test emit-vcmfb-source {a switch of two fingers has vcmfb on its source, a dummy
     set text [cmfb_script]
     list [regexp -line {^    xtop1n   \{type nfet nets \{cs1t phi1 vcmfb vss\}} $text] \
         [regexp -line {^    xtop2p   \{type pfet nets \{cs2t phi1b vcmfb vdd\}} $text] \
-        [regexp -line {^    xtop1dn  \{type nfet nets \{vcmfb phi1b vcmfb vss\}} $text] \
+        [regexp -line {^    xtopdn   \{type nfet nets \{vcmfb phi1b vcmfb vss\} w 1 l 0.5 nf 2\}} $text] \
         [regexp -line {^    xout1n   \{type nfet nets \{voutp phi1 cs1b vss\}} $text]
 } -result {1 1 1 1}
+
+test emit-dummies-merged {the dummies on vcmfb are one device of each type with the summed fingers, the others one a side} -body {
+    set devices [dict get [menkar::emit::cmfb_sizes [dict create cmfb $::cmfb_part]] devices]
+    list [dict get $devices xtopdn] [dict get $devices xtopdp] \
+        [dict exists $devices xtop1dn] [dict exists $devices xtop2dp] \
+        [dict get $devices xout1dn nf] [dict get $devices xout2dn nf] [dict get $devices xbias2dp nets]
+} -result {{type nfet nets {vcmfb phi1b vcmfb vss} w 1 l 0.5 nf 2} {type pfet nets {vcmfb phi1 vcmfb vdd} w 1 l 0.5 nf 2} 0 0 3 3 {cs2t phi2 cs2t vdd}}
 
 test emit-rows-missing {rows that leave out a switch are refused} -body {
     set kept $menkar::emit::cmfb_rows
