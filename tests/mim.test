@@ -347,6 +347,55 @@ test cell-array-net {an array net on no device of the rows is refused} -body {
     list $status $made [string match "*net b of the array is on no device of the rows*" $output]
 } -result {1 0 1}
 
+# Magic's extraction of a drawn cell, run after the drawing in the same script
+
+set extraction {
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -o build/demo.spice
+}
+
+# Count of MIM units on each pair of nets, as {count top bottom}
+proc unit_nets {folder} {
+    set counts {}
+    foreach line [split [read_text [file join $folder build demo.spice]] \n] {
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1} $line -> top bottom]} {
+            dict incr counts [list $top $bottom]
+        }
+    }
+    lsort [lmap {pair count} $counts {list $count {*}$pair}]
+}
+
+# Extracted capacitance in fF between two nets
+proc coupling {folder net other} {
+    set total 0.0
+    foreach line [split [read_text [file join $folder build demo.spice]] \n] {
+        if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> a b value]
+                && [lsort [list $a $b]] eq [lsort [list $net $other]]} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+test flanks {the ring units beside the joined line take the bottom plate of the core unit next to them} -body {
+    set folder [mim_copy flanks "[mim_script $four {side 6.16 c 7.994e-14} vcmfb]\n$extraction"]
+    lassign [mim_make $folder] status made
+    list $status $made [unit_nets $folder]
+} -result {0 1 {{2 voutn voutn} {2 voutp voutp} {22 vss vss} {5 cs1t cs1b} {5 cs2t cs2b} {6 vcmfb voutn} {6 vcmfb voutp}}}
+
+test flanks-balance {the joined net couples to the two outputs within 0.1% of each other} -body {
+    set folder [mim_copy balance "[mim_script $four {side 6.16 c 7.994e-14} vcmfb]\n$extraction"]
+    mim_make $folder
+    set p [coupling $folder vcmfb voutp]
+    set n [coupling $folder vcmfb voutn]
+    list [expr {$p > 20}] [expr {abs($p - $n) < 0.001 * $p}]
+} -result {1 1}
+
 # the cmfb layout script that menkar emit writes
 
 set cmfb_part {

@@ -1058,7 +1058,9 @@ proc menkar::draw::mim_trunks {nets dummy} {
 # metal4 trunks that the caller places (net {x width}). The top plates of a
 # joined net form one metal4 plate over the middle columns, with one line down
 # the middle from edge to edge between dummy top plates. Dummies are shorted,
-# top plate to contact, and tied to the dummy net.
+# top plate to contact, and tied to the dummy net, except the four ring units
+# beside the line, which take the bottom-plate nets of the core units next to
+# them.
 proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor top}} {
     variable shapes
     variable mim_gap
@@ -1295,11 +1297,26 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         }
     }
 
-    # Ring: metal3 between the plates of the top and bottom rows, metal4 down
-    # the contacts of the side columns
+    # Flanks of the joined line: the ring units beside it in the top and
+    # bottom rows take the bottom-plate net of the core unit next to them, so
+    # that the line's coupling to them adds to the joined capacitors rather
+    # than loading the joined net
+    set flanks {}
+    if {$joined ne {}} {
+        foreach r [list -1 $rows] {
+            set next [expr {$r < 0 ? 0 : $rows - 1}]
+            foreach c [list [expr {$half - 1}] $half] {
+                dict set flanks [list $r $c] [lindex [dict get $nets_of [list $next $c]] 1]
+            }
+        }
+    }
+
+    # Ring: metal3 between the plates of the top and bottom rows, but not to
+    # the flanks, and metal4 down the contacts of the side columns
     foreach r [list -1 $rows] {
         set y [dict get $centre_y $r]
         for {set c -1} {$c < $columns} {incr c} {
+            if {[dict exists $flanks [list $r $c]] || [dict exists $flanks [list $r [expr {$c + 1}]]]} continue
             lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $c] $y [dict get $mirrored $c]] - a1 a2 -
             lassign [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x [expr {$c + 1}]] $y [dict get $mirrored [expr {$c + 1}]]] b1 - - b2
             menkar::draw::rect metal3 $a2 $a1 $b1 $b2
@@ -1312,6 +1329,36 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
         menkar::draw::rect metal4 $kx1 [expr {[dict get $centre_y $rows] + $ky1}] \
             $kx2 [expr {[dict get $centre_y -1] + $ky2}]
+    }
+
+    # Each flank's contact joins the contact of the core unit next to it by a
+    # metal4 column across the channel. The flanks part the ring in both
+    # rows, so a metal2 jumper under the top row joins its two halves, with a
+    # via in the contact part of the plate of each unit beside the flanks.
+    dict for {position net} $flanks {
+        lassign $position r c
+        lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
+        if {$r < 0} {
+            set y1 [expr {[dict get $centre_y 0] + $ky2}]
+            set y2 [expr {[dict get $centre_y -1] + $ky1}]
+        } else {
+            set y1 [expr {[dict get $centre_y $rows] + $ky2}]
+            set y2 [expr {[dict get $centre_y [expr {$rows - 1}]] + $ky1}]
+        }
+        menkar::draw::rect metal4 $kx1 $y1 $kx2 $y2
+    }
+    if {$flanks ne {}} {
+        set y [dict get $centre_y -1]
+        set xs {}
+        foreach c [list [expr {$half - 2}] [expr {$half + 1}]] {
+            lassign [menkar::draw::mim_box [dict get $shape capm] [dict get $centre_x $c] 0 [dict get $mirrored $c]] cx1 - cx2 -
+            lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
+            set x [expr {$kx1 > $cx2 ? ($cx2 + $kx1) / 2 : ($kx2 + $cx1) / 2}]
+            menkar::draw::rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+            lappend xs $x
+        }
+        lassign [lsort -integer $xs] x1 x2
+        menkar::draw::rect metal2 [expr {$x1 - 40}] [expr {$y - 28}] [expr {$x2 + 40}] [expr {$y + 28}]
     }
 
     # Stubs from the end units to their tracks
