@@ -11,10 +11,11 @@ namespace eval menkar::draw {
 
     # Device pitch and wiring widths. A row drawn upside down holds the
     # devices of one sensitive net, which runs along it, so they stand
-    # closer: 1 um apart, and two pfets just at the 2 um that their thick-oxide
-    # n-wells need (nwell.8).
+    # closer: 0.4 um apart, 0.1 um more than a pfet's diffusion needs from
+    # the next nfet's tap ring (diff/tap.20), and two pfets just at the 2 um
+    # that their thick-oxide n-wells need (nwell.8).
     variable device_gap 500
-    variable flipped_gap 200
+    variable flipped_gap 80
     variable flipped_well_gap 400
     variable channel_margin 200
     variable bar_height 100
@@ -557,12 +558,38 @@ proc menkar::draw::depth {nets power} {
     return $depth
 }
 
-# Rows from the top, each device in its slot and each row above its channel
-proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_nets {}}} {
-    variable shapes
+# Space after a device in its row. A row drawn upside down holds the devices
+# of one sensitive net and stands closer.
+proc menkar::draw::gap {devices row instance upside_down} {
     variable device_gap
     variable flipped_gap
     variable flipped_well_gap
+    if {!$upside_down} {
+        return $device_gap
+    }
+    set next [lindex $row [expr {[lsearch -exact $row $instance] + 1}]]
+    set wells [expr {[dict get $devices $instance type] eq "pfet"
+        && $next ne {} && [dict get $devices $next type] eq "pfet"}]
+    return [expr {$wells ? $flipped_well_gap : $flipped_gap}]
+}
+
+# Width of a row from the left edge of its first slot to the right edge of its last
+proc menkar::draw::row_width {row devices generated upside_down} {
+    set width 0
+    foreach instance $row {
+        set cell [dict get $generated cells $instance]
+        incr width [menkar::draw::slot $cell [dict get $devices $instance nets]]
+        if {$instance ne [lindex $row end]} {
+            incr width [menkar::draw::gap $devices $row $instance $upside_down]
+        }
+    }
+    return $width
+}
+
+# Rows from the top, each device in its slot and each row above its channel.
+# A row starts at the left of the cell unless starts gives its own left edge.
+proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_nets {}} {starts {}}} {
+    variable shapes
     set cells [dict get $generated cells]
     set power [dict get $generated power]
     set y 0
@@ -578,7 +605,7 @@ proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_ne
         }
         set bottom [expr {$y - $height}]
 
-        set x [dict get $nets left]
+        set x [expr {[dict exists $starts $index] ? [dict get $starts $index] : [dict get $nets left]}]
         set placed {}
         foreach instance $row {
             set cell [dict get $cells $instance]
@@ -595,13 +622,7 @@ proc menkar::draw::placement {rows devices generated nets {flipped {}} {short_ne
                 error "device $instance has two short nets, [lindex $device_nets 0] and [lindex $device_nets 2]"
             }
             set terminals [menkar::draw::place $instance $cell $x $bottom $width $strapped $upside_down $short]
-            set gap $device_gap
-            if {$upside_down} {
-                set next [lindex $row [expr {[lsearch -exact $row $instance] + 1}]]
-                set wells [expr {[dict get $devices $instance type] eq "pfet"
-                    && $next ne {} && [dict get $devices $next type] eq "pfet"}]
-                set gap [expr {$wells ? $flipped_well_gap : $flipped_gap}]
-            }
+            set gap [menkar::draw::gap $devices $row $instance $upside_down]
             set x [expr {[lindex [dict get $terminals extent] 2] + $gap}]
             dict set placed $instance $terminals
         }
@@ -1049,6 +1070,16 @@ proc menkar::draw::mim_trunks {nets dummy} {
     return [list $trunks $x]
 }
 
+# The x of the joined line of an array of so many columns with its left edge at x0
+proc menkar::draw::mim_middle {columns unit x0} {
+    variable shapes
+    variable mim_gap
+    lassign [dict get $shapes [menkar::draw::mim_unit [dict get $unit side]] plate] px1 - px2 -
+    set pitch [expr {$px2 - $px1 + $mim_gap}]
+    set half [expr {$columns / 2}]
+    return [expr {(2 * ($x0 - $px1) + (2 * $half + 1) * $pitch) / 2}]
+}
+
 # A MIM array in common centroid with a ring of dummy units, its left edge
 # at x0 and its top edge (its bottom edge with anchor bottom) at y0. The left
 # half is mirrored, so that the middle columns face each other with their top
@@ -1104,7 +1135,7 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
         dict set centre_x $c [expr {$x0 - $px1 + ($c + 1) * $pitch}]
         dict set mirrored $c [expr {$c < $half}]
     }
-    set middle_x [expr {([dict get $centre_x [expr {$half - 1}]] + [dict get $centre_x $half]) / 2}]
+    set middle_x [menkar::draw::mim_middle $columns $unit $x0]
 
     # Stubs into each channel: net, x and the part of the end unit it leaves
     set stubs {top {} bottom {}}
@@ -1523,8 +1554,9 @@ proc menkar::draw::labels_placed {ports nets channels placed} {
 # its middle to a metal4 rail just above the first row, which is drawn upside
 # down so that the joined net's drain and source bars face the rail and the
 # gates, bulk strips and every other net go down to the channel below. The
-# joined net is on no track. Every other net of the array has a trunk at the
-# left, and the array's metal4 trunks come down onto the rows' metal3 trunks.
+# first row is centred under the line. The joined net is on no track. Every
+# other net of the array has a trunk at the left, and the array's metal4
+# trunks come down onto the rows' metal3 trunks.
 proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joined {clocks {}}} {
     variable stub_width
     if {[llength $joined] != 1} {
@@ -1563,7 +1595,12 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
             error "net $net of the array is on no device of the rows"
         }
     }
-    set placement [menkar::draw::placement $rows $devices $generated $nets {0} $joined]
+    # The first row is centred under the joined line, so that the rail
+    # reaches as far to each side of it
+    set middle [menkar::draw::mim_middle [dict size $capacitors] $unit [dict get $nets left]]
+    set width [menkar::draw::row_width [lindex $rows 0] $devices $generated 1]
+    set start [expr {max([dict get $nets left], $middle - $width / 2)}]
+    set placement [menkar::draw::placement $rows $devices $generated $nets {0} $joined [dict create 0 $start]]
     set channels [menkar::draw::channels $rows $devices $generated $nets $placement]
     menkar::draw::trunks $nets $channels
 
