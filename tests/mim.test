@@ -396,6 +396,29 @@ test flanks-balance {the joined net couples to the two outputs within 0.1% of ea
     list [expr {$p > 20}] [expr {abs($p - $n) < 0.001 * $p}]
 } -result {1 1}
 
+# The first row's device has no bottom-plate net, so that only the rail,
+# its shields and the array part the joined net's coupling between them
+test cell-balance {the rail and its shields leave the joined net's coupling to the two bottom plates within 1%} -body {
+    set folder [mim_copy cellbalance "[string map {{nets {s g a vss}} {nets {s g c vss}}} $small_cell]\n$extraction"]
+    lassign [mim_make $folder] status made
+    set a [coupling $folder s a]
+    set b [coupling $folder s b]
+    list $status $made [expr {$a > 5}] [expr {abs($a - $b) < 0.01 * $a}]
+} -result {0 1 1 1}
+
+test cell-wide-row {a first row too wide to centre under the joined line is refused} -body {
+    set row {}
+    set devices {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend row xa$i
+        lappend devices xa$i {type nfet nets {s g a vss} w 1 l 0.5 nf 2}
+    }
+    set folder [mim_copy cellwide [string map [list {{{xa} {xb}}} "{{$row} {xb}}" \
+        {xa {type nfet nets {s g a vss} w 1 l 0.5 nf 2}} $devices] $small_cell]]
+    lassign [mim_make $folder] status made output
+    list $status $made [string match "*the flanks of the array are not on either side of the middle of the rail*" $output]
+} -result {1 0 1}
+
 # the cmfb layout script that menkar emit writes
 
 set cmfb_part {

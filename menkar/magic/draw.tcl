@@ -1091,7 +1091,7 @@ proc menkar::draw::mim_middle {columns unit x0} {
 # the middle from edge to edge between dummy top plates. Dummies are shorted,
 # top plate to contact, and tied to the dummy net, except the four ring units
 # beside the line, which take the bottom-plate nets of the core units next to
-# them.
+# them. Returns the extent, the trunks, the lines and the two bottom flanks.
 proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor top}} {
     variable shapes
     variable mim_gap
@@ -1469,7 +1469,18 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
 
     set x_left [expr {[dict get $centre_x -1] - $px2}]
     set x_right [expr {[dict get $centre_x $columns] + $px2}]
-    return [dict create extent [list $x_left $bottom_y $x_right $top_y] trunks $drawn lines $lines]
+    # Bottom flanks, left to right: net, and a via place in the contact
+    # part of the plate, on its lower edge
+    set bottom_flanks {}
+    foreach c [list [expr {$half - 1}] $half] {
+        if {![dict exists $flanks [list $rows $c]]} continue
+        lassign [menkar::draw::mim_box [dict get $shape capm] [dict get $centre_x $c] 0 [dict get $mirrored $c]] cx1 - cx2 -
+        lassign [menkar::draw::mim_box [dict get $shape contact] [dict get $centre_x $c] 0 [dict get $mirrored $c]] kx1 - kx2 -
+        set x [expr {$kx1 > $cx2 ? ($cx2 + $kx1) / 2 : ($kx2 + $cx1) / 2}]
+        lappend bottom_flanks [list [dict get $flanks [list $rows $c]] $x $bottom_y]
+    }
+    return [dict create extent [list $x_left $bottom_y $x_right $top_y] trunks $drawn lines $lines \
+        flanks $bottom_flanks]
 }
 
 # A MIM array drawn alone, each net labelled on its trunk and each joined net
@@ -1554,9 +1565,10 @@ proc menkar::draw::labels_placed {ports nets channels placed} {
 # its middle to a metal4 rail just above the first row, which is drawn upside
 # down so that the joined net's drain and source bars face the rail and the
 # gates, bulk strips and every other net go down to the channel below. The
-# first row is centred under the line. The joined net is on no track. Every
-# other net of the array has a trunk at the left, and the array's metal4
-# trunks come down onto the rows' metal3 trunks.
+# first row is centred under the line, and metal2 shields tied to the array's
+# bottom flanks lie under the rail. The joined net is on no track. Every other
+# net of the array has a trunk at the left, and the array's metal4 trunks come
+# down onto the rows' metal3 trunks.
 proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joined {clocks {}}} {
     variable stub_width
     if {[llength $joined] != 1} {
@@ -1641,6 +1653,27 @@ proc menkar::draw::array_cell {name ports rows devices capacitors unit dummy joi
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 40}]
     menkar::draw::rect metal4 $x1 [expr {$rail_y - 40}] $x2 [expr {$rail_y + 40}]
     menkar::draw::rect metal4 [expr {$line_x - 30}] [expr {$rail_y - 40}] [expr {$line_x + 30}] $line_bottom
+
+    # Shields under the rail: metal2 parted at the middle of the rail, each
+    # half tied up to the flank of the array above it, so that the rail's
+    # coupling goes to the joined capacitors' bottom plates in equal parts
+    # rather than all to the substrate
+    lassign [dict get $drawn flanks] left_flank right_flank
+    lassign $left_flank - left_x flank_y
+    lassign $right_flank - right_x
+    set split [expr {($x1 + $x2) / 2}]
+    if {$left_x >= $split - 80 || $right_x <= $split + 80} {
+        error "the flanks of the array are not on either side of the middle of the rail"
+    }
+    set shield_y1 [expr {$rail_y - 100}]
+    set shield_y2 [expr {$rail_y + 100}]
+    menkar::draw::rect metal2 [expr {min($x1 - 60, $left_x - 40)}] $shield_y1 [expr {$split - 14}] $shield_y2
+    menkar::draw::rect metal2 [expr {$split + 14}] $shield_y1 [expr {max($x2 + 60, $right_x + 40)}] $shield_y2
+    set via_y [expr {$flank_y + 40}]
+    foreach x [list $left_x $right_x] {
+        menkar::draw::rect metal2 [expr {$x - 28}] $shield_y2 [expr {$x + 28}] [expr {$via_y + 42}]
+        menkar::draw::rect via2 [expr {$x - 28}] [expr {$via_y - 28}] [expr {$x + 28}] [expr {$via_y + 28}]
+    }
 
     # Array trunks down onto the rows' trunks, at the first track of each net
     dict for {net trunk} [dict get $drawn trunks] {
