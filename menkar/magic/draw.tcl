@@ -1465,6 +1465,32 @@ proc menkar::draw::mim_array {capacitors unit dummy joined x0 y0 trunks {anchor 
             [lindex $right_top 0] [expr {[dict get $centre_y 0] + [lindex [dict get $shape top] 3]}]
         menkar::draw::rect metal4 [expr {$middle_x - 30}] $bottom_y [expr {$middle_x + 30}] $top_y
         dict set lines $net [list $middle_x $top_y $bottom_y]
+
+        # Shields under the joined plate, where it spans the gap between the
+        # middle columns: metal2 over each half of the core, tied by a via in
+        # the left column's segment there to that segment's bottom plate, so
+        # that the plate couples to the bottom plates in equal parts instead
+        # of to the substrate
+        set left_edge [lindex [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $a] 0 1] 2]
+        set right_edge [lindex [menkar::draw::mim_box [dict get $shape plate] [dict get $centre_x $half] 0 0] 0]
+        set vias {}
+        foreach {first last} [list 0 [expr {$rows / 2 - 1}] [expr {$rows / 2}] [expr {$rows - 1}]] {
+            for {set r $first} {$r < $last} {incr r} {
+                if {[dict get $cells [list $r $a]] eq [dict get $cells [list [expr {$r + 1}] $a]]} {
+                    lappend vias [list $first $last [expr {([dict get $centre_y [expr {$r + 1}]] + $py2 + [dict get $centre_y $r] + $py1) / 2}]]
+                    break
+                }
+            }
+        }
+        if {[llength $vias] == 2} {
+            foreach via $vias {
+                lassign $via first last via_y
+                set x [expr {$left_edge - 40}]
+                menkar::draw::rect via2 [expr {$x - 28}] [expr {$via_y - 28}] [expr {$x + 28}] [expr {$via_y + 28}]
+                menkar::draw::rect metal2 [expr {$left_edge - 80}] [expr {[dict get $centre_y $last] + $py1}] \
+                    [expr {$right_edge + 80}] [expr {[dict get $centre_y $first] + $py2}]
+            }
+        }
     }
 
     set x_left [expr {[dict get $centre_x -1] - $px2}]
