@@ -140,35 +140,41 @@ The array is drawn from the unit that the sizing chose, a square cap_mim_m3_1 of
 
 The core has four columns of six units. Each capacitor takes one column segment in each half of the array, three units from the top of one column and the same count from the bottom of the column turned half a turn about the centre, so CH1 and CH2 sit exactly on the centre. CS1 and CS2 have an odd count, so the larger half of each (three units) is on the left and the smaller (two) on the right. Their centroids lie 0.3 of a column left of the centre, inside half a unit's side (3.08 um) on both axes, and the two dummies that complete the right column sit between the CS segments there. tests/mim.test reads the centroids back from the saved layout.
 
-CH takes the two middle columns. The left half of the array is mirrored, so the middle columns face each other with their top plates, and their twelve top plates are joined into one metal4 plate. Within a segment the units stand at the kit's spacing of 1.2 um, with their metal3 plates and metal4 top plates and contacts joined across the gaps. Every top plate (capm, via3 to metal4) is on the sensitive side, vcmfb or a CS top plate, and every metal3 bottom plate on a driven net, as R3 of the design review asks. The end unit of each segment takes its top plate and bottom-plate contact on metal4 stubs to metal3 tracks in a channel above or below the core, 1.34 um clear of every plate, and the tracks run to metal4 trunks left of the array, which come down onto the trunks of the switch rows.
+CH takes the two middle columns. The left half of the array is mirrored, so the middle columns face each other with their top plates, and their twelve top plates are joined into one metal4 plate. Where that plate spans the 1.2 um gap between the two columns' metal3 plates, metal2 lies under it in two pieces, one over each half of the core, each tied by a via in the left column's segment there to that segment's bottom plate (voutp above, voutn below), so that the plate's coupling across the gap adds to CH rather than going to the substrate. Within a segment the units stand at the kit's spacing of 1.2 um, with their metal3 plates and metal4 top plates and contacts joined across the gaps. Every top plate (capm, via3 to metal4) is on the sensitive side, vcmfb or a CS top plate, and every metal3 bottom plate on a driven net, as R3 of the design review asks. The end unit of each segment takes its top plate and bottom-plate contact on metal4 stubs to metal3 tracks in a channel above or below the core, 1.34 um clear of every plate, and the tracks run to metal4 trunks left of the array, which come down onto the trunks of the switch rows.
 
-A ring of 24 dummy units surrounds the core. Every dummy has its top plate shorted to its own bottom-plate contact and is tied to vss, so LVS drops it. We tie them to vss rather than to a driven net. On voutp and voutn the 26 dummies would move their coupling to vcmfb from the load into CH's excess, but they would load the outputs with 26 more plates' capacitance to the substrate and leave no grounded shape beside the vcmfb exit.
+A ring of 24 dummy units surrounds the core. Every dummy has its top plate shorted to its own bottom-plate contact, so LVS drops it. The vcmfb line crosses the top and bottom rows of the ring between two of them, and those four units (the flanks) take the bottom plate of the CH unit next to them, through a metal4 column across the channel from that unit's contact. The top flanks are on voutp and voutn from left to right and the bottom flanks on voutn and voutp, so the line's coupling to them adds to CH in equal parts instead of loading vcmfb, and no metal3 runs under the line there. The other 20 ring units and the two dummies of the core are tied to vss. We keep them on vss, because on the outputs they would load the outputs with 22 more plates' capacitance to the substrate for no gain, as the line does not pass them. The flanks part the vss ring in both rows, so a metal2 jumper under the top row joins its two halves again.
 
 ### The switch rows
 
-The eight devices on vcmfb, the cmfb_top switches and their dummies of both sides, fill the first row under the array, nfets and pfets in turn, 1 um apart and 2 um where two pfets meet (the thick-oxide n-well spacing). That row is drawn upside down, so that their drain and source bars face the array and their gates, bulk strips and every other net go down to the channel below. vcmfb reaches them from the array on a metal4 rail just above the row. Their vcmfb bars cover only their own stripes, and the two-finger switches carry vcmfb on their single source stripe. The other 24 devices are in four rows of one device type each, cmfb_bias and cmfb_out nfets, the same pfets, then cmfb_ref nfets and pfets, routed in the library's channels and trunks.
+The six devices on vcmfb fill the first row under the array: the cmfb_top switches of both sides and one dummy of each type. The two half-size nfet dummies of the two sides are both on vcmfb, phi1b and vss, and the two pfet dummies on vcmfb, phi1 and vdd, so `menkar emit` writes each pair as one device of two fingers (xtopdn and xtopdp), in cells/cmfb.spice as in the layout. The row holds xtop1p, xtop1n, xtopdn, xtopdp, xtop2n and xtop2p, so the switches of the two sides stand in mirror places about the dummies and no two pfets meet. The devices stand 0.4 um apart, 0.1 um more than a pfet's diffusion needs from the next nfet's tap ring (diff/tap.20), and the row is centred under the vcmfb line.
+
+That row is drawn upside down, so that the drain and source bars face the array and the gates, bulk strips and every other net go down to the channel below. Its device cells are generated with their gate contacts and the metal1 of their tap rings at the cell's top only, which ends up at the bottom of the row, away from vcmfb. vcmfb takes the upper of the two bars, so that its stub up to the rail crosses no other bar. The two-finger switches carry vcmfb on their single source stripe, and each dummy has one vcmfb bar over its three stripes. vcmfb reaches them from the array on a metal4 rail 1 um above the row. Metal2 under the rail, parted at its middle, is tied up to the bottom flank above each half, voutn on the left and voutp on the right. The other 24 devices are in four rows of one device type each, cmfb_bias and cmfb_out nfets, the same pfets, then cmfb_ref nfets and pfets, routed in the library's channels and trunks.
 
 ### vcmfb
 
-vcmfb leaves the cell at its top edge on metal4, 0.3 um wide, between the top plates of two ring dummies on vss, 0.85 um from each, over the ring's metal3 on vss. The top edge is chosen because the ota's vcmfb strap is metal2 in the bottom device row of build/gds/ota.gds, so the cmfb is meant to sit below the ota. No clock route runs beside or across vcmfb outside the devices: the clock stubs of the first row go down from the gate strips, away from the vcmfb bars, and the array's channels carry no clock. The gate strips of the eight devices on vcmfb run beside their own vcmfb bars inside their slots, as the clock gates of those devices.
+vcmfb leaves the cell at its top edge on metal4, 0.3 um wide, between the top plates of the two top flanks, on voutp and voutn, 0.85 um from each. The nearest grounded shapes at the exit are the vss ring units beyond the flanks, one unit further out on each side, so a clock route of the block that comes near the exit needs a shield of its own. The top edge is chosen because the ota's vcmfb strap is metal2 in the bottom device row of build/gds/ota.gds, so the cmfb is meant to sit below the ota. No clock route runs beside or across vcmfb outside the devices: the clock stubs of the first row go down from the gate strips, away from the vcmfb bars, and the array's channels carry no clock. The gate strips of the six devices on vcmfb run below their own bars inside their slots, as the clock gates of those devices.
 
 ### Area and wiring
 
-`menkar area build/size/samplehold.sizes --drawn build/gds/cmfb.gds` gives the drawn box as 71.58 by 144.85 um, 10,368 um² (its predicted figures are the ota's, as the tool predicts only a sizes file's own cell).
+`menkar area build/size/samplehold.sizes --drawn build/gds/cmfb.gds` gives the drawn box as 71.58 by 144.50 um, 10,343 um² (its predicted figures are the ota's, as the tool predicts only a sizes file's own cell).
 
 The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner tt`, runs `menkar wiring` on the extracted cmfb with the outputs named as parallel to CH:
 
 | vcmfb to | Capacitance (fF) |
 |---|---|
-| voutp, voutn (CH's extracted excess) | 28.97 each, 57.94 in all |
-| vss | 11.08 |
-| vdd | 2.15 |
-| cs1t, cs2t | 0.95 each |
-| phi1b, phi1 | 0.87, 0.86 |
-| cs1b, cs2b | 0.08, 0.09 |
-| Load (all but the outputs) | 17.04 |
+| voutp, voutn (CH's extracted excess) | 31.90, 31.89, 63.79 in all |
+| vss | 3.26 |
+| vdd | 0.76 |
+| cs1t, cs2t | 0.68 each |
+| phi1, phi1b | 0.61, 0.60 |
+| cs1b, cs2b | 0.09 each |
+| Load (all but the outputs) | 6.75 |
 
-`make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it, so the CMFB's share is 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 17.04 fF, more than twice that share, and with the ota's 8.6 fF the block is over its budget before the route between the cells. Most of it is in the eight devices on vcmfb, whose contact columns and bars lie close to their guard rings, bulk strips and gates. The excess of CH, 28.97 fF on each side (6.0% of CH), is close to the 29.1 to 29.6 fF that the same extraction gives between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel), so the extracted CH/CS is 1.185 and 1.186 on the two sides against the sized 1.200.
+`make predict` (build/size/samplehold.predict.txt) budgets 24.0 fF of vcmfb wiring for the block (5% of CH) and gives the ota 8.6 fF of it and the CMFB 7.6 fF, the switches' junctions and a 5 fF route. The drawn cmfb carries 6.75 fF, so with the ota's 8.6 fF and a 5 fF route the block would come to 20.35 fF, under the 24.0 fF budget and just under the 20.6 fF that 5% of CH gives at low capacitors (Crossings below). The tool's share holds only about 2.6 fF for the cell itself, and the drawn cell carries 4.15 fF more.
+
+What is left is spread over the drawing. The six devices on vcmfb carry the largest part, in the coupling of their vcmfb stripes to their own gates, to the drain stripes on cs1t and cs2t and to their guard rings, which no routing removes. The metal4 rail and the vcmfb line where it crosses the array's channels run over the substrate, and Magic's tech file gives each metal4 edge 36.7 aF of fringe to the substrate per um, about 0.073 fF per um of line. The metal2 under the rail, which reaches 0.3 um past its edges, took only 0.46 fF of it off the load and put 1.17 fF on the outputs. A shorter rail, with the devices of one type sharing a guard ring, would take off more.
+
+The flanks and the metal2 under the joined plate and the rail move part of the coupling into CH's excess, which is now 31.9 fF on each side (6.7% of CH) against 29.1 to 29.6 fF between the plates of CS1 and CS2 (`menkar wiring` on cs1t and cs2t with the bottom plate as parallel). The extracted CH/CS is therefore 1.192 and 1.193 on the two sides against the sized 1.200, where it was 1.185 and 1.186 before. vcmfb couples to voutp and voutn within 0.01 fF of each other, so the excess adds no coupling of the differential output onto vcmfb.
 
 ## The cmfb benches
 
@@ -197,6 +203,16 @@ The exact share of the tool is 22.73 mV (22.727 mV at five units of CS to six of
 These come from the same command with `--at tmax=0.0125n`. We started at 0.2 ns, where halving moved the correction at tt by 0.35 mV. At 0.1 ns halving still moved the common mode at ff_cold by 0.88 mV and the ripple by 1.04 mV, and at 0.05 ns the common mode by 0.35 mV.
 
 The ripple stays under the tool's bound at every corner and under the 30 mV of the stretch row vcmfb_ripple, which the hold bench of the block judges. The common mode sits 2.5 to 6.2 mV under vcm_ref, while the tool predicts cm_error 4.5 to 5.6 mV over it. The tool's injection figure counts no dummy, and with the half-size dummies of the cell the sign has turned at every corner. The replica offset of the stand-in (vcmfb less vbias_cm, −1.5 mV at ff_cold) is part of the figure, as it is of cm_error. The row cm_error is judged by the hold bench on the block, so the figure is only recorded here.
+
+On the extracted cell, `signoff sim signoff/samplehold.toml cmfb --corner CORNER` without `--schematic`, the corrections stay within 0.3% of the exact share, while the common mode sits much further under vcm_ref:
+
+| Corner | Correction up, down (mV) | correction_ratio | Ripple (mV) | Output common mode less vcm_ref (mV) |
+|---|---|---|---|---|
+| tt | 22.680, 22.736 | 0.9978, 1.0003 | 7.52 | −15.62 |
+| ss_hot | 22.685, 22.733 | 0.9980, 1.0001 | 4.58 | −10.19 |
+| ff_cold | 22.676, 22.741 | 0.9976, 1.0005 | 11.09 | −20.77 |
+
+The cell as drawn before the vcmfb load was lowered (commit a44b385) gave −29.42, −21.47 and −37.29 mV there in the same runs, with ripples of 13.43, 9.53 and 18.26 mV. We have not traced the offset. The extraction adds 1 to 7 fF between each clock and each CS plate, and a clock and its complement do not load a plate alike (cs1b takes 7.09 fF from phi2 and 3.49 fF from phi2b, cs1t 1.10 fF from phi1 and 5.79 fF from phi1b), so the clock edges leave a net charge on the plates, which is a likely source.
 
 ### Crossings
 
@@ -238,9 +254,10 @@ At ss and −40 °C, the sizing corner of R8 in the design review, the gate to t
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
 - The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
-- The drawn cmfb carries 17.04 fF on vcmfb against the 7.6 fF that the sizing gives the CMFB, and the sizing's model of that share (junctions and a route) leaves out the devices' own contact columns and bars and the top plates' fringe. The block's vcmfb check will fail until the devices on vcmfb are drawn with less wiring or the share is sized from the drawn figure.
+- The drawn cmfb carries 6.75 fF on vcmfb, and the sizing's model of the CMFB's share (junctions and a 5 fF route) leaves out the devices' own contact columns and bars and the fringe of the rail and the line, so it holds 2.6 fF where the cell carries 6.75 fF. With a 5 fF route the block sits 0.25 fF under the budget at low capacitors, so the route between the cells must stay under about 5 fF.
+- The four flanks of the vcmfb line are on the outputs, so the exit has no grounded shape beside it for one unit's width on each side.
 - The CS centroids sit 2.62 um from the array's centre, 0.3 of a column, because an odd count cannot be split evenly between the halves. CH/CS thus sees a horizontal gradient across 2.62 um.
-- The cmfb benches run on the schematic of the cell. The extracted cell adds the plate fringe of every MIM unit (R20 of the design review) and the wiring on vcmfb, and the stand-in leaves out the ota's 8.6 fF of vcmfb wiring. The lead's run on the extracted cell decides the row cmfb_share.
+- The tables of the cmfb benches above are from the schematic of the cell, and the runs on the extracted cell give an output common-mode offset of −10 to −21 mV at the three corners, against −2.5 to −6.2 mV on the schematic, which alone would leave the ±10 mV of cm_error at all three, by 0.19 mV at ss_hot. The stand-in also leaves out the ota's 8.6 fF of vcmfb wiring.
 - The stand-in's figures are typed into benches/cmfb.sp and signoff/crossings.toml from one sizing. `menkar correction` refuses a Cg that no longer matches, but a new sizing that keeps Cg and moves the levels or the gm passes unnoticed.
 - The bench's clocks have 0.2 ns edges and exact mirrors for the complements. The clock generator's edges and skew will move the ripple and the common-mode offset, which depend on how the channel charge splits.
 
