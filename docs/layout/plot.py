@@ -29,6 +29,6 @@ for layer in view.each_layer():
 view.max_hier()
 view.zoom_fit()
 box = top.dbbox()
-width = 1600
+width = 1000
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)

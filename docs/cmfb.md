@@ -127,6 +127,10 @@ The wiring of vcmfb in the whole block must stay under 5% of CH, 26.2 fF at this
 
 `menkar emit` writes layout/cmfb.tcl beside cells/cmfb.spice, and `make gds` draws it with the layout library (menkar/magic/draw.tcl) into build/gds/cmfb.gds. The MIM array sits at the top of the cell and the switch rows below it. `signoff run signoff/samplehold.toml --only drc,lvs` passes on it.
 
+![The drawn cmfb](layout/cmfb.png)
+
+The plot is made by `make plots` (docs/layout/plot.py on build/gds/cmfb.gds), with the wiring, contact and MIM layers shown.
+
 ### The array
 
 The array is drawn from the unit that the sizing chose, a square cap_mim_m3_1 of 6.16 um and 79.94 fF, one kit cell per unit. The library refuses a unit under the kit's least side of 2 um and a capacitor whose value is not a whole number of units within a hundredth of a unit, so the layout script passes each capacitor's value and the unit capacitance rather than counts.
@@ -184,15 +188,15 @@ The run starts from the predicted operating point and settles for 12 cycles. vcm
 
 `menkar correction` divides each correction by cm_exact_mv at the run's corner and prints it as cmfb.correction_ratio. The own row cmfb_share holds it between 0.9 and 1.1. The design rests on this figure, because CH/CS was chosen from the exact recursion to meet cm_step in seven shares.
 
-The figures below come from `signoff sim signoff/samplehold.toml cmfb --schematic --corner CORNER` on the commit that added this section, with cmfb listed without a layout. Each run takes about 15 s on one core.
+The figures below come from `signoff sim signoff/samplehold.toml cmfb --corner CORNER` on the extracted cell at commit 5bee020, and the schematic columns from the same command with `--schematic`. Each run takes about 15 s on one core. `signoff run` runs the bench at the same corners, and the rows cmfb_share and cmfb_offset hold it.
 
-| Corner | Correction up (mV) | Correction down (mV) | correction_ratio | Ripple (mV) | Ripple bound of the tool (mV) | Output common mode less vcm_ref (mV) |
+| Corner | Correction up, down (mV) | correction_ratio | Ripple (mV) | Ripple bound of the tool (mV) | Output common mode less vcm_ref (mV) | Schematic: ripple, common mode (mV) |
 |---|---|---|---|---|---|---|
-| tt | 22.733 | 22.747 | 1.0001, 1.0008 | 10.52 | 17.65 | −4.97 |
-| ss_hot | 22.725 | 22.740 | 0.9998, 1.0004 | 5.97 | 14.81 | −2.46 |
-| ff_cold | 22.732 | 22.743 | 1.0001, 1.0006 | 17.34 | 21.04 | −6.21 |
+| tt | 22.748, 22.800 | 1.0008 to 1.0031 | 7.90 | 17.65 | −5.42 | 10.52, −4.97 |
+| ss_hot | 22.745, 22.791 | 1.0007 to 1.0027 | 4.93 | 14.81 | −2.03 | 5.97, −2.46 |
+| ff_cold | 22.754, 22.815 | 1.0010 to 1.0037 | 11.28 | 21.04 | −8.10 | 17.34, −6.21 |
 
-The exact share of the tool is 22.73 mV (22.727 mV at five units of CS to six of CH). The maximum time step is 0.025 ns. At half of it the corrections moved by at most 0.008 mV, the ripple by at most 0.32 mV and the common mode by at most 0.10 mV:
+The exact share of the tool is 22.73 mV (22.727 mV at five units of CS to six of CH). The maximum time step is 0.025 ns. On the schematic, at half of it the corrections moved by at most 0.008 mV, the ripple by at most 0.32 mV and the common mode by at most 0.10 mV (`--schematic --at tmax=0.0125n`):
 
 | Corner | Correction up, down (mV) | Ripple (mV) | Output common mode less vcm_ref (mV) |
 |---|---|---|---|
@@ -200,43 +204,35 @@ The exact share of the tool is 22.73 mV (22.727 mV at five units of CS to six of
 | ss_hot, 0.0125 ns | 22.725, 22.740 | 6.04 | −2.46 |
 | ff_cold, 0.0125 ns | 22.740, 22.745 | 17.66 | −6.12 |
 
-These come from the same command with `--at tmax=0.0125n`. We started at 0.2 ns, where halving moved the correction at tt by 0.35 mV. At 0.1 ns halving still moved the common mode at ff_cold by 0.88 mV and the ripple by 1.04 mV, and at 0.05 ns the common mode by 0.35 mV.
+We started at 0.2 ns, where halving moved the correction at tt by 0.35 mV. At 0.1 ns halving still moved the common mode at ff_cold by 0.88 mV and the ripple by 1.04 mV, and at 0.05 ns the common mode by 0.35 mV.
 
-The ripple stays under the tool's bound at every corner and under the 30 mV of the stretch row vcmfb_ripple, which the hold bench of the block judges. The common mode sits 2.5 to 6.2 mV under vcm_ref, while the tool predicts cm_error 4.5 to 5.6 mV over it. The tool's injection figure counts no dummy, and with the half-size dummies of the cell the sign has turned at every corner. The replica offset of the stand-in (vcmfb less vbias_cm, −1.5 mV at ff_cold) is part of the figure, as it is of cm_error. The row cm_error is judged by the hold bench on the block, so the figure is only recorded here.
+The ripple stays under the tool's bound at every corner and under the 30 mV of the stretch row vcmfb_ripple, which the hold bench of the block judges. The common mode sits 2.0 to 8.1 mV under vcm_ref, while the tool predicts cm_error 4.5 to 5.6 mV over it. The tool's injection figure counts no dummy, and with the half-size dummies of the cell the sign has turned at every corner (menkar:review:injection in signoff/pending). The replica offset of the stand-in (vcmfb less vbias_cm, −1.5 mV at ff_cold) is part of the figure, as it is of cm_error. The own row cmfb_offset holds the figure of the cell to the ±10 mV of cm_error, which the hold bench judges on the block.
 
-On the extracted cell, `signoff sim signoff/samplehold.toml cmfb --corner CORNER` without `--schematic`, the corrections stay within 0.3% of the exact share, while the common mode sits much further under vcm_ref:
-
-| Corner | Correction up, down (mV) | correction_ratio | Ripple (mV) | Output common mode less vcm_ref (mV) |
-|---|---|---|---|---|
-| tt | 22.680, 22.736 | 0.9978, 1.0003 | 7.52 | −15.62 |
-| ss_hot | 22.685, 22.733 | 0.9980, 1.0001 | 4.58 | −10.19 |
-| ff_cold | 22.676, 22.741 | 0.9976, 1.0005 | 11.09 | −20.77 |
-
-The cell as drawn before the vcmfb load was lowered (commit a44b385) gave −29.42, −21.47 and −37.29 mV there in the same runs, with ripples of 13.43, 9.53 and 18.26 mV. We have not traced the offset. The extraction adds 1 to 7 fF between each clock and each CS plate, and a clock and its complement do not load a plate alike (cs1b takes 7.09 fF from phi2 and 3.49 fF from phi2b, cs1t 1.10 fF from phi1 and 5.79 fF from phi1b), so the clock edges leave a net charge on the plates, which is a likely source.
+The first drawing of the cell put the output common mode 29.4, 21.5 and 37.3 mV under vcm_ref at tt, ss_hot and ff_cold. The channels ran the clock tracks and trunks beside those of the CS plates, and a plate took unequal charge from a phase and its complement (cs2t 5.9 fF from phi1 and 1.4 fF from phi1b, cs1b 7.1 fF from phi2 and 3.5 fF from phi2b). With those couplings taken out of the extracted netlist, ngspice gave 5.7 mV at tt, as on the schematic. The library now runs the clock nets at the bottom of each channel, each phase beside its complement, under a vss track, with their trunks right of the power trunks. Every CS plate now takes alike from a phase and its complement within 0.12 fF (`menkar wiring build/extracted/cmfb.spice cs1b --parallel phi2`, and so on).
 
 ### Crossings
 
-signoff/crossings.toml includes the same limits file and adds the crossings as corners of its own, outside CI. They are ss at −40 °C and ff at 125 °C, both at 3.0 V with typical resistors and capacitors, the slow and fast devices of ss_hot and ff_cold with the other capacitor corner, and the two cold and hot crossings with low and with high capacitors. The figures come from `signoff sim signoff/crossings.toml cmfb --schematic` and `signoff sim signoff/crossings.toml cmfbcap --schematic` on the same commit. benches/cmfbcap.sp measures CH1 and the mean of CS1 and CS2 from AC currents at 1 MHz.
+signoff/crossings.toml includes the same limits file and adds the crossings as corners of its own, outside CI. They are ss at −40 °C and ff at 125 °C, both at 3.0 V with typical resistors and capacitors, the slow and fast devices of ss_hot and ff_cold with the other capacitor corner, and the two cold and hot crossings with low and with high capacitors. The figures come from `signoff sim signoff/crossings.toml cmfb --corner CORNER` and `signoff sim signoff/crossings.toml cmfbcap --corner CORNER` on the extracted cell at commit 5bee020, and the first three rows from the runs above. benches/cmfbcap.sp measures CH1 and the mean of CS1 and CS2 from AC currents at 1 MHz, so its CH holds CH's extracted excess and the plate fringe that the extraction adds (R20 of the design review).
 
 | Corner | Devices, supply, temperature | Capacitors | Correction up, down (mV) | Ripple (mV) | Output common mode less vcm_ref (mV) | CH (fF) | 5% of CH (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 °C | typical | 22.733, 22.747 | 10.52 | −4.97 | 477.8 | 23.9 |
-| ss_hot | ss, 3.0 V, 125 °C | high | 22.725, 22.740 | 5.97 | −2.46 | 548.9 | 27.4 |
-| ff_cold | ff, 3.6 V, −40 °C | low | 22.732, 22.743 | 17.34 | −6.21 | 412.5 | 20.6 |
-| ss_cold | ss, 3.0 V, −40 °C | typical | 22.724, 22.739 | 6.99 | −4.67 | 477.8 | 23.9 |
-| ff_hot | ff, 3.0 V, 125 °C | typical | 22.726, 22.743 | 7.47 | −4.90 | 477.8 | 23.9 |
-| ss_hot_low | ss, 3.0 V, 125 °C | low | 22.724, 22.742 | 7.03 | −3.77 | 412.5 | 20.6 |
-| ff_cold_high | ff, 3.6 V, −40 °C | high | 22.730, 22.739 | 15.01 | −5.00 | 548.9 | 27.4 |
-| ss_cold_low | ss, 3.0 V, −40 °C | low | 22.724, 22.741 | 7.59 | −5.29 | 412.5 | 20.6 |
-| ss_cold_high | ss, 3.0 V, −40 °C | high | 22.725, 22.738 | 6.49 | −4.17 | 548.9 | 27.4 |
-| ff_hot_low | ff, 3.0 V, 125 °C | low | 22.726, 22.745 | 8.14 | −5.69 | 412.5 | 20.6 |
-| ff_hot_high | ff, 3.0 V, 125 °C | high | 22.726, 22.741 | 6.92 | −4.25 | 548.9 | 27.4 |
+| tt | tt, 3.3 V, 27 °C | typical | 22.748, 22.800 | 7.90 | −5.42 | 509.9 | 25.5 |
+| ss_hot | ss, 3.0 V, 125 °C | high | 22.745, 22.791 | 4.93 | −2.03 | 581.0 | 29.0 |
+| ff_cold | ff, 3.6 V, −40 °C | low | 22.754, 22.815 | 11.28 | −8.10 | 444.6 | 22.2 |
+| ss_cold | ss, 3.0 V, −40 °C | typical | 22.749, 22.799 | 5.81 | −4.54 | 509.9 | 25.5 |
+| ff_hot | ff, 3.0 V, 125 °C | typical | 22.748, 22.796 | 5.93 | −4.72 | 509.9 | 25.5 |
+| ss_hot_low | ss, 3.0 V, 125 °C | low | 22.749, 22.807 | 5.66 | −3.10 | 444.6 | 22.2 |
+| ff_cold_high | ff, 3.6 V, −40 °C | high | 22.749, 22.796 | 10.16 | −6.54 | 581.0 | 29.0 |
+| ss_cold_low | ss, 3.0 V, −40 °C | low | 22.753, 22.808 | 6.21 | −5.09 | 444.6 | 22.2 |
+| ss_cold_high | ss, 3.0 V, −40 °C | high | 22.747, 22.791 | 5.46 | −4.09 | 581.0 | 29.0 |
+| ff_hot_low | ff, 3.0 V, 125 °C | low | 22.751, 22.805 | 6.36 | −5.42 | 444.6 | 22.2 |
+| ff_hot_high | ff, 3.0 V, 125 °C | high | 22.745, 22.789 | 5.56 | −4.13 | 581.0 | 29.0 |
 
-The crossings leave the correction alone. CS and CH are drawn from one unit, so the capacitor corners scale both (CH/CS is 1.200 at every corner), and the corrections stay within 0.1% of the exact share everywhere. The MIM capacitance moves by −13.7% and +14.9% between the low and high corners, and the 5% budget of the vcmfb wiring moves with it from 23.9 fF to 20.6 fF and 27.4 fF. The tool takes 24.0 fF from its own unit model and predicts 16.2 fF of wiring, so at low capacitors 4.4 fF is left rather than 7.8 fF. Note that ff_cold of the limits file already pairs fast devices with low capacitors, so the vcmfb load check meets the smallest budget at a corner that CI runs. The ripple is largest with fast devices and low capacitors, where the node of vcmfb is smallest and the channel charge largest.
+The crossings leave the correction alone. CS and CH are drawn from one unit, so the capacitor corners scale both, and the corrections stay within 0.4% of the exact share everywhere. The MIM capacitance moves by −12.8% and +13.9% between the low and high corners, and the 5% budget of the vcmfb wiring moves with it. The tool takes 24.0 fF from its own unit model. The kit's model of CH alone (the schematic, 412.5 fF at low capacitors in the run on commit a44b385) gives 20.6 fF there, and the extracted CH, which adds the plate fringe that the kit's model may already count (R20), 22.2 fF. With the cell's 6.75 fF, the ota's 8.6 fF and the tool's 5 fF of route, the block would carry 20.35 fF, 0.25 fF under the smaller of the two. Note that ff_cold of the limits file already pairs fast devices with low capacitors, so the block's vcmfb check meets the smallest budget at a corner that CI runs. The ripple and the offset are largest with fast devices at −40 °C, where the channel charge is largest. The extracted CH/CS by this bench is 1.158 to 1.168, under the sized 1.200, because its CS also takes the switches' junctions and the plates' coupling to the nets of the φ2 path. The correction, which is what the cm_step row rests on, stays at the exact share of 1.200.
 
 ### On-resistance of the gates
 
-benches/cmfbron.sp closes every switch of the cell and sweeps the level that the gates from CS1 to voutp (cmfb_out) and to vcm_ref (cmfb_ref) pass, with 1 mV on each side of the bottom plate of CS1, as in the switch tables. The post, `menkar ron`, takes the highest on-resistance of each gate over the levels it passes (1.15 to 2.15 V and 1.60 to 1.70 V) and divides it by the highest that the tool's switch table of the corner gives for the same fingers over the same levels. The figures come from `signoff sim signoff/crossings.toml cmfbron --schematic --corner CORNER` on the same commit. The bench runs only at corners that have a switch table, so not at the capacitor crossings.
+benches/cmfbron.sp closes every switch of the cell and sweeps the level that the gates from CS1 to voutp (cmfb_out) and to vcm_ref (cmfb_ref) pass, with 1 mV on each side of the bottom plate of CS1, as in the switch tables. The post, `menkar ron`, takes the highest on-resistance of each gate over the levels it passes (1.15 to 2.15 V and 1.60 to 1.70 V) and divides it by the highest that the tool's switch table of the corner gives for the same fingers over the same levels. The figures come from `signoff sim signoff/crossings.toml cmfbron --schematic --corner CORNER` on commit a44b385. The bench runs only at corners that have a switch table, so not at the capacitor crossings. On the extracted cell at commit 5bee020, `signoff sim signoff/crossings.toml cmfbron --corner ss_cold` gives ron_out_ratio 1.0000 and ron_ref_ratio 0.9973, the same as the schematic.
 
 | Corner | cmfb_out, simulated | cmfb_out, table | ron_out_ratio | cmfb_ref, simulated | cmfb_ref, table | ron_ref_ratio |
 |---|---|---|---|---|---|---|
@@ -252,12 +248,12 @@ At ss and −40 °C, the sizing corner of R8 in the design review, the gate to t
 
 - The common-mode step sits close to its row by design. Seven shares leave 0.94 mV of the 1 mV band at 1.31, so an error of 60 uV in the final level (a lower loop gain, a slower charge of CS) adds a whole cycle. The cmstep bench on the drawn block will decide (menkar:bench:cmstep).
 - The stand-in of benches/cmnetwork.sp is a single pole, and the exact recursion takes the loop as one time constant. The sink pole of ota is about seven times the common-mode f_u, so this was not examined further.
-- The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times, and not on the drawn cmfb, which does not exist yet. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
+- The ripple and injection figures count no dummy and take the channel charge from Cgg. They were compared with a transient of one gate (tests/injection.test), where the even split came out low by up to 1.92 times. On the drawn cmfb with its dummies the offset has the other sign (The cmfb benches). In one run of a copy of the schematic without the dummies, the offset was +7.4 mV at tt and +11.2 mV at ff_cold, and the ripple 29.6 mV at ff_cold, past the tool's bound of 21.0 mV, so that bound does not hold for a dummy that does nothing. The injection figure is of cmfb_bias, which passes vbias_cm at 0.83 to 1.05 V over the corners (the tool's operating point of build/size/samplehold.sizes at the common mode, read with menkar::predict::operating_point), where the transient gave 1.16 times the split at tt and 1.25 at ss_cold. Were it 1.25 at ff_cold too, the injection there would be about 7.7 mV and cm_error still inside its ±10 mV row with no dummy working. The 1.92 is at 1.65 V, the level of the switches on the outputs and vcm_ref, which enter the ripple bound only. The bench's clocks are exact mirrors; a skew between clk and its complement, which the clock generator will have, leaves part of the charge that the dummy does not remove.
 - The vbias_cm node is taken as a stiff source when CS charges in phase 2. The replica's diode drives it with about 1/gm.
 - The drawn cmfb carries 6.75 fF on vcmfb, and the sizing's model of the CMFB's share (junctions and a 5 fF route) leaves out the devices' own contact columns and bars and the fringe of the rail and the line, so it holds 2.6 fF where the cell carries 6.75 fF. With a 5 fF route the block sits 0.25 fF under the budget at low capacitors, so the route between the cells must stay under about 5 fF.
 - The four flanks of the vcmfb line are on the outputs, so the exit has no grounded shape beside it for one unit's width on each side.
 - The CS centroids sit 2.62 um from the array's centre, 0.3 of a column, because an odd count cannot be split evenly between the halves. CH/CS thus sees a horizontal gradient across 2.62 um.
-- The tables of the cmfb benches above are from the schematic of the cell, and the runs on the extracted cell give an output common-mode offset of −10 to −21 mV at the three corners, against −2.5 to −6.2 mV on the schematic, which alone would leave the ±10 mV of cm_error at all three, by 0.19 mV at ss_hot. The stand-in also leaves out the ota's 8.6 fF of vcmfb wiring.
+- The output common mode of the extracted cell sits up to 8.1 mV under vcm_ref at ff_cold, most of the ±10 mV of cm_error before the replica's mismatch and the block's own switches add theirs. The stand-in also leaves out the ota's 8.6 fF of vcmfb wiring.
 - The stand-in's figures are typed into benches/cmfb.sp and signoff/crossings.toml from one sizing. `menkar correction` refuses a Cg that no longer matches, but a new sizing that keeps Cg and moves the levels or the gm passes unnoticed.
 - The bench's clocks have 0.2 ns edges and exact mirrors for the complements. The clock generator's edges and skew will move the ripple and the common-mode offset, which depend on how the channel charge splits.
 
@@ -274,6 +270,10 @@ Each clock has an active-low drive node. The nfet gate line is driven from it th
 | phi1, phi1b | output | Phase 1 for the nfet and the pfet gates of cmfb_out, cmfb_top, sample_in and short |
 | phi1e, phi1eb | output | Early phase 1 for sample_cm |
 | phi2, phi2b | output | Phase 2 for cmfb_ref, cmfb_bias and feedback |
+
+![The drawn clockgen](layout/clockgen.png)
+
+The plot is made by `make plots` (docs/layout/plot.py on build/gds/clockgen.gds).
 
 ### Sizing
 
