@@ -485,7 +485,7 @@ not built yet, the row names that part and its key in signoff/pending.
        a vss shield track, each phase beside its complement, with their
        trunks right of the power trunks. The CS nets now couple alike to a
        phase and its complement within 0.12 fF, and the offset on the
-       extracted cell is 5.3, 1.9 and 7.9 mV low. The ota, which has no
+       extracted cell is 5.4, 2.0 and 8.1 mV low. The ota, which has no
        clocks, draws as before.
      - tests/mim.test: clocks-channel, clocks-order, clocks-trunks,
        clocks-none, clocks-shield-net and clocks-track-net; own row
@@ -494,7 +494,7 @@ not built yet, the row names that part and its key in signoff/pending.
    * - Injection sign
      - Found by the cmfb bench. The tool predicts cm_error of +4.5 to
        +5.6 mV from the injection of cmfb_bias without dummies, while the
-       drawn cell with its dummies sits 1.9 to 7.9 mV below vcm_ref. In one
+       drawn cell with its dummies sits 2.0 to 8.1 mV below vcm_ref. In one
        run of a copy of the schematic without the dummies the offset was
        +7.4 mV at tt and +11.2 mV at ff_cold, and the ripple 29.6 mV at
        ff_cold, past the tool's ripple bound of 21.0 mV.
@@ -503,16 +503,22 @@ not built yet, the row names that part and its key in signoff/pending.
        dummies and every switch on CS into account (menkar:review:injection).
      - cmfb bench at three corners in ``signoff run``; row cmfb_offset.
    * - Share of vcmfb
-     - Found by the cmfb_wiring bench: the drawn cmfb carries 17.04 fF on
-       vcmfb to nets other than the outputs, against the 7.6 fF that the
-       sizing leaves it of 5% of CH, because the sizing's model of the
-       CMFB's share (switch junctions and a route) leaves out the devices'
-       own bars and strips and the top plates' fringe to vss.
+     - Found by the cmfb_wiring bench: the first drawn cmfb carried
+       17.04 fF on vcmfb to nets other than the outputs, against the 7.6 fF
+       that the sizing leaves it of 5% of CH, most of it in the eight
+       devices on vcmfb and their rail, beside their guard rings, bulk
+       strips and gates.
      - High
-     - Open (menkar:check:vcmfb_load); see docs/cmfb.md for the figure of
-       the drawn cell.
-     - cmfb_wiring bench (``signoff sim signoff/samplehold.toml
-       cmfb_wiring``).
+     - The two half-size dummies of each type on vcmfb are one device of two
+       fingers, the devices on vcmfb keep their gate and tap contacts away
+       from the rail and stand 0.4 um apart under the line, the ring units
+       beside the line are tied to the outputs, and metal2 tied to the
+       outputs lies under the rail and under the joined top plate. The cell
+       now carries 6.75 fF, and 63.8 fF to the outputs as CH's excess. The
+       sizing's model of the CMFB's share still leaves out the drawn
+       devices' bars and the rail (menkar:check:vcmfb_load).
+     - Own row cmfb_vcmfb_load (at most 7.6 fF) on the cmfb_wiring bench in
+       ``signoff run signoff/samplehold.toml``.
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
 (1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.

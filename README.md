@@ -48,7 +48,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | specs/ | Sizes and spec files of real blocks |
 | cells/, layout/ | Emitted SPICE and Magic Tcl, one file per cell (generated, committed) |
 | benches/ | ngspice testbenches |
-| signoff/ | samplehold.toml, the locked limits file and the pending list |
-| docs/ | Design notes |
+| signoff/ | samplehold.toml, the locked limits file, the pending list and crossings.toml, the crossings that run outside CI |
+| docs/ | Design notes, with plots of the drawn cells in docs/layout and their generator |
 | doc/ | design_review.rst, the review table with every finding, its severity, its fix and the test or run that covers it |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures, planted faults in tests/faults and the benchmark of the tables in tests/benchmark |

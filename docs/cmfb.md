@@ -160,7 +160,7 @@ vcmfb leaves the cell at its top edge on metal4, 0.3 um wide, between the top pl
 
 ### Area and wiring
 
-`menkar area build/size/samplehold.sizes --drawn build/gds/cmfb.gds` gives the drawn box as 71.58 by 144.50 um, 10,343 um² (its predicted figures are the ota's, as the tool predicts only a sizes file's own cell).
+`menkar area build/size/samplehold.sizes --drawn build/gds/cmfb.gds` gives the drawn box as 71.58 by 149.00 um, 10,665 um² on commit 5bee020 with the clock shields (its predicted figures are the ota's, as the tool predicts only a sizes file's own cell).
 
 The cmfb_wiring bench, `signoff sim signoff/samplehold.toml cmfb_wiring --corner tt`, runs `menkar wiring` on the extracted cmfb with the outputs named as parallel to CH:
 
