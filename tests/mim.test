@@ -529,3 +529,28 @@ test clocks-shield-net {a shield net that is no power net of the cell is refused
 test clocks-track-net {a shield track belongs to its net, any other track to its own} -body {
     list [menkar::draw::track_net shield:vss] [menkar::draw::track_net phi]
 } -result {vss phi}
+
+# the cmfb netlist that menkar emit writes
+
+test emit-netlist-units {each MIM unit is an instance of its own, top plate first, and no subcircuit of ours takes m=} -body {
+    set text [menkar::emit::spice [menkar::emit::cmfb_sizes [dict create cmfb $::cmfb_part]] demo.sizes]
+    list [llength [regexp -all -inline -line {^xch1_\d+ vcmfb voutp sky130_fd_pr__cap_mim_m3_1 w=6.16 l=6.16$} $text]] \
+        [llength [regexp -all -inline -line {^xcs2_\d+ cs2t cs2b sky130_fd_pr__cap_mim_m3_1 w=6.16 l=6.16$} $text]] \
+        [regexp -line {^x\S+ .* cmfb .*m=} $text]
+} -result {6 5 0}
+
+test emit-netlist-gate {a switch is an nfet on its phase and a pfet on the complement, its dummies the other way round} -body {
+    set devices [dict get [menkar::emit::cmfb_sizes [dict create cmfb $::cmfb_part]] devices]
+    list [dict get $devices xref1n nets] [dict get $devices xref1p nets] \
+        [dict get $devices xref1dn nets] [dict get $devices xref1dp nets]
+} -result {{vcm_ref phi2 cs1b vss} {vcm_ref phi2b cs1b vdd} {cs1b phi2b cs1b vss} {cs1b phi2 cs1b vdd}}
+
+test emit-netlist-no-unit {a CMFB part without its MIM unit is refused} -body {
+    menkar::emit::cmfb_sizes [dict create cmfb [dict remove $::cmfb_part unit]]
+} -returnCodes error -result {the CMFB part of the sizes has no unit}
+
+test emit-netlist-clock {a CMFB switch on the early phase is refused} -body {
+    set part $::cmfb_part
+    dict set part switches cmfb_ref clock phase1e
+    menkar::emit::cmfb_sizes [dict create cmfb $part]
+} -returnCodes error -match glob -result {the CMFB switch cmfb_ref is on clock phase1e, not phase1 or phase2}
