@@ -11,17 +11,7 @@ namespace eval menkar::correction {
 proc menkar::correction::report {log options} {
     variable table
     variable cg_tolerance
-    set source $table
-    foreach {option value} $options {
-        switch -- $option {
-            --predict {set source $value}
-            default {error "unknown option $option"}
-        }
-    }
-    if {![info exists ::env(SIGNOFF_CORNER)] || [string trim $::env(SIGNOFF_CORNER)] eq ""} {
-        error "SIGNOFF_CORNER is not set, so the corner of the run is unknown"
-    }
-    set corner [string trim $::env(SIGNOFF_CORNER)]
+    lassign [menkar::prediction::source_corner $options $table] source corner
 
     set up [menkar::prediction::extracted $log correction_up_mv]
     set down [menkar::prediction::extracted $log correction_down_mv]

@@ -91,10 +91,10 @@ proc menkar::prediction::predicted {path corner {row gain_db}} {
     return [dict get $values $corner]
 }
 
-# menkar gainerror RUNLOG [--predict FILE], at the corner in SIGNOFF_CORNER
-proc menkar::prediction::report {log options} {
-    variable table
-    set source $table
+# The predicted table that a post reads (--predict FILE, or the default
+# one) and the corner of the run in SIGNOFF_CORNER
+proc menkar::prediction::source_corner {options default} {
+    set source $default
     foreach {option value} $options {
         switch -- $option {
             --predict {set source $value}
@@ -104,7 +104,13 @@ proc menkar::prediction::report {log options} {
     if {![info exists ::env(SIGNOFF_CORNER)] || [string trim $::env(SIGNOFF_CORNER)] eq ""} {
         error "SIGNOFF_CORNER is not set, so the corner of the run is unknown"
     }
-    set corner [string trim $::env(SIGNOFF_CORNER)]
+    return [list $source [string trim $::env(SIGNOFF_CORNER)]]
+}
+
+# menkar gainerror RUNLOG [--predict FILE], at the corner in SIGNOFF_CORNER
+proc menkar::prediction::report {log options} {
+    variable table
+    lassign [source_corner $options $table] source corner
 
     set measured [extracted $log]
     set expected [predicted $source $corner]

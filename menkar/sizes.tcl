@@ -129,3 +129,20 @@ proc menkar::sizes::check_straps {path body} {
         }
     }
 }
+
+# The cell, ports, devices and rows of a sizes file, written to an open channel
+proc menkar::sizes::write_cell {channel sizes} {
+    foreach key {cell ports} {
+        puts $channel "$key [list [dict get $sizes $key]]"
+    }
+    puts $channel "devices \{"
+    dict for {name device} [dict get $sizes devices] {
+        puts $channel "    $name [list $device]"
+    }
+    puts $channel "\}"
+    puts $channel "rows \{"
+    foreach row [dict get $sizes rows] {
+        puts $channel "    [list $row]"
+    }
+    puts $channel "\}"
+}

@@ -808,13 +808,31 @@ proc menkar::draw::straps {straps rows devices placement} {
     return $drawn
 }
 
+# A port label on the first track of the port's net, at its leftmost stub or
+# trunk. Returns 0 where no channel holds the net.
+proc menkar::draw::track_label {port index nets channels} {
+    set trunks [dict get $nets trunks]
+    foreach row_tracks [dict get $channels tracks] row_stubs [dict get $channels stubs] {
+        if {![dict exists $row_tracks $port]} continue
+        lassign [dict get $row_tracks $port] track_y h
+        set xs [dict get $row_stubs $port]
+        if {[dict exists $trunks $port]} {
+            lappend xs [lindex [dict get $trunks $port] 0]
+        }
+        set x [tcl::mathfunc::min {*}$xs]
+        box values ${x}i [expr {$track_y - $h / 2}]i ${x}i [expr {$track_y + $h / 2}]i
+        label $port c metal2
+        port make $index
+        return 1
+    }
+    return 0
+}
+
 # Port labels on the first track of each port net, in port order, or on its strap
 proc menkar::draw::labels {ports nets channels strapped} {
-    set trunks [dict get $nets trunks]
     set index 0
     foreach port $ports {
         incr index
-        set done 0
         if {[dict exists $strapped $port]} {
             lassign [dict get $strapped $port] x y
             box values ${x}i [expr {$y - 28}]i ${x}i [expr {$y + 28}]i
@@ -822,21 +840,7 @@ proc menkar::draw::labels {ports nets channels strapped} {
             port make $index
             continue
         }
-        foreach row_tracks [dict get $channels tracks] row_stubs [dict get $channels stubs] {
-            if {![dict exists $row_tracks $port]} continue
-            lassign [dict get $row_tracks $port] track_y h
-            set xs [dict get $row_stubs $port]
-            if {[dict exists $trunks $port]} {
-                lappend xs [lindex [dict get $trunks $port] 0]
-            }
-            set x [tcl::mathfunc::min {*}$xs]
-            box values ${x}i [expr {$track_y - $h / 2}]i ${x}i [expr {$track_y + $h / 2}]i
-            label $port c metal2
-            port make $index
-            set done 1
-            break
-        }
-        if {!$done} {
+        if {![menkar::draw::track_label $port $index $nets $channels]} {
             error "port $port is on no device"
         }
     }
@@ -1554,7 +1558,6 @@ proc menkar::draw::mim_cell {name capacitors unit dummy {joined {}}} {
 # Port labels as menkar::draw::labels puts them, except the ports given in
 # placed (port {layer x1 y1 x2 y2}), which are labelled where they say
 proc menkar::draw::labels_placed {ports nets channels placed} {
-    set trunks [dict get $nets trunks]
     set index 0
     foreach port $ports {
         incr index
@@ -1565,22 +1568,7 @@ proc menkar::draw::labels_placed {ports nets channels placed} {
             port make $index
             continue
         }
-        set done 0
-        foreach row_tracks [dict get $channels tracks] row_stubs [dict get $channels stubs] {
-            if {![dict exists $row_tracks $port]} continue
-            lassign [dict get $row_tracks $port] track_y h
-            set xs [dict get $row_stubs $port]
-            if {[dict exists $trunks $port]} {
-                lappend xs [lindex [dict get $trunks $port] 0]
-            }
-            set x [tcl::mathfunc::min {*}$xs]
-            box values ${x}i [expr {$track_y - $h / 2}]i ${x}i [expr {$track_y + $h / 2}]i
-            label $port c metal2
-            port make $index
-            set done 1
-            break
-        }
-        if {!$done} {
+        if {![menkar::draw::track_label $port $index $nets $channels]} {
             error "port $port is on no device"
         }
     }
