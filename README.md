@@ -14,21 +14,24 @@ On a fresh machine of the project's kind, from a clone:
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
 
-The time of each part in a run of `.ci/run` on a clean clone of commit 84f4a2d, held to two cores with taskset, with the Debian packages already installed:
+The time of each part in a run of `.ci/run` on a clean clone of commit 7fc6c23, held to two cores with taskset and run with an empty environment but PATH, PDK_ROOT and PYTHON_EXE, with the Debian packages already installed:
 
 | Part | Time (s) |
 |---|---|
 | install | 0 |
-| tables | 46 |
-| switches | 10 |
-| size | 103 |
-| predict (sized ota, hand-drawn ota) | 15, 15 |
-| emit | 0 |
+| tables | 47 |
+| switches | 12 |
+| size | 120 |
+| clockgen | 118 |
+| predict (sized ota, hand-drawn ota) | 16, 20 |
+| emit (ota and cmfb, clockgen) | 0, 0 |
 | polarity | 29 |
-| layout ota | 2 |
-| unit tests (462 passed, 0 failed) | 486 |
-| signoff | 61 |
-| total | 767 |
+| layout ota, cmfb, clockgen | 2, 1, 1 |
+| unit tests (618 passed, 0 failed, 1 listed miss) | 503 |
+| signoff | 160 |
+| total | 1029 |
+
+The clone had no ../shared beside it, so its lock check was not applicable there. A listed miss is a case of tests/misses that fails on the product as it is; it is printed and does not fail the run.
 
 The unit tests size specs/samplehold.spec once more beside the eleven cases of tests/cases/size (tests/size.test); the time of that one process was not taken apart. While the tests ran in the work on issue 17, `ps` showed about 2.6 GB held by the tclsh of tests/all.tcl and 0.53 to 0.83 GB by each of the twelve sizing processes of tests/size.test, so two runs side by side need about 20 GB.
 
