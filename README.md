@@ -6,10 +6,11 @@ Menkar sizes fully differential folded-cascode OTAs with a four-capacitor switch
 
 On a fresh machine of the project's kind, from a clone:
 
-    make          # writes the gm/ID and switch tables, sizes the ota and the CMFB from specs/samplehold.spec, predicts
-                  # their figures and those of the hand-drawn ota, emits the ota to build/emit, sweeps it with
-                  # menkar polarity and only then copies it to cells/ and layout/, builds every layout from source
-                  # and prints the drawn area beside the predicted one
+    make          # writes the gm/ID and switch tables, sizes the ota and the CMFB from specs/samplehold.spec and
+                  # the clock generator for their switches, predicts their figures and those of the hand-drawn
+                  # ota, emits ota, cmfb and clockgen to build/emit, sweeps the ota with menkar polarity and only
+                  # then copies the three cells to cells/ and layout/, builds every layout from source and prints
+                  # the ota's drawn area beside the predicted one
     make test     # unit tests, then signoff run signoff/samplehold.toml
 
 `.ci/run` does the same from an empty HOME, installs the Debian packages that it uses, prints the time of each part and prints signoff/pending.
