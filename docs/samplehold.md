@@ -1,6 +1,6 @@
 # samplehold
 
-samplehold is a flip-around sample-and-hold with 2 pF on each output and a 10 MHz clock. During φ1 the sampling capacitors track the input with bottom-plate sampling, while the OTA outputs are shorted together. During φ2 the capacitors are flipped around the OTA and the outputs hold the sampled differential voltage. The OTA (docs/ota.md) and the clock generator (docs/cmfb.md) are built so far, and cmfb and the top cell are listed in signoff/pending.
+samplehold is a flip-around sample-and-hold with 2 pF on each output and a 10 MHz clock. During φ1 the sampling capacitors track the input with bottom-plate sampling, while the OTA outputs are shorted together. During φ2 the capacitors are flipped around the OTA and the outputs hold the sampled differential voltage. The OTA (docs/ota.md), the CMFB and the clock generator (both in docs/cmfb.md) are built so far, and the top cell is listed in signoff/pending.
 
 ## Ports
 
