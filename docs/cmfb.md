@@ -314,7 +314,7 @@ The bench takes a phase as off once its nfet gate line is below 10% of vdd and i
 | ss, -40 °C, 3.0 V, extracted | 0.701 | 0.709 | 0.701 | 0.894 | 0.017 | 0.056 | 0.073 |
 | ff, 125 °C, 3.0 V, extracted | 0.653 | 0.826 | 0.653 | 0.684 | 0.010 | 0.077 | 0.082 |
 
-The schematic rows are the tool's own runs (`make clockgen` on commit 1cbfbb9, build/size/clockgen.size.txt). The extracted rows are from `signoff sim signoff/samplehold.toml clockgen --corner tt,ss_hot,ff_cold` on the same commit. The crossings are not corners of the limits file, and `signoff sim` sets them on an existing corner with `--at`, so no configuration of their own is needed. Their rows come from `signoff sim signoff/samplehold.toml clockgen --corner ss_hot --at temp=-40` and `--corner ff_cold --at vdd=3.0 --at temp=125`, which keep the high and low resistor and capacitor sections of their base corners. The widest gap is 0.88 ns at ss_hot, well inside the 1.5 ns per side that the hold phase of the sizing assumes.
+The schematic rows are the tool's own runs (`make clockgen` on commit fa1fb32, build/size/clockgen.size.txt). The extracted rows are from `signoff sim signoff/samplehold.toml clockgen --corner tt,ss_hot,ff_cold` on the same commit. The crossings are not corners of the limits file, and `signoff sim` sets them on an existing corner with `--at`, so no configuration of their own is needed. Their rows come from `signoff sim signoff/samplehold.toml clockgen --corner ss_hot --at temp=-40` and `--corner ff_cold --at vdd=3.0 --at temp=125`, which keep the high and low resistor and capacitor sections of their base corners. The widest gap is 0.88 ns at ss_hot, well inside the 1.5 ns per side that the hold phase of the sizing assumes.
 
 ### Weak points
 
