@@ -519,6 +519,12 @@ not built yet, the row names that part and its key in signoff/pending.
        devices' bars and the rail (menkar:check:vcmfb_load).
      - Own row cmfb_vcmfb_load (at most 7.6 fF) on the cmfb_wiring bench in
        ``signoff run signoff/samplehold.toml``.
+   * - Claims of the documents
+     - With 10 ns clk edges at ff_cold phase 1 turns off before phi1e, and
+       the released ota's mismatch alone fails cm_error_mc.
+     - Low
+     - docs/cmfb.md and docs/ota.md say so (menkar:stretch:cm_error_mc).
+     - No run of the project's own.
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85
 (1 V/(1000·0.85) = 1.2 mV), the 1 mV settling band and some charge injection.

@@ -261,12 +261,12 @@ At ss and −40 °C, the sizing corner of R8 in the design review, the gate to t
 
 clockgen derives the phases of every switch from clk on the 5 V devices. clk high is phase 1 (track) and clk low is phase 2 (hold). A cross-coupled NOR pair turns each phase on only after the other has turned off, through a delay in each feedback path. Each delay is a least inverter that charges a gate capacitor (an nfet at L = 2 um with its source and drain on vss), followed by an inverter that restores the edge. A capacitor charged by short-channel devices spreads less over the corners than a long-channel inverter. In a trial with delay inverters at L = 4 um the gap into hold went from 0.26 ns at ff_cold to 1.12 ns at ss_hot, against 0.40 to 0.81 ns for the least gap here, so the widest gap stays well inside its limit.
 
-Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The pass gate is three quarters of the width of the pre-driver that it stands beside, which puts the two lines of a clock within 25 ps of each other at the edges that turn the switches off. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on.
+Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The pass gate is three quarters of the width of the pre-driver that it stands beside, which puts the two lines of a clock within 25 ps of each other at the edges that turn the switches off. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on. This order holds for fast clk edges. On a slow falling clk the NAND switches later than the clk inverter of the phase-1 path, so the lead shrinks as the edge slows, and with 10 ns edges at ff_cold phase 1 starts to turn off before phi1e, which fails clock_early.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| clk | input | 10 MHz, high is phase 1 |
+| clk | input | 10 MHz, high is phase 1. The figures below are taken with edges of 0.2 ns, rail to rail (benches/clockgen.sp) |
 | phi1, phi1b | output | Phase 1 for the nfet and the pfet gates of cmfb_out, cmfb_top, sample_in and short |
 | phi1e, phi1eb | output | Early phase 1 for sample_cm |
 | phi2, phi2b | output | Phase 2 for cmfb_ref, cmfb_bias and feedback |
@@ -295,7 +295,7 @@ The width of the gate capacitor is then searched on ngspice runs of the tool's o
 | Row | Figure | Limit |
 |---|---|---|
 | clock_gap | clockgen.clock_gap_ns, the lesser gap of both edges of clk | at least 0.3 ns |
-| clock_early | clockgen.phi1e_lead_ns | at least 0.3 ns |
+| clock_early | clockgen.phi1e_lead_ns, with clk edges of 0.2 ns | at least 0.3 ns |
 
 The bench takes a phase as off once its nfet gate line is below 10% of vdd and its pfet gate line above 90%, and the next phase as on once either of its lines has moved 10% from its off level, so each switch is fully off within the gap. Both rows take 0.3 ns. The 500 um of route that 0.1 pF stands for is about 200 ohm in metal2 0.3 um wide, which delays and slows the gate of the farthest switch by up to about 0.15 ns, and the rest covers the channel of a 0.5 um switch emptying, which takes tens of picoseconds.
 
@@ -322,4 +322,4 @@ The schematic rows are the tool's own runs (`make clockgen` on commit fa1fb32, b
 - The two edges of clk give different gaps at ff_cold, 0.43 ns into track against 0.52 ns into hold on the extracted cell and 0.40 against 0.51 ns on the schematic. Phase 1 drives the early phase as well, so the halves of the NOR pair are not loaded alike, but the cause was not isolated.
 - The wiring is not even over the nets. late1 carries about 50 fF against the 30 fF that the tool allows, and the extracted lead at ff_cold is 0.44 ns against 0.52 ns on the tool's schematic, which the margin of 0.1 ns covers.
 - The cell draws 0.097 mA at ff_cold, about the 0.1 mA that `ota other_current` leaves for the rest of the block, though under the tool's own budget of 0.15 mA. About 0.06 mA of it charges the switch gates and the route allowance, and about 0.016 mA the wiring inside the cell.
-- The bench holds every switch channel at 1.65 V and drives clk with ideal 0.2 ns edges. The route allowance is an estimate until the block is drawn.
+- The bench holds every switch channel at 1.65 V, and the route allowance is an estimate until the block is drawn.

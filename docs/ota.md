@@ -130,7 +130,7 @@ The predicted cut gain (gain_cut_db) is 61.21, 57.78 and 63.49 dB. The startup_c
 
 layout/ota.tcl calls the drawing library menkar/magic/draw.tcl with the rows of the sizes. Every device is a kit generator cell with its own guard ring, so no thick-oxide marker edge crosses a device. Each device's drain, source, gate and ring come up to metal2 strips across its slot, metal3 stubs take them down to metal2 tracks in the channel under the row, and metal3 trunks on the left join a net's channels. The sink fingers on vcmfb are the exception: their gates are contacted on top only, carry a minimum metal1 bar and are joined by a 5.5 um metal2 strap between xn5 and xn6, which carries the vcmfb label, so vcmfb has no track. The fingers on vbias_cm sit on either side of them.
 
-The cell draws 217.34 × 113.78 um, 24,728 um², as `menkar area` predicts (`make area`, build/area.txt), and `signoff run` reports DRC clean and LVS matching 33 devices and 9 ports. At the spec's gm/ID targets the same sizing would draw about 37,760 um² (predicted). The matched devices are placed side by side, not interdigitated or in common centroid, so offset from gradients is not judged yet, and with a fifth of each sink on vcmfb an offset in the sinks or the replica is multiplied by about 4 at the output common mode (menkar:layout:ota_matching).
+The cell draws 217.34 × 113.78 um, 24,728 um², as `menkar area` predicts (`make area`, build/area.txt), and `signoff run` reports DRC clean and LVS matching 33 devices and 9 ports. At the spec's gm/ID targets the same sizing would draw about 37,760 um² (predicted). The matched devices are placed side by side, not interdigitated or in common centroid, so offset from gradients is not judged yet (menkar:layout:ota_matching). With 4 of the 17 fingers of each sink on vcmfb, an offset in the sources, the sinks or the replica is multiplied by about 4 at the output common mode, so the mismatch of the released ota alone fails the stretch row cm_error_mc (menkar:stretch:cm_error_mc).
 
 ## The hand-drawn ota
 

@@ -10,7 +10,7 @@ samplehold is a flip-around sample-and-hold with 2 pF on each output and a 10 MH
 | vinp, vinn | input | Differential input, 2 Vpp differential full scale |
 | voutp, voutn | output | Held output, 2 pF load on each side |
 | vcm_ref | input | Output common-mode reference, 1.65 V nominal |
-| clk | input | 10 MHz, 50% duty cycle. High is φ1 (track), low is φ2 (hold) |
+| clk | input | 10 MHz, 50% duty cycle. High is φ1 (track), low is φ2 (hold). The clock figures are taken with edges of 0.2 ns (benches/clockgen.sp), and the early phase leads φ1 only with fast edges (docs/cmfb.md, Clock generator) |
 | ibias | input | 20 uA drawn from the block |
 
 ## Clock phases
