@@ -523,7 +523,8 @@ not built yet, the row names that part and its key in signoff/pending.
      - With 10 ns clk edges at ff_cold phase 1 turns off before phi1e, and
        the released ota's mismatch alone fails cm_error_mc.
      - Low
-     - docs/cmfb.md and docs/ota.md say so (menkar:stretch:cm_error_mc).
+     - docs/cmfb.md and docs/ota.md say so (menkar:bench:clk_edge,
+       menkar:stretch:cm_error_mc).
      - No run of the project's own.
 
 The ±5 mV of held_error allows the static error of a 60 dB OTA at β = 0.85

@@ -261,7 +261,7 @@ At ss and −40 °C, the sizing corner of R8 in the design review, the gate to t
 
 clockgen derives the phases of every switch from clk on the 5 V devices. clk high is phase 1 (track) and clk low is phase 2 (hold). A cross-coupled NOR pair turns each phase on only after the other has turned off, through a delay in each feedback path. Each delay is a least inverter that charges a gate capacitor (an nfet at L = 2 um with its source and drain on vss), followed by an inverter that restores the edge. A capacitor charged by short-channel devices spreads less over the corners than a long-channel inverter. In a trial with delay inverters at L = 4 um the gap into hold went from 0.26 ns at ff_cold to 1.12 ns at ss_hot, against 0.40 to 0.81 ns for the least gap here, so the widest gap stays well inside its limit.
 
-Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The pass gate is three quarters of the width of the pre-driver that it stands beside, which puts the two lines of a clock within 25 ps of each other at the edges that turn the switches off. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on. This order holds for fast clk edges. On a slow falling clk the NAND switches later than the clk inverter of the phase-1 path, so the lead shrinks as the edge slows, and with 10 ns edges at ff_cold phase 1 starts to turn off before phi1e, which fails clock_early.
+Each clock has an active-low drive node. The nfet gate line is driven from it through a pass gate (an nfet on vdd and a pfet on vss) and an inverter, and the pfet gate line through two inverters, so both lines are two stages from the drive node and switch together. The pass gate is three quarters of the width of the pre-driver that it stands beside, which puts the two lines of a clock within 25 ps of each other at the edges that turn the switches off. The drive node of the early phase is a NAND of clk and phase 1, so phi1e turns on with phi1 and turns off at the falling edge of clk, ahead of the NOR and the delay that hold phi1 on. This order holds for fast clk edges. On a slow falling clk the NAND switches later than the clk inverter of the phase-1 path, so the lead shrinks as the edge slows, and on a slow enough edge phase 1 starts to turn off before phi1e, which fails clock_early. No bench of the project drives clk with slow edges yet (menkar:bench:clk_edge).
 
 | Port | Direction | Description |
 |---|---|---|

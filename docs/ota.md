@@ -21,7 +21,7 @@ The replica (xpr, xprc, xnria, xnrib, xnrt, xnrc, xnr) is a scaled copy of a hal
 
 ## Sink split
 
-Every gate finger on vcmfb carries about 1 fF of wiring in the drawn cell: about 0.44 fF to its own contact columns, 0.37 fF from its poly and contact heads to the substrate, and the rest in the library's metal (helper-13's extractions of the trial drawing). The own row vcmfb_load allows the ota 10 fF, so only a few fingers may sit on vcmfb. The other fingers of each sink sit on vbias_cm. Near the quiescent point vcmfb is close to vbias_cm, so the replica still sets the level, but the gain from vcmfb, the gate capacitance Cg that the CMFB sees and every current error between the replica and the half circuit scale with the share f on vcmfb.
+Every gate finger on vcmfb carries about 1 fF of wiring in the drawn cell: about 0.44 fF to its own contact columns, 0.37 fF from its poly and contact heads to the substrate, and the rest in the library's metal. These figures come from extractions of a trial drawing of the split sinks (sizes in tests/fixtures/area/split.sizes) that the repository does not hold (menkar:doc:vcmfb_fit). The own row vcmfb_load allows the ota 10 fF, so only a few fingers may sit on vcmfb. The other fingers of each sink sit on vbias_cm. Near the quiescent point vcmfb is close to vbias_cm, so the replica still sets the level, but the gain from vcmfb, the gate capacitance Cg that the CMFB sees and every current error between the replica and the half circuit scale with the share f on vcmfb.
 
 The tool puts the most fingers on vcmfb that the ota's share of the wiring allows, and lowers the sink's gm/ID to the lowest at which every binding row holds, because fewer and denser fingers give more gm per finger on vcmfb. The sink came out at gm/ID 6 with 17 fingers on each side, 4 of them on vcmfb (f = 0.235). `menkar size` prints the trade (build/size/samplehold.size.txt, from `make`):
 
@@ -110,7 +110,7 @@ benches/loop.sp breaks the hold-phase loop at the ota inputs (Cs = 1 pF flipped 
 
 ## Wiring on vcmfb
 
-The own bench wiring runs `menkar wiring` on the extracted netlist, which sums every capacitor with one terminal on vcmfb, and the own row vcmfb_load holds the ota's share to 10 fF. The released ota reads 8.81 fF in `signoff run`, against 8.6 fF predicted by the tool's model (0.25 fF per um of sink gate on vcmfb plus 0.6 fF of strap, fitted to the hand-drawn ota and a trial drawing of 20 fingers, 18.71 and 20.66 fF in helper-13's runs). tests/trade.test holds the prediction within 0.9 fF of the bench figure. The whole block may carry 5% of CH, 24.8 fF at the CH of 0.496 pF that the CMFB sizing gave, and the tool's estimate for the CMFB's switches and route (7.6 fF) leaves the ota 17.2 fF, so the own row is the bound.
+The own bench wiring runs `menkar wiring` on the extracted netlist, which sums every capacitor with one terminal on vcmfb, and the own row vcmfb_load holds the ota's share to 10 fF. The released ota reads 8.81 fF in `signoff run`, against 8.6 fF predicted by the tool's model (0.25 fF per um of sink gate on vcmfb plus 0.6 fF of strap, fitted to the hand-drawn ota and a trial drawing of 20 fingers, 18.71 and 20.66 fF in extractions that the repository cannot repeat, menkar:doc:vcmfb_fit). tests/trade.test holds the prediction within 0.9 fF of the bench figure. The whole block may carry 5% of CH, 24.8 fF at the CH of 0.496 pF that the CMFB sizing gave, and the tool's estimate for the CMFB's switches and route (7.6 fF) leaves the ota 17.2 fF, so the own row is the bound.
 
 The hand-drawn ota read 21.8 fF and, after the library drew strapped gates without a metal2 strip across their slots, 18.71 fF. Its figures, the drawings that were tried before the split and the second simulation of the wiring figure (an AC current into vcmfb, 26.01 fF against 26.00 fF once the capacitors to the sink nodes are weighted by their Miller factor) are in the history of this file before commit 1c2eda1.
 
